@@ -1,0 +1,443 @@
+"""Detector and charge pump bench: refbuf, pfd and cp with the bandgap and bias block.
+
+Both runs start cold (supplies ramped from zero, no operating point solved),
+because Newton does not always find the bias block's operating point. The bias
+block sinks icp_ref from the pump as on the chip.
+
+Pump currents: a slow transient visits up alone and down alone at vcp 0.3, 0.6
+and 0.9 V for each band count k = 2*b3 + b2, then hold at two vcp values (the
+hold voltage is where the line through them crosses zero current), then en = 0
+on the bias and the pump (current into vcp at 0.3 and 0.9 V). vcp is held by a
+voltage source behind a 1 ohm meter. Each state is read over its last 100 ns
+and must agree with the 100 ns before.
+
+Detector and pump: after the bias has settled, the reference comes as the chip
+sees it (0 to 1.2 V, 100 ps edges, 50 ohm, 0.5 pF pad) through refbuf, which
+also drives a div4 as the clk80 path. The feedback comes the same way through
+a second refbuf, so both pfd inputs have the same edges. Its phase steps
+through 0, +10, -10, +100 and -100 ps (positive: feedback later, reference
+leading) while vcp is held at 0.6 V; the net charge into vcp is taken over
+whole reference cycles at the end of each step. Reference leading must give
+positive charge.
+"""
+
+import pathlib
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+import spice  # noqa: E402
+from measure import edges, power  # noqa: E402
+
+CODES = (0, 1, 2, 3)
+CONTROL = (0.3, 0.6, 0.9)
+NOMINAL = 0.6
+HOLD_AT = (0.5, 0.7)
+LEAK_AT = (0.3, 0.9)
+
+RAMP = 200e-9
+EN_AT = 300e-9
+START = 4e-6
+STATE_HOLD = 2e-6
+STATE_RAMP = 5e-9
+READ = 100e-9
+DC_STEP = 1e-9
+DC_MAX_STEP = 5e-9
+SETTLED_ABS = 5e-9
+SETTLED_REL = 2e-4
+
+PERIOD = 3.125e-9
+EDGE = 100e-12
+REF_HIGH = 1.2
+FIRST_EDGE = START
+SETTLE_CYCLES = 8
+STEP_CYCLES = 5
+MEASURED_CYCLES = 2
+ERRORS = (0.0, 10e-12, -10e-12, 100e-12, -100e-12)
+NAMES = {0.0: "zero", 10e-12: "p10", -10e-12: "m10", 100e-12: "p100", -100e-12: "m100"}
+COARSE = 1e-9
+GRID = 2e-12
+
+
+BIAS = {"xbandgap": ("bandgap", ("vdd33", "0", "en", "vbg")),
+        "xbias": ("bias", ("vdd33", "0", "vbg", "en", "icp_ref", "vb_cml", "vb_vco"))}
+
+
+def hinted_nodes(netlist, instances):
+    """Nets of the given instances that their cells' .nodeset lines name.
+
+    instances: instance -> (cell, nets in port order). A hinted port gives the
+    net it is wired to, an inner node gives instance.node."""
+    ports, hints, cell = {}, {}, None
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            cell = words[1]
+            ports[cell] = words[2:]
+            hints[cell] = []
+        elif key == ".ends":
+            cell = None
+        elif key == ".nodeset" and cell is not None:
+            hints[cell] += [word.split("=")[0][2:-1] for word in words[1:] if word.startswith("v(")]
+    nodes = []
+    for instance, (name, nets) in instances.items():
+        if name not in ports:
+            raise ValueError(f"cell {name} is not in the netlist")
+        if len(nets) != len(ports[name]):
+            raise ValueError(f"{instance}: {len(nets)} nets for {len(ports[name])} ports of {name}")
+        for node in hints[name]:
+            if node in ports[name]:
+                nodes.append(nets[ports[name].index(node)])
+            else:
+                nodes.append(f"{instance}.{node}")
+    return nodes
+
+
+def cold_start(netlist):
+    """.ic at zero for every hinted node: with uic the hints would otherwise be the first time point."""
+    nodes = hinted_nodes(netlist, BIAS)
+    return ".ic " + " ".join(f"v({node})=0" for node in nodes) if nodes else ""
+
+
+def supplies(vdd, vdd33, en):
+    """Cold start: supplies ramp from zero, en rises after them; en is a PWL body."""
+    return "\n".join([
+        f"vvdd33 vdd33 0 pwl(0 0 {RAMP:g} {vdd33:g})",
+        f"vvdd vdd 0 pwl(0 0 {RAMP:g} {vdd:g})",
+        f"vsupply_cp vdd_cp 0 pwl(0 0 {RAMP:g} {vdd:g})",
+        f"ven en 0 pwl({en})",
+        "xbandgap vdd33 0 en vbg bandgap",
+        "xbias vdd33 0 vbg en icp_ref vb_cml vb_vco bias",
+    ])
+
+
+def code_levels(k, vdd):
+    """(b2, b3) source levels for band count k = 2*b3 + b2."""
+    if k not in CODES:
+        raise ValueError(f"band count {k} is not one of {CODES}")
+    return (k % 2) * vdd, (k // 2) * vdd
+
+
+def dc_states():
+    """(kind, code, vcp) in the order the slow transient visits them."""
+    states = []
+    for k in CODES:
+        for vcp in CONTROL:
+            states += [("up", k, vcp), ("dn", k, vcp)]
+    states += [("hold", 0, vcp) for vcp in HOLD_AT]
+    states += [("off", 0, vcp) for vcp in LEAK_AT]
+    return states
+
+
+def levels(state, vdd):
+    """Source levels for one state."""
+    kind, k, vcp = state
+    b2, b3 = code_levels(k, vdd)
+    up = vdd if kind == "up" else 0.0
+    dn = vdd if kind == "dn" else 0.0
+    return {"up": up, "upb": vdd - up, "dn": dn, "dnb": vdd - dn, "b2": b2, "b3": b3,
+            "hold": vdd if kind == "hold" else 0.0, "en": 0.0 if kind == "off" else vdd, "meter": vcp}
+
+
+def held(values, first):
+    """PWL points: `first` until START, then values[n] from START + n*STATE_HOLD."""
+    points = [(0.0, first)]
+    last = first
+    for n, value in enumerate(values):
+        t = START + n * STATE_HOLD
+        points += [(t, last), (t + STATE_RAMP, value)]
+        last = value
+    return points
+
+
+def pwl_text(points):
+    return " ".join(f"{t * 1e9:.5f}n {v:g}" for t, v in points)
+
+
+def enable_points(vdd, later=()):
+    """en low until EN_AT, high after, then `later` (time, level) steps."""
+    points = [(0.0, 0.0), (EN_AT, 0.0), (EN_AT + STATE_RAMP, vdd)]
+    level = vdd
+    for t, value in later:
+        points += [(t, level), (t + STATE_RAMP, value)]
+        level = value
+    return points
+
+
+def dc_deck(vdd, vdd33, netlist):
+    """The slow transient through every pump state."""
+    states = dc_states()
+    table = [levels(state, vdd) for state in states]
+    en_steps = [(START + n * STATE_HOLD, row["en"]) for n, row in enumerate(table)]
+    lines = [supplies(vdd, vdd33, pwl_text(enable_points(vdd, en_steps))), cold_start(netlist),
+             "xcp vdd_cp 0 up upb dn dnb icp_ref hold en b2 b3 vcp cp",
+             "rmeter vcp meter 1"]
+    for name in ("up", "upb", "dn", "dnb", "b2", "b3", "hold", "meter"):
+        first = table[0][name]
+        lines.append(f"v{name} {name} 0 pwl({pwl_text(held([row[name] for row in table], first))})")
+    stop = START + len(states) * STATE_HOLD
+    lines.append(spice.control(f"tran {DC_STEP:g} {stop:g} 0 {DC_MAX_STEP:g} uic",
+                               ["i(vmeter)", "i(vsupply_cp)"]))
+    return "\n".join(lines)
+
+
+def state_readings(t, x, count):
+    """Mean of x over the last READ of each of `count` states, and over the READ before it."""
+    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
+    if t.size != x.size or t.size < 2:
+        raise ValueError("t and x need the same length, at least 2")
+    out = []
+    for n in range(count):
+        end = START + (n + 1) * STATE_HOLD
+        pair = []
+        for lo, hi in ((end - READ, end), (end - 2 * READ, end - READ)):
+            inside = (t >= lo) & (t < hi)
+            if inside.sum() < 2:
+                raise ValueError(f"state {n}: fewer than 2 points between {lo:.4g} and {hi:.4g} s")
+            tt, xx = t[inside], x[inside]
+            pair.append(np.trapezoid(xx, tt) / (tt[-1] - tt[0]))
+        out.append(pair)
+    return np.array(out)
+
+
+def settled(readings, absolute, relative, names):
+    """Last readings; raises if a state's two readings differ by more than absolute + relative * |last|."""
+    readings = np.asarray(readings, dtype=float)
+    drift = np.abs(readings[:, 0] - readings[:, 1])
+    for n in np.nonzero(drift > absolute + relative * np.abs(readings[:, 0]))[0]:
+        raise ValueError(f"{names[n]} still moving: {drift[n]:.3g} between readings")
+    return readings[:, 0]
+
+
+def mismatch_pct(up, dn):
+    """100 (up - dn) / mean(up, dn) for arrays of positive currents."""
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if up.shape != dn.shape or up.size == 0:
+        raise ValueError("up and dn need the same non-empty shape")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn))):
+        raise ValueError("up or dn is not finite")
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise ValueError("pump currents must be positive (up sources, dn sinks)")
+    return 200.0 * (up - dn) / (up + dn)
+
+
+def worst(values):
+    """The entry of largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("need finite values")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def zero_crossing(x, y):
+    """x where the line through (x[0], y[0]) and (x[1], y[1]) crosses y = 0."""
+    (x0, x1), (y0, y1) = x, y
+    if y1 == y0:
+        raise ValueError("flat line: no crossing")
+    return x0 - y0 * (x1 - x0) / (y1 - y0)
+
+
+def feedback_delays():
+    """Feedback edge offsets, one per reference cycle: settle at zero, then each error in turn."""
+    offsets = [0.0] * SETTLE_CYCLES
+    for error in ERRORS[1:]:
+        offsets += [error] * STEP_CYCLES
+    return offsets
+
+
+def square_pwl(offsets, high):
+    """PWL points for a square wave with one rising edge per period, shifted by offsets[n]."""
+    points = [(0.0, 0.0)]
+    for n, offset in enumerate(offsets):
+        start = FIRST_EDGE + n * PERIOD + offset
+        fall = start + PERIOD / 2
+        points += [(start, 0.0), (start + EDGE, high), (fall, high), (fall + EDGE, 0.0)]
+    return " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in points)
+
+
+def windows():
+    """(error, first cycle, end cycle) of the cycles measured for each error."""
+    out = [(0.0, SETTLE_CYCLES - MEASURED_CYCLES, SETTLE_CYCLES)]
+    start = SETTLE_CYCLES
+    for error in ERRORS[1:]:
+        start += STEP_CYCLES
+        out.append((error, start - MEASURED_CYCLES, start))
+    return out
+
+
+def transient_deck(vdd, vdd33, netlist):
+    """Cold start, then the clocked detector and pump at vcp 0.6 V, band count 0.
+
+    The bias settles on 1 ns steps; from just before the first clock edge a
+    silent pulse source puts a breakpoint every 2 ps, which holds the step there."""
+    offsets = feedback_delays()
+    offsets.append(offsets[-1])
+    stop = FIRST_EDGE + (len(offsets) - 0.5) * PERIOD
+    fine = FIRST_EDGE - 2 * PERIOD
+    return "\n".join([
+        supplies(vdd, vdd33, pwl_text(enable_points(vdd))), cold_start(netlist),
+        f"vsupply_refbuf vdd_refbuf 0 pwl(0 0 {RAMP:g} {vdd:g})",
+        f"vsupply_pfd vdd_pfd 0 pwl(0 0 {RAMP:g} {vdd:g})",
+        f"vgrid grid 0 pulse(0 0 {fine:g} {GRID:g} {GRID:g} 0 {2 * GRID:g})",
+        "rgrid grid 0 1k",
+        f"vsource_ref source_ref 0 pwl({square_pwl([0.0] * len(offsets), REF_HIGH)})",
+        "rsource_ref source_ref pad_ref 50",
+        "cpad_ref pad_ref 0 0.5p",
+        "xrefbuf vdd_refbuf 0 pad_ref ref refbuf",
+        "xdiv4 vdd 0 ref clk80 div4",
+        "cclk80 clk80 0 5f",
+        f"vsource_fb source_fb 0 pwl({square_pwl(offsets, REF_HIGH)})",
+        "rsource_fb source_fb pad_fb 50",
+        "cpad_fb pad_fb 0 0.5p",
+        "xfbdriver vdd 0 pad_fb fb refbuf",
+        "xpfd vdd_pfd 0 ref fb up upb dn dnb pfd",
+        "vhold hold 0 0", "vb2 b2 0 0", "vb3 b3 0 0",
+        "xcp vdd_cp 0 up upb dn dnb icp_ref hold en b2 b3 vcp cp",
+        "rmeter vcp meter 1", f"vmeter meter 0 pwl(0 0 {RAMP:g} {NOMINAL:g})",
+        spice.control(f"tran {COARSE:g} {stop:g} {fine:g} uic",
+                      ["v(pad_ref)", "v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vmeter)",
+                       "i(vsupply_refbuf)", "i(vsupply_pfd)", "i(vsupply_cp)"]),
+    ])
+
+
+def cycle_charges(t, i, starts):
+    """Charge (C) of i over [starts[k], starts[k+1]) for each pair of consecutive starts."""
+    t, i = np.asarray(t, dtype=float), np.asarray(i, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if t.size != i.size or t.size < 2:
+        raise ValueError("t and i need the same length, at least 2")
+    if starts.size < 2 or not np.all(np.isfinite(starts)) or np.any(np.diff(starts) <= 0):
+        raise ValueError("need at least two finite, increasing cycle starts")
+    if starts[0] < t[0] or starts[-1] > t[-1]:
+        raise ValueError("cycle starts outside the waveform")
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+    return np.diff(np.interp(starts, t, cumulative))
+
+
+def following(cause, effect, within):
+    """For each cause edge, the first effect edge after it if it comes within `within`, else NaN.
+
+    A buffer's first output edge can be missing (its output may start high), so
+    cycles are counted on the source edges."""
+    cause = np.asarray(cause, dtype=float)
+    effect = np.asarray(effect, dtype=float)
+    out = np.full(cause.size, np.nan)
+    for n, edge in enumerate(cause):
+        later = effect[effect > edge]
+        if later.size and later[0] - edge < within:
+            out[n] = later[0]
+    return out
+
+
+def pulse_widths(rises, falls, t_start, t_stop):
+    """Width of each pulse that rises and falls inside [t_start, t_stop)."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    widths = []
+    for rise in rises[(rises >= t_start) & (rises < t_stop)]:
+        later = falls[falls > rise]
+        if later.size and later[0] < t_stop:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise ValueError(f"no whole pulse between {t_start:.4g} and {t_stop:.4g} s")
+    return np.array(widths)
+
+
+def delays(cause, effect, t_start, t_stop):
+    """For each cause edge in the window, the time to the first effect edge after it."""
+    cause = np.asarray(cause, dtype=float)
+    effect = np.asarray(effect, dtype=float)
+    out = []
+    for edge in cause[(cause >= t_start) & (cause < t_stop)]:
+        later = effect[effect > edge]
+        if later.size == 0:
+            raise ValueError(f"no effect edge after {edge:.4g} s")
+        out.append(later[0] - edge)
+    if not out:
+        raise ValueError(f"no cause edge between {t_start:.4g} and {t_stop:.4g} s")
+    return np.array(out)
+
+
+def measure_dc(corner):
+    states = dc_states()
+    folder = corner.run("dc", corner.deck("cp currents", dc_deck(corner.vdd, corner.vdd33, corner.netlist.read_text())))
+    w = spice.read_wrdata(folder / "out.txt")
+    names = [f"{kind} k{k} vcp {vcp}" for kind, k, vcp in states]
+    meter = settled(state_readings(w["time"], w["i(vmeter)"], len(states)), SETTLED_ABS, SETTLED_REL, names)
+    supply = -state_readings(w["time"], w["i(vsupply_cp)"], len(states))[:, 0]
+    index = {state: n for n, state in enumerate(states)}
+    up = np.array([[meter[index[("up", k, v)]] for v in CONTROL] for k in CODES])
+    dn = np.array([[-meter[index[("dn", k, v)]] for v in CONTROL] for k in CODES])
+    middle = CONTROL.index(NOMINAL)
+    spice.figure("icp_up_ua", up[0, middle] * 1e6)
+    spice.figure("icp_dn_ua", dn[0, middle] * 1e6)
+    spice.figure("mismatch_max_pct", abs(worst(mismatch_pct(up, dn))))
+    mean = 0.5 * (up + dn)
+    for k in CODES:
+        spice.figure(f"icp_ua_k{k}", mean[k, middle] * 1e6)
+    span = (mean.max(axis=1) - mean.min(axis=1)) / mean[:, middle]
+    spice.figure("icp_span_pct", 100 * span.max())
+    hold = [meter[index[("hold", 0, v)]] for v in HOLD_AT]
+    spice.figure("vcp_hold_v", zero_crossing(HOLD_AT, hold))
+    spice.figure("leak_off_na", 1e9 * max(abs(meter[index[("off", 0, v)]]) for v in LEAK_AT))
+    spice.figure("idd_off_ua", 1e6 * max(supply[index[("off", 0, v)]] for v in LEAK_AT))
+
+
+def measure_transient(corner):
+    deck = transient_deck(corner.vdd, corner.vdd33, corner.netlist.read_text())
+    folder = corner.run("transient", corner.deck("cp detector", deck))
+    w = spice.read_wrdata(folder / "out.txt")
+    t = w["time"]
+    level = corner.vdd / 2
+    pad = edges.crossings(t, w["v(pad_ref)"], REF_HIGH / 2)
+    ref = following(pad, edges.crossings(t, w["v(ref)"], level), PERIOD / 2)
+    fb = edges.crossings(t, w["v(fb)"], level)
+    cycles = len(feedback_delays())
+    if ref.size < cycles + 1 or not np.all(np.isfinite(ref[1:cycles + 1])):
+        raise spice.BenchError(f"reference edges missing: {int(np.isfinite(ref).sum())} of {cycles + 1}")
+    charge = np.concatenate([[np.nan], cycle_charges(t, w["i(vmeter)"], ref[1:cycles + 1])])
+    results = {}
+    for error, first, end in windows():
+        results[error] = np.mean(charge[first:end])
+    for error in ERRORS:
+        spice.figure(f"q_{NAMES[error]}_fc", results[error] * 1e15)
+    gain = (results[10e-12] - results[-10e-12]) / 20e-12
+    spice.figure("gain_ua", gain * 1e6)
+    spice.figure("offset_ps", -results[0.0] / gain * 1e12)
+
+    first, end = windows()[0][1:]
+    t0, t1 = ref[first], ref[end]
+    up_rise = edges.crossings(t, w["v(up)"], level)
+    dn_rise = edges.crossings(t, w["v(dn)"], level)
+    up_fall = edges.crossings(t, w["v(up)"], level, rising=False)
+    dn_fall = edges.crossings(t, w["v(dn)"], level, rising=False)
+    spice.figure("pulse_up_ps", np.mean(pulse_widths(up_rise, up_fall, t0, t1)) * 1e12)
+    spice.figure("pulse_dn_ps", np.mean(pulse_widths(dn_rise, dn_fall, t0, t1)) * 1e12)
+    spice.figure("delay_ref_up_ps", np.mean(delays(ref, up_rise, t0, t1)) * 1e12)
+    spice.figure("delay_fb_dn_ps", np.mean(delays(fb, dn_rise, t0 - PERIOD / 4, t1 - PERIOD / 4)) * 1e12)
+    spice.figure("refbuf_delay_ps", np.mean(delays(pad, ref, t0 - PERIOD / 2, t1 - PERIOD / 2)) * 1e12)
+
+    keep = (t >= t0) & (t <= t1)
+    current = {}
+    for name in ("refbuf", "pfd", "cp"):
+        drawn = power.average_power(t[keep], {name: (corner.vdd, -w[f"i(vsupply_{name})"][keep])})
+        current[name] = drawn / corner.vdd
+        spice.figure(f"idd_{name}_ua", current[name] * 1e6)
+    spice.figure("idd_detector_ua", 1e6 * sum(current.values()))
+
+
+def main():
+    corner = spice.Corner()
+    measure_dc(corner)
+    measure_transient(corner)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,140 @@
+"""ngspice runs for the command benches.
+
+A bench script builds a deck from the corner's header and netlist (given by
+signoff in SIGNOFF_HEADER and SIGNOFF_NETLIST), runs it in batch mode in its
+own folder under SIGNOFF_DIR and reads back the vectors written by wrdata.
+Any ngspice error, a missing output file or a missing environment variable
+raises, so a bench that cannot simulate exits non-zero.
+"""
+
+import os
+import pathlib
+import subprocess
+import concurrent.futures
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PARENTS = {
+    "vco": ROOT / "cells" / "vco.spice",
+    "divider": ROOT / "cells" / "divider.spice",
+    "pll_top": ROOT / "cells" / "pll_top.spice",
+}
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def _need(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run the bench through signoff")
+    return value
+
+
+class Corner:
+    """The corner that signoff runs this bench at."""
+
+    def __init__(self):
+        self.header = pathlib.Path(_need("SIGNOFF_HEADER"))
+        self.netlist = pathlib.Path(_need("SIGNOFF_NETLIST"))
+        self.dir = pathlib.Path(_need("SIGNOFF_DIR"))
+        self.name = _need("SIGNOFF_CORNER")
+        self.vdd = float(_need("SIGNOFF_VDD"))
+        self.vdd33 = float(_need("SIGNOFF_VDD33"))
+        self.temp = float(_need("SIGNOFF_TEMP"))
+        self.coil_q = float(_need("SIGNOFF_COIL_Q"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        self.jobs = max(1, int(os.environ.get("BENCH_JOBS", "1")))
+        pdk = _need("PDK_ROOT")
+        osdi_dir = pathlib.Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+        self.spiceinit = ["set num_threads=1"]
+        for name in OSDI:
+            path = osdi_dir / name
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+            self.spiceinit.append(f"osdi '{path}'")
+
+    def deck(self, title, body, parents=()):
+        """A deck: title line, the corner's models and cells, parents, body."""
+        lines = [title, f".include {self.header}", f".include {self.netlist}"]
+        for parent in parents:
+            lines.append(f".include {PARENTS[parent]}")
+        lines.append(body.strip())
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, text, timeout=1800):
+        """Runs one deck in its own folder; returns that folder."""
+        folder = self.dir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("\n".join(self.spiceinit) + "\n")
+        (folder / "deck.cir").write_text(text)
+        try:
+            done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, timeout=timeout,
+                                  capture_output=True, text=True)
+        except subprocess.TimeoutExpired as exc:
+            raise BenchError(f"{name}: ngspice ran past {timeout} s") from exc
+        log = done.stdout + done.stderr
+        (folder / "ngspice.log").write_text(log)
+        check_log(name, log, done.returncode)
+        return folder
+
+    def run_many(self, jobs):
+        """Runs (name, text) pairs, BENCH_JOBS at a time; returns folders in order."""
+        if self.jobs == 1:
+            return [self.run(name, text) for name, text in jobs]
+        with concurrent.futures.ThreadPoolExecutor(self.jobs) as pool:
+            return list(pool.map(lambda job: self.run(*job), jobs))
+
+
+FATAL = ("error", "timestep too small", "aborted", "no such vector",
+         "could not find a valid modelname", "unknown subckt", "failed!")
+
+
+def check_log(name, log, returncode):
+    if returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {returncode}\n{log[-2000:]}")
+    for line in log.splitlines():
+        low = line.lower()
+        if any(word in low for word in FATAL) and "reference value" not in low:
+            raise BenchError(f"{name}: {line.strip()}")
+
+
+def read_wrdata(path):
+    """Reads a file written by wrdata with wr_singlescale and wr_vecnames set."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    with path.open() as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(names)} names")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def control(analysis, vectors, out="out.txt", extra=""):
+    """A .control block that runs one analysis and writes the vectors."""
+    return "\n".join([
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        analysis,
+        extra,
+        f"wrdata {out} " + " ".join(vectors),
+        ".endc",
+    ])
+
+
+def figure(name, value):
+    """Prints one figure as signoff reads it."""
+    value = float(value)
+    if not np.isfinite(value):
+        raise BenchError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,141 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import outbuf  # noqa: E402
+import spice  # noqa: E402
+import vco  # noqa: E402
+
+
+def write_wave(path, t, columns):
+    names = ["time"] + list(columns)
+    data = np.column_stack([t] + [columns[name] for name in columns])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data)
+
+
+# refer: frequency at the nominal control points from the measured means
+
+def test_refer_undoes_a_control_offset_on_a_straight_line():
+    controls = vco.CONTROL
+    measured = [(v + 0.008, 9.0 + 0.3 * (v + 0.008)) for v in controls]
+    assert vco.refer(measured, controls) == pytest.approx([9.0 + 0.3 * v for v in controls], abs=1e-12)
+
+
+def test_refer_uses_the_nearest_pair_on_a_bent_curve():
+    measured = [(0.3, 1.0), (0.4, 2.0), (0.5, 4.0)]
+    # 0.45 lies between 0.4 and 0.5: 3.0, not the 2.5 of the outer pair
+    assert vco.refer(measured, (0.45,)) == pytest.approx([3.0])
+    # outside the measured range the end segment is extended
+    assert vco.refer(measured, (0.29, 0.51)) == pytest.approx([0.9, 4.2])
+
+
+def test_refer_sorts_its_input():
+    measured = [(0.5, 4.0), (0.3, 1.0), (0.4, 2.0)]
+    assert vco.refer(measured, (0.35,)) == pytest.approx([1.5])
+
+
+# tune: band and control voltage for a target
+
+def bands_like_the_vco():
+    controls = np.array(vco.CONTROL)
+    centre = 10.2 - 0.067 * np.arange(16)
+    return centre[:, None] + 0.28 * (controls[None, :] - 0.6)
+
+
+def test_tune_picks_the_band_and_interpolates_the_control():
+    freq = bands_like_the_vco()
+    code, vctrl = vco.tune(freq, 10.2 - 0.067 * 5 + 0.028)
+    assert code == 5
+    assert vctrl == pytest.approx(0.7, abs=1e-9)
+
+
+def test_tune_takes_the_nearer_of_two_bands_in_either_order():
+    freq = bands_like_the_vco()
+    below = 10.2 - 0.067 * 7 - 0.030
+    above = 10.2 - 0.067 * 7 + 0.030
+    assert vco.tune(freq, below)[0] == 7
+    assert vco.tune(freq, above)[0] == 7
+    assert vco.tune(freq, 10.2 - 0.067 * 7 - 0.040)[0] == 8
+
+
+def test_tune_holds_the_control_inside_the_range():
+    freq = bands_like_the_vco()
+    code, vctrl = vco.tune(freq, 12.0)
+    assert code == 0
+    assert vctrl == pytest.approx(0.9)
+
+
+# frequency: tank edges and the mean control voltage of the window
+
+def test_frequency_of_a_sine_and_its_mean_control(tmp_path):
+    t = np.arange(0, vco.STOP + 1e-12, 1e-12)
+    tank = 0.5 * np.sin(2 * np.pi * 9.8e9 * t)
+    control = 0.6 + 0.01 * np.exp(-t / 2e-9)
+    path = tmp_path / "wave.txt"
+    write_wave(path, t, {"v(tankp)": 2.5 + tank, "v(tankn)": 2.5 - tank, "v(vctrl)": control})
+    freq, mean = vco.frequency(path)
+    assert freq == pytest.approx(9.8e9, rel=1e-6)
+    inside = (t >= vco.SETTLE) & (t <= vco.STOP)
+    assert mean == pytest.approx(control[inside].mean(), abs=2e-4)
+
+
+def test_frequency_fails_on_a_dead_oscillator(tmp_path):
+    t = np.arange(0, vco.STOP + 1e-12, 1e-12)
+    path = tmp_path / "wave.txt"
+    write_wave(path, t, {"v(tankp)": 2.5 + 0 * t, "v(tankn)": 2.5 + 0 * t, "v(vctrl)": 0.6 + 0 * t})
+    with pytest.raises(spice.BenchError):
+        vco.frequency(path)
+
+
+def test_frequency_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(spice.BenchError):
+        vco.frequency(tmp_path / "absent.txt")
+
+
+def test_frequency_fails_while_the_frequency_still_moves(tmp_path):
+    t = np.arange(0, vco.STOP + 1e-12, 1e-12)
+    # 9.8 GHz sweeping up by 100 MHz a nanosecond
+    phase = 2 * np.pi * (9.8e9 * t + 0.5 * 1e17 * t ** 2)
+    path = tmp_path / "wave.txt"
+    write_wave(path, t, {"v(tankp)": 2.5 + np.sin(phase), "v(tankn)": 2.5 - np.sin(phase),
+                         "v(vctrl)": 0.6 + 0 * t})
+    with pytest.raises(spice.BenchError):
+        vco.frequency(path)
+
+
+# harmonic: first-harmonic amplitude of the buffer outputs
+
+def test_harmonic_of_a_sine_with_offset_and_second_harmonic():
+    f = 9.97e9
+    t = np.arange(0, 12 / f, 0.5e-12)
+    v = 3.0 + 0.21 * np.sin(2 * np.pi * f * t + 0.4) + 0.05 * np.sin(4 * np.pi * f * t)
+    assert outbuf.harmonic(t, v, 1 / f, 11 / f, 10) == pytest.approx(0.21, rel=2e-3)
+
+
+def test_harmonic_of_a_square_wave_is_four_over_pi():
+    f = 10e9
+    t = np.linspace(0, 8 / f, 8001)
+    v = np.where((t * f) % 1.0 < 0.5, 0.1, -0.1)
+    assert outbuf.harmonic(t, v, 0.0, 8 / f, 8) == pytest.approx(0.4 / np.pi, rel=1e-2)
+
+
+def test_harmonic_rejects_garbled_input():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError):
+        outbuf.harmonic(t, t[:-1], 0.0, 1e-9, 10)
+    with pytest.raises(ValueError):
+        outbuf.harmonic(t[::-1], t, 0.0, 1e-9, 10)
+    with pytest.raises(ValueError):
+        outbuf.harmonic(t, np.full(t.size, np.nan), 0.0, 1e-9, 10)
+    with pytest.raises(ValueError):
+        outbuf.harmonic(t, t, 0.0, 2e-9, 10)
+    with pytest.raises(ValueError):
+        outbuf.harmonic(t, t, 0.0, 1e-9, 2.5)

@@ -1,0 +1,99 @@
+# Design failures
+
+Each note gives the symptom, its cause and the fix, under the block where it was met.
+
+## Supply and bias (bandgap, bias, ldo)
+
+- bandgap, zero state. Symptom: the first Brokaw cut rested at vbg = 0 over most of a temperature sweep. Cause: no start-up
+  path. Fix: a copy of the core current releases an nmos that pulls the output-stage gate low while the core is off.
+- bandgap, early release. Symptom: vbg stuck near 0.55 V after enable. Cause: the release threshold (0.5 uA) was below the
+  sub-threshold current of the wide mirror copy with the core almost off. Fix: threshold raised to about 2 uA.
+- bandgap, start-up limit cycle. Symptom: vbg swung 0.6 to 2.3 V with a 100 ns period after enable. Cause: the kick
+  overshot, Q1's collector fell below its base and the Miller capacitor from x to vbg slewed the loop back into the
+  off state, where the start-up kicked again. Fix: the dominant pole moved to a 5 pF capacitor from x to vdd33; the
+  same change took the 10 MHz supply rejection of vbg from +6 dB to -19 dB.
+- bias, buffer offset. Symptom: vb_cml sat 27 mV above its reference. Cause: the npn follower ran at Vce 2.3 V, where
+  avalanche reverses the base current of npn13G2 (it reverses above about 1.9 V at typical); the buffer had to sink it.
+  Fix: nmos source followers on vb_cml and vb_vco, and the reference followers' collectors on a pmos diode near 2.2 V.
+  Unit tails in other blocks that run above about 1.9 V source base current into vb_cml and vb_vco.
+- bias, replica density. Symptom: a replica at a tenth of the unit-tail current gave 175 uA in the unit, not 250.
+  Cause: its Vbe is VT ln 10 low. Fix: two followers at equal current, one and ten emitters, add VT ln 10 back.
+- ldo, supply rejection. Symptom: ripple gain of +6 dB at 10 MHz in the first cut. Cause: vbg and the cascode gate
+  (biased through a resistor from vdd33) carried the ripple into the error amplifier. Fix: RC filters on the
+  reference (0.25 us) and on the cascode gate, cascode on both sides of the pair (it also removed a 12 mV offset).
+- all three, operating point. Symptom: Newton and gmin stepping failed, with NaN in the self-heating nodes of the HBTs
+  and rppd. Cause: high-gain loops started from a zero guess. Fix: .nodeset hints inside each cell; a cold start with
+  uic has to set those nodes to zero with .ic, as benches/supply.py does.
+- ldo, current when disabled. Symptom: 22 to 33 uA from vdd33 with en = 0. Cause: the bias resistor fed the diode
+  stack into the pull-down that held the tail off. Fix: a pmos switch above the resistor opens the path.
+- ldo, cold start from an instant supply. Symptom: vreg jumped to vdd33 before enable, then dipped to 0.9 V when the
+  vco tail came on. Cause: the deck started with vdd33 already up and the gate at 0 V, so the 8 pF gate capacitor
+  began charged; no real supply does this. Fix: the start-up deck ramps vdd33 from zero with every capacitor empty.
+- ldo, supply rejection at fast. Symptom: 20 dB at 10 MHz, with a peak in the ripple gain there. Cause: a 15 pF gate
+  capacitor and a weak cascode put the second loop pole near 9 MHz. Fix: gate capacitor 8 pF, tail 90 uA, wider
+  cascodes, 15 pF compensation: 30 dB at fast, 24 dB at slow.
+- bandgap, slow start. Symptom: 2.05 us from enable to vreg within 1% at slow. Cause: a weak start-up kick let vbg
+  overshoot and decay through the ldo's reference filter. Fix: a stronger kick; 1.5 us at slow.
+
+## Oscillator (vco_core, vco_bank, vco_varactor, outbuf, divbuf)
+
+- vco, band plan over corners. Symptom: with a fixed MIM capacitor across the tank the bands moved 4 to 5% between
+  slow and fast, so the fast corner no longer reached 9.55 GHz. Cause: about 60% of the tank was MIM, which moves 10%
+  with the capacitor corner, and the HBT junctions move the same way. Fix: the fixed part is an inversion-mode hv nmos
+  capacitor behind a MIM capacitor twice its size; the thick oxide moves the other way at slow, and the corner shift
+  fell to about 1.5% (code 0) and 2.5% (code 15).
+- vco, lossy MOS capacitors. Symptom: a 50 um wide hv nmos capacitor showed a Q near 1 at 10 GHz. Cause: the kit's hv
+  model carries a fixed gate resistance of about 35 ohm per instance, whatever the width. Fix: tank MOS devices are
+  1 to 2 um units in parallel with m=, which divides that resistance (Q 60 to 95 in inversion).
+- vco_core, tail current. Symptom: 10% (typical) and 22% (slow) less tail current than 20 units with a 2 kohm, 80 pF
+  noise filter. Cause: the 5 mA tail's base current (beta near 300 at 105 C) flowing through the filter resistor.
+  Fix: 1 kohm and 160 pF, the capacitor a thin-oxide mos capacitor to keep its area near 13000 um2.
+- vco bench, repeated transients. Symptom: the second of two identical points in one ngspice run read 54 MHz higher.
+  Cause: a transient after a transient in the same run did not start from a fresh operating point. Fix: reset before
+  each point.
+- vco bench, start-up kick. Symptom: frequencies 1 to 5 MHz off that decayed over tens of nanoseconds, and 90 MHz off
+  with a large kick. Cause: initial conditions on inner nodes with slow bias networks left offsets there; a 1.3 V
+  current kick pulled vctrl down 60 mV through the varactors' nonlinear charge. Fix: a 2 mA, 40 ps current pulse
+  across the tank, and each frequency referred to the control voltage averaged over its own counting window.
+- vco_varactor, gain flatness. Symptom: kvco ratio 1.55 in a band with taps 1.2, 1.45, 1.7 V. Cause: the large gate
+  swing widens each slice's curve, so closely spaced slices add to a hump. Fix: taps 0.8, 1.35, 1.9 V and the outer
+  slices larger (12, 10, 12 units): ratio 1.1 to 1.3 over corners.
+- divbuf, output level. Symptom: clock inputs of the first CML cell 0.75 V above their level. Cause: that cell's clock
+  pairs sit two vbe below its top level. Fix: AC-coupled outputs biased from a two-diode string that tracks vbe.
+- outbuf, bias at slow. Symptom: the tail at Vce 0.27 V at slow. Cause: the 40 uA ladder sagged under the pair's
+  base current. Fix: 120 uA ladder.
+- vco, operating point at slow. Symptom: a singular matrix on the first Newton pass. Cause: a zero guess for the
+  tail and buffer nodes. Fix: .nodeset hints in vco_core, outbuf and divbuf.
+- vco bench, operating point at slow. Symptom: "DC solution failed" at the slow corner with the regulator, bias and
+  vco together, for some band codes, also at 27 C with the slow models; each part converges alone, the regulator
+  also with a 500 ohm load. A 100 Mohm shunt on every node (ngspice rshunt) let some bands converge but not all, and
+  gmin stepping prints "singular matrix" on the way, which the bench library treats as fatal. Open: the slow corner
+  of the vco bench does not run yet.
+
+## Detector and pump (refbuf, pfd, cp, lpf)
+
+- cp, wide single fingers. Symptom: the first pump gave 22 uA of up current where 185 uA was expected. Cause: a
+  40 um single-finger sg13_lv_pmos carried a fifth of the current of four 10 um ones in the kit's PSP model (it falls
+  beyond about 15 um a finger), and narrow nmos fingers carry less current per micron than wide ones. Fix: every
+  pump and mirror device is built of equal fingers of 0.6 to 4 um with ng, and ratios are finger counts.
+- cp, amplifier range. Symptom: up and down currents 8 to 19% apart at vcp 0.9 V, vdd 1.14 V, 105 C. Cause: the
+  symmetrical OTA's diode loads left the nmos input pair in triode at a 0.9 V common mode; the replica sat 50 to
+  140 mV below vcp. Fix: a folded cascode with pmos current sources (pair drains near vdd - 0.15 V): 1.0% worst.
+- cp, charge at each cascode turn-on. Symptom: 6.5 fC net charge a cycle at zero phase error (38 ps of static
+  phase offset against a 25 ps lock row). Cause: with the steering pair at the sources, the output cascode turned off
+  between pulses and its source node collapsed and recovered through vcp. Fix: source and cascode stay on and the
+  steering pair sits after the cascode, dumping into a node held at vcp by a unity follower.
+- pfd, driver skew. Symptom: 7 to 9 fC net charge at zero phase error with the steering pump, unchanged by the
+  crossing point of up and upb. Cause: one output of each pair came through a pass gate and edges 70 to 85 ps long,
+  the other through an inverter in 20 ps; the pmos and nmos switches turn at different points of those edges. Fix:
+  every pump gate driven by an inverter of the same size, one pair path through a pass gate from the nand state node
+  and the other through an inverter, with the out switch of the up side on the two-inverter path and of the down
+  side on the pass-gate path: under 0.9 fC at every corner and vcp.
+- cp, replica loop ringing. Symptom: 11 dB peaking at 63 MHz in the replica's response to vcp and a 20 mV step
+  ringing for 40 ns. Cause: two integrators (amplifier output and replica node) with the zero of a 5k, 0.6 pF network
+  above the crossing. Fix: 10k with 3 pF and 1 pF on the replica node: under 1.7 dB peaking at every corner.
+- pfd and cp bench, breakpoints. Symptom: "timestep too small" at a reference edge with tran 1p. Cause: coincident
+  pulse breakpoints of the reference and feedback sources with a 1 ps step. Fix: tran 2p with a 4 ps maximum step.
+- cp bench, operating point. Symptom: Newton failed for some pump states at the fast corner with the bias block in
+  the deck. Cause: the bias block's high-gain loops. Fix: pump currents come from a cold-start transient that visits
+  every state; the detector transient's operating point starts from the bias nodes read at the end of that run.
