@@ -9,7 +9,9 @@ and 0.9 V for each band count k = 2*b3 + b2, then hold at two vcp values (the
 hold voltage is where the line through them crosses zero current), then en = 0
 on the bias and the pump (current into vcp at 0.3 and 0.9 V). vcp is held by a
 voltage source behind a 1 ohm meter. Each state is read over its last 100 ns
-and must agree with the 100 ns before.
+and must agree with the 100 ns before. icp_up_ua and icp_dn_ua are taken at
+band count 0 and vcp 0.6 V, icp_ua_k0..k3 are the mean of up and down at
+0.6 V, and mismatch_max_pct is the worst over every code and vcp.
 
 Detector and pump: after the bias has settled, the reference comes as the chip
 sees it (0 to 1.2 V, 100 ps edges, 50 ohm, 0.5 pF pad) through refbuf, which
@@ -59,7 +61,7 @@ MEASURED_CYCLES = 2
 ERRORS = (0.0, 10e-12, -10e-12, 100e-12, -100e-12)
 NAMES = {0.0: "zero", 10e-12: "p10", -10e-12: "m10", 100e-12: "p100", -100e-12: "m100"}
 COARSE = 1e-9
-GRID = 2e-12
+GRID = 20e-12
 
 
 BIAS = {"xbandgap": ("bandgap", ("vdd33", "0", "en", "vbg")),
@@ -276,7 +278,8 @@ def transient_deck(vdd, vdd33, netlist):
     """Cold start, then the clocked detector and pump at vcp 0.6 V, band count 0.
 
     The bias settles on 1 ns steps; from just before the first clock edge a
-    silent pulse source puts a breakpoint every 2 ps, which holds the step there."""
+    1 mV grid source into its own resistor puts a breakpoint every GRID, which
+    holds the step there."""
     offsets = feedback_delays()
     offsets.append(offsets[-1])
     stop = FIRST_EDGE + (len(offsets) - 0.5) * PERIOD
@@ -285,7 +288,7 @@ def transient_deck(vdd, vdd33, netlist):
         supplies(vdd, vdd33, pwl_text(enable_points(vdd))), cold_start(netlist),
         f"vsupply_refbuf vdd_refbuf 0 pwl(0 0 {RAMP:g} {vdd:g})",
         f"vsupply_pfd vdd_pfd 0 pwl(0 0 {RAMP:g} {vdd:g})",
-        f"vgrid grid 0 pulse(0 0 {fine:g} {GRID:g} {GRID:g} 0 {2 * GRID:g})",
+        f"vgrid grid 0 pwl(0 0 {grid_points(fine, stop)})",
         "rgrid grid 0 1k",
         f"vsource_ref source_ref 0 pwl({square_pwl([0.0] * len(offsets), REF_HIGH)})",
         "rsource_ref source_ref pad_ref 50",
@@ -305,6 +308,12 @@ def transient_deck(vdd, vdd33, netlist):
                       ["v(pad_ref)", "v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vmeter)",
                        "i(vsupply_refbuf)", "i(vsupply_pfd)", "i(vsupply_cp)"]),
     ])
+
+
+def grid_points(start, stop):
+    """PWL body toggling 0 and 1 mV every GRID from start: each point is a breakpoint."""
+    count = int((stop - start) / GRID) + 1
+    return " ".join(f"{(start + n * GRID) * 1e12:.1f}p {(n % 2) * 1e-3:g}" for n in range(count))
 
 
 def cycle_charges(t, i, starts):

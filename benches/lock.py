@@ -24,11 +24,20 @@ F_REF = 320e6
 T_REF = 1 / F_REF
 N_DIV = 31
 PHASE_STEP = 100e-12
-T_CLOSE = 40e-9
-T_SETTLE = float(os.environ.get("LOCK_SETTLE_NS", "250")) * 1e-9
+T_CLOSE = 16e-9
+T_SETTLE = float(os.environ.get("LOCK_SETTLE_NS", "180")) * 1e-9
 REF_DELAY = 0.5e-9
 HELD_CYCLES = 50
-STEP = 2e-12
+# 25 steps a cycle at 10 GHz: the whole loop costs about 28 ms a step, so 2 ps steps
+# would take over 80 minutes; the preset search runs the vco at the same step, so
+# the trapezoidal rule's frequency error is common to the preset and the loop
+STEP = 4e-12
+# divider nodes that close a loop at dc (modulus return, tspc state) and the bias
+# outputs: pinned for the operating point only, released at the first time point
+DIVIDER_START = ("quarter", "modulus_back", "eighth", "modulus_third")
+
+
+SUPPLY = {}
 
 
 def top_deck(corner, preset, ref_delay, t_close, t_stop, out):
@@ -37,7 +46,8 @@ def top_deck(corner, preset, ref_delay, t_close, t_stop, out):
     bits = [(code >> k) & 1 for k in range(4)]
     level = {1: "{vdd}", 0: "0"}
     ic = f".ic v(xtop.vcp)={vctrl:.6f} v(xtop.vctrl)={vctrl:.6f}"
-    ic += "".join(f" v(xtop.xlpf.{node})={vctrl:.6f}" for node in lpf_nodes())
+    ic += "".join(f" v(xtop.{name})={value:.6f}" for name, value in SUPPLY.items())
+    ic += "".join(f" v(xtop.xdivider.{node})=0" for node in DIVIDER_START) + " v(xtop.fb)=0 v(xtop.fb_div4)=0 v(xtop.clk80)=0"
     body = f"""
 vsupply33 vdd33 0 {{vdd33}}
 vsupply vdd 0 {{vdd}}
@@ -47,29 +57,19 @@ vrefsrc refsrc 0 pulse(0 1.2 {ref_delay:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e}
 rrefsrc refsrc ref_in 50
 cpad ref_in 0 0.5p
 
-* static controls through their drivers' output resistance
-ven enable 0 {{vdd}}
-ren enable en 1k
-vn31 n31src 0 {level[N_DIV - 30]}
-rn31 n31src n31 1k
-vb0 b0src 0 {level[bits[0]]}
-rb0 b0src b0 1k
-vb1 b1src 0 {level[bits[1]]}
-rb1 b1src b1 1k
-vb2 b2src 0 {level[bits[2]]}
-rb2 b2src b2 1k
-vb3 b3src 0 {level[bits[3]]}
-rb3 b3src b3 1k
-vhold holdsrc 0 0
-rhold holdsrc hold 1k
-vcpen cpensrc 0 pulse(0 {{vdd}} {t_close:.6e} 100p 100p 1 2)
-rcpen cpensrc cp_en 1k
+* static controls
+ven en 0 {{vdd}}
+vn31 n31 0 {level[N_DIV - 30]}
+vb0 b0 0 {level[bits[0]]}
+vb1 b1 0 {level[bits[1]]}
+vb2 b2 0 {level[bits[2]]}
+vb3 b3 0 {level[bits[3]]}
+vhold hold 0 0
+vcpen cp_en 0 pulse(0 {{vdd}} {t_close:.6e} 100p 100p 1 2)
 
 xtop vdd33 vdd 0 ref_in en n31 b0 b1 b2 b3 hold cp_en outp outn fb_div4 clk80 pll_top
 cload_p outp 0 100f
 cload_n outn 0 100f
-cload_fb4 fb_div4 0 5f
-cload_clk80 clk80 0 5f
 
 * start-up kick of the tank, open after 50 ps
 ikick xtop.tankp xtop.tankn pwl(0 0 5p 1m 45p 1m 50p 0)
@@ -147,7 +147,11 @@ def main():
     started = time.time()
     target = N_DIV * F_REF
 
-    # band and control voltage from this corner's vco sweep
+    SUPPLY.update(spice.supply_point(corner))
+    vco_bench.PINS.update(SUPPLY)
+
+    # band and control voltage from this corner's vco sweep, at the loop's time step
+    vco_bench.STEP = STEP
     code, vctrl, kvco = preset_for(corner, target)
 
     # the loaded loop runs a little apart from the vco bench: trim vctrl once, open loop

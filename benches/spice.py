@@ -138,3 +138,31 @@ def figure(name, value):
     if not np.isfinite(value):
         raise BenchError(f"{name} is not a number")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def supply_point(corner):
+    """Operating point of bandgap, bias and regulator alone, with the pump's reference diode.
+
+    Benches that load these blocks with many bases pin vbg, vb_cml and vb_vco to these
+    values for their own operating point (.ic, released at the first time point): the
+    loaded bias loop does not converge from ngspice's own first guess."""
+    body = """
+vsupply33 vdd33 0 {vdd33}
+vsupply vdd 0 {vdd}
+xbandgap vdd33 0 vdd vbg bandgap
+xbias vdd33 0 vbg vdd icp_ref vb_cml vb_vco bias
+xldo vdd33 0 vbg vdd vreg ldo
+xpumpref icp_ref icp_ref vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xload vreg 0 0 rppd w=1u l=1.8u
+"""
+    control = "\n".join([".control", "op", "echo vbg $&v(vbg) > supply.txt",
+                         "echo vb_cml $&v(vb_cml) >> supply.txt", "echo vb_vco $&v(vb_vco) >> supply.txt",
+                         ".endc"])
+    folder = corner.run("supply_point", corner.deck("supply operating point", body + control))
+    values = {}
+    for line in (folder / "supply.txt").read_text().splitlines():
+        name, value = line.split()
+        values[name] = float(value)
+    if set(values) != {"vbg", "vb_cml", "vb_vco"} or not 0.9 < values["vbg"] < 1.5:
+        raise BenchError(f"supply operating point: {values}")
+    return values

@@ -62,6 +62,10 @@ xcfilter vctrl 0 cap_cmim w=18.2u l=18.2u
 """
 
 
+# bias outputs for the operating point, from spice.supply_point at this corner
+PINS = {}
+
+
 def bits(code):
     return "\n".join(f"vb{k} b{k} 0 {{{'vdd' if (code >> k) & 1 else 0}}}" for k in range(4))
 
@@ -89,6 +93,7 @@ def deck(corner, code, controls, vectors=("v(tankp)", "v(tankn)", "v(vctrl)")):
         "xvco vreg 0 vctrl b0 b1 b2 b3 vb_vco tankp tankn vco",
         loads(),
         "ikick tankp tankn pwl(0 0 5p 2m 45p 2m 50p 0)",
+        ".ic " + " ".join(f"v({name})={value:.6f}" for name, value in PINS.items()) if PINS else "",
         ".option klu",
         "\n".join(lines),
     ])
@@ -170,6 +175,7 @@ def tune(freq, target_ghz, controls=CONTROL):
 
 def main():
     corner = spice.Corner()
+    PINS.update(spice.supply_point(corner))
     freq = sweep(corner)
     table = bands.band_table(freq, CONTROL)
     with open(corner.dir / "vco_table.csv", "w", newline="") as handle:

@@ -82,7 +82,7 @@ xdump_c dump vss cap_cmim w=30u l=30u ; 1.35 pF: holds the dump node between pul
 
 * hold: vcp to vdd/2 through 4k + 4k
 xpark_top park_high park_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpark_upper park_high vcp vss rppd w=1u l=15.3u b=0 ; 4k: c1 settles in about 0.6 us
+xpark_upper park_high vcp vss rppd w=1u l=15.3u b=0 ; 4k: with r1, c1 charges in 0.56 us (time constant)
 xpark_lower vcp park_low vss rppd w=1u l=15.3u b=0 ; 4k
 xpark_bottom park_low hold vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -56,19 +56,23 @@ xreference_n fourth_n reference vss rppd w=0.5u l=19u
 xreference_filter reference vss cap_cmim w=5u l=5u ; 37 fF, 370 ps
 * static followers to the middle level for p and its threshold
 xp_follower vdd33 p p_middle vss npn13G2 Nx=1
-xp_sink p_middle vb_cml p_sink vss npn13G2 Nx=1
+xp_drop p_middle p_sink_collector vss rppd w=0.5u l=48u ; 25k, keeps vce under 1.9 V
+xp_sink p_sink_collector vb_cml p_sink vss npn13G2 Nx=1
 xp_sink_degeneration p_sink vss vss rppd w=1u l=30u ; about 30 uA, static
 xp_filter p_middle vss cap_cmim w=4u l=4u ; 24 fF against kickback
 xreference_follower vdd33 reference reference_middle vss npn13G2 Nx=1
-xreference_sink reference_middle vb_cml reference_sink vss npn13G2 Nx=1
+xreference_drop reference_middle reference_sink_collector vss rppd w=0.5u l=48u ; 25k, keeps vce under 1.9 V
+xreference_sink reference_sink_collector vb_cml reference_sink vss npn13G2 Nx=1
 xreference_sink_degeneration reference_sink vss vss rppd w=1u l=30u ; about 30 uA, static
 xreference_middle_filter reference_middle vss cap_cmim w=4u l=4u ; 24 fF against kickback
 * followers: second latch to the middle level, then to the clock level out
 xmiddle_follower_p vdd33 second_p second_middle_p vss npn13G2 Nx=1
-xmiddle_sink_p second_middle_p vb_cml middle_sink_p vss npn13G2 Nx=1 ; one unit
+xmiddle_drop_p second_middle_p middle_collector_p vss rppd w=1u l=11.4u ; 3k, keeps vce under 1.9 V
+xmiddle_sink_p middle_collector_p vb_cml middle_sink_p vss npn13G2 Nx=1 ; one unit
 xmiddle_sink_degeneration_p middle_sink_p vss vss rppd w=1u l=2u
 xmiddle_follower_n vdd33 second_n second_middle_n vss npn13G2 Nx=1
-xmiddle_sink_n second_middle_n vb_cml middle_sink_n vss npn13G2 Nx=1 ; one unit
+xmiddle_drop_n second_middle_n middle_collector_n vss rppd w=1u l=11.4u
+xmiddle_sink_n middle_collector_n vb_cml middle_sink_n vss npn13G2 Nx=1 ; one unit
 xmiddle_sink_degeneration_n middle_sink_n vss vss rppd w=1u l=2u
 xout_follower_p vdd33 second_middle_p op vss npn13G2 Nx=1
 xout_sink_p op vb_cml out_sink_p vss npn13G2 Nx=1 ; one unit, drives next clock

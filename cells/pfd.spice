@@ -27,8 +27,8 @@ xup_drive_n up_early up_state_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.
 xup_drive_p up_early up_state_n vdd vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xup_hold_n upb up_early vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pump switch gates, about 15 fF
 xup_hold_p upb up_early vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xup_pass_n up_state_n vdd up_late vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; delay of one inverter: sets the skew to the hold path
-xup_pass_p up_state_n vss up_late vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xup_pass_n up_state_n vdd up_late vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; delay of one inverter: sets the skew to the hold path
+xup_pass_p up_state_n vss up_late vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 xup_out_n up up_late vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as the hold inverter
 xup_out_p up up_late vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
@@ -59,8 +59,8 @@ xdn_drive_n dn_early dn_state_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.
 xdn_drive_p dn_early dn_state_n vdd vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xdn_hold_n dnb dn_early vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pump switch gates, about 15 fF
 xdn_hold_p dnb dn_early vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xdn_pass_n dn_state_n vdd dn_late vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; delay of one inverter: sets the skew to the hold path
-xdn_pass_p dn_state_n vss dn_late vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdn_pass_n dn_state_n vdd dn_late vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; delay of one inverter: sets the skew to the hold path
+xdn_pass_p dn_state_n vss dn_late vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 xdn_out_n dn dn_late vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as the hold inverter
 xdn_out_p dn dn_late vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
@@ -84,7 +84,7 @@ cw_dn_block dn_block vss 2f
 cw_dn_state_n dn_state_n vss 2f
 cw_dn_early dn_early vss 2f
 cw_dn_late dn_late vss 2f
-cw_reset_n reset_n vss 3f ; six gate inputs
+cw_reset_n reset_n vss 3f ; eight gate inputs
 cw_up up vss 5f ; route to the pump, about 50 um
 cw_upb upb vss 5f ; route to the pump, about 50 um
 cw_dn dn vss 5f ; route to the pump, about 50 um

@@ -161,3 +161,10 @@ def test_states_visit_every_pump_point_and_end_disabled():
     assert cp.levels(("off", 0, 0.3), 1.2)["en"] == 0.0
     assert cp.levels(("up", 3, 0.9), 1.2) == {"up": 1.2, "upb": 0.0, "dn": 0.0, "dnb": 1.2, "b2": 1.2,
                                              "b3": 1.2, "hold": 0.0, "en": 1.2, "meter": 0.9}
+
+
+def test_grid_points_step_by_grid_and_toggle():
+    words = cp.grid_points(1e-9, 1e-9 + 3 * cp.GRID).split()
+    times = [float(word[:-1]) * 1e-12 for word in words[0::2]]
+    assert np.diff(times) == pytest.approx([cp.GRID] * 3)
+    assert [float(v) for v in words[1::2]] == [0.0, 1e-3, 0.0, 1e-3]

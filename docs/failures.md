@@ -88,7 +88,7 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   the other through an inverter in 20 ps; the pmos and nmos switches turn at different points of those edges. Fix:
   every pump gate driven by an inverter of the same size, one pair path through a pass gate from the nand state node
   and the other through an inverter, with the out switch of the up side on the two-inverter path and of the down
-  side on the pass-gate path: under 0.9 fC at every corner and vcp.
+  side on the pass-gate path: under 0.9 fC at typical, slow and fast (cp bench).
 - cp, replica loop ringing. Symptom: 11 dB peaking at 63 MHz in the replica's response to vcp and a 20 mV step
   ringing for 40 ns. Cause: two integrators (amplifier output and replica node) with the zero of a 5k, 0.6 pF network
   above the crossing. Fix: 10k with 3 pF and 1 pF on the replica node: under 1.7 dB peaking at every corner.
@@ -96,4 +96,28 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   pulse breakpoints of the reference and feedback sources with a 1 ps step. Fix: tran 2p with a 4 ps maximum step.
 - cp bench, operating point. Symptom: Newton failed for some pump states at the fast corner with the bias block in
   the deck. Cause: the bias block's high-gain loops. Fix: pump currents come from a cold-start transient that visits
-  every state; the detector transient's operating point starts from the bias nodes read at the end of that run.
+  every state, and the detector transient starts cold too, with a 20 ps breakpoint grid once the clocks start.
+- pfd, slow-cold crossing. Symptom: 3.2 fC at zero phase error (16 ps static offset) at ss, -40 C, 1.14 V, against
+  1.3 fC or less at the three corners. Cause: the pass gate slows faster than an inverter at low supply and low
+  temperature. Fix: pass gates 0.6 to 0.7 um, which spreads the offset over the crossings: -10 ps at ss -40 C,
+  -6 and -7 ps at tt and ff at 105 C, 1.14 V, and within 4.5 ps at typical, slow and fast. Left as it is.
+
+## Whole loop (pll_top, lock bench)
+
+- whole loop, operating point. Symptom: the operating point of the whole transistor loop fails (gmin and source
+  stepping, then ngspice's transient operating point, all end in "timestep too small"), although every block and
+  the loop without its divider converge. Whether a deck converges turns on the order of the cells in the netlist and
+  on millivolts in the values held for it. Cause: the CML divider's latches, followers and modulus return, loaded on
+  one vb_cml, have no well-conditioned first guess. Pinning the divider's loop nodes with .ic, nodesets taken from
+  converged parts, a 1e10 ohm shunt on every node, KLU, a uic start from a converged partial state and a
+  pseudo-transient operating point did not make it converge with the netlist that signoff writes. Fix: not made
+  yet; the lock row stays pending.
+- whole loop, vb_cml at 1.3 V. Symptom: in a whole-loop transient whose operating point was forced with vb_cml held
+  at 0.9 V, vb_cml rose to 1.3 V after release and stayed there, while the divider still divided by 31. Cause: the
+  divider's follower sinks run their npn13G2 at a Vce near 2.3 V, where the base current reverses, and their sum
+  exceeds the 45 uA that the vb_cml follower's resistor can sink. Fix: not made yet (a stronger sink on vb_cml, or
+  follower sinks kept under about 1.9 V of Vce); it is listed with the lock row.
+- whole loop, simulation time. Symptom: 28 ms a time step for the whole loop with 2 ps steps (1529 steps of 3 ns in
+  43 s), so the 0.35 us lock run would take about 80 minutes. Cause: about 700 kit devices (PSP, VBIC with
+  self-heating and r3_cmc), 60% of the time in the divider chain. Fix: 4 ps steps for the lock run, with the preset
+  search at the same step; still about 45 minutes, over the 30-minute budget of a corner.
