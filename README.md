@@ -71,8 +71,10 @@ Two commands do all the set-up and the work:
 | `make lock` | installs the Python packages, then runs the whole transistor loop at typical (bench `lock`) and prints its figures |
 | `make test` | installs the Python packages, then runs the tests of the measurement code and the loop model |
 
-`make vco CORNER=slow` and `make div CORNER=fast` run one bench at one corner; `make signoff` runs every bench at
-every corner.
+`make vco CORNER=slow` runs one bench at one corner; `make signoff` runs every bench at every corner. CI
+(`.ci/run`) runs `make test` and then `signoff run signoff/mbato_synth.toml` whole, and prints `signoff/pending`;
+on 2026-12-20 a run on a fresh clone with an empty HOME took 24 minutes on 8 cores and ended SIGNOFF OPEN, with the
+planted bank fault caught.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, and ngspice 45 with the IHP
 SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` verdict of SIGNOFF PASS is signed off. What is not met yet is
