@@ -15,10 +15,10 @@ xfirst_n sharp amplified vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p p
 xfirst_p sharp amplified vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xsecond_n out sharp vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; drives the clock of a 2/3 cell
 xsecond_p out sharp vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-cw_low_p low_p vss 2f
-cw_low_n low_n vss 2f
-cw_common common vss 1f
-cw_diode diode vss 1f
-cw_amplified amplified vss 1f
-cw_sharp sharp vss 1f
+cw_low_p low_p vss 2f ; local node
+cw_low_n low_n vss 2f ; local node
+cw_common common vss 1f ; local node
+cw_diode diode vss 1f ; local node
+cw_amplified amplified vss 1f ; local node
+cw_sharp sharp vss 1f ; local node
 .ends cml2cmos

@@ -1,15 +1,16 @@
 .subckt cmos2cml vdd33 vdd vss in outp outn vb_cml
+* vb_cml is not used: the tail is vdd less vbe over a kit resistor, which needs no headroom
 * the input on one base, its complement on the other: one gate delay
-xinvert_n in_n in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives one base fast
-xinvert_p in_n in vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; high threshold, balances the edges
+xinvert_n in_n in vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; drives one base fast
+xinvert_p in_n in vdd vdd sg13_lv_pmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; high threshold, balances the edges
 * pair: the high base sets the emitters at vdd less vbe, about 0.38 V at every corner
 xpair_p outn in common vss npn13G2 Nx=1
 xpair_n outp in_n common vss npn13G2 Nx=1
-xtail common vss vss rppd w=1u l=5.65u ; 1.5k, about 250 uA
-xload_p vdd33 outp vss rppd w=1u l=4.48u ; 1.2k, 0.3 V swing
-xload_n vdd33 outn vss rppd w=1u l=4.48u
-cw_in_n in_n vss 2f
-cw_common common vss 1f
-cw_outp outp vss 2f
-cw_outn outn vss 2f
+xtail common vss vss rppd w=1u l=4.65u ; 1.24k, about 300 uA
+xload_p vdd33 outp vss rppd w=1u l=3.71u ; 1k, 0.3 V swing
+xload_n vdd33 outn vss rppd w=1u l=3.71u
+cw_in_n in_n vss 2f ; local node
+cw_common common vss 1f ; local node
+cw_outp outp vss 2f ; local node
+cw_outn outn vss 2f ; local node
 .ends cmos2cml

@@ -27,8 +27,8 @@ xmodulus_second_clock modulus_foot ck vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p
 xmodulus_third_p mo_n modulus_second vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmodulus_third_clock mo_n ck modulus_tail vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmodulus_third_n modulus_tail modulus_second vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmo_n mo mo_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the next input
-xmo_p mo mo_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmo_n mo mo_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sharp edge into cmos2cml
+xmo_p mo mo_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * swallow flip-flop, rising edge: swallow = mo and p
 xswallow_first_mo swallow_upper mo vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; nand pull-up
 xswallow_first_p swallow_upper p vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -43,13 +43,13 @@ xswallow_third_clock swallow_n ck swallow_tail vss sg13_lv_nmos w=1u l=0.13u as=
 xswallow_third_n swallow_tail swallow_second vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xswallow_n swallow swallow_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; two gate loads
 xswallow_p swallow swallow_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-cw_ck ck vss 2f
-cw_o o vss 2f
-cw_state state vss 1f
-cw_state_n state_n vss 1f
-cw_mo mo vss 2f
-cw_modulus_first modulus_first vss 1f
-cw_mo_n mo_n vss 1f
-cw_swallow swallow vss 1f
-cw_prescale_second prescale_second vss 1f
+cw_ck ck vss 2f ; local node
+cw_o o vss 2f ; local node
+cw_state state vss 1f ; local node
+cw_state_n state_n vss 1f ; local node
+cw_mo mo vss 2f ; local node
+cw_modulus_first modulus_first vss 1f ; local node
+cw_mo_n mo_n vss 1f ; local node
+cw_swallow swallow vss 1f ; local node
+cw_prescale_second prescale_second vss 1f ; local node
 .ends div23_tspc

@@ -23,7 +23,7 @@ xsecond_third_clock second_n half second_tail vss sg13_lv_nmos w=0.5u l=0.13u as
 xsecond_third_n second_tail second_second vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xout_n out second_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic load
 xout_p out second_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cw_first_n first_n vss 1f
-cw_half half vss 1f
-cw_second_n second_n vss 1f
+cw_first_n first_n vss 1f ; local node
+cw_half half vss 1f ; local node
+cw_second_n second_n vss 1f ; local node
 .ends div4

@@ -121,3 +121,32 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   43 s), so the 0.35 us lock run would take about 80 minutes. Cause: about 700 kit devices (PSP, VBIC with
   self-heating and r3_cmc), 60% of the time in the divider chain. Fix: 4 ps steps for the lock run, with the preset
   search at the same step; still about 45 minutes, over the 30-minute budget of a corner.
+
+## Divider (div23_cml, cml2cmos, cmos2cml, div23_tspc, div4, divider, div bench)
+
+- div23_tspc, modulus latch. Symptom: cells 3 and 4 divided by 8 or 6 instead of 7 at 2.75 GHz at slow, and at
+  typical. Cause: the Vaucher cell's modulus latch (open while the clock is low) needs the prescaler output settled
+  inside the high phase; the TSPC clock-to-output is 150 to 215 ps at slow against a 182 ps half period, so the
+  latch passed a stale output and the swallow lasted two cycles. Fix: every register on the rising edge, with
+  mo = mi and the prescaler's next state (its first stage), so each path has a whole period; the prescaler's
+  last stage drives only the loop and a two-inverter buffer drives the next clock. Toggles to 3.0 GHz at slow.
+- cmos2cml, switch pair. Symptom: 150 ps from the cmos input to the CML output at slow, 60 ps wanted. Cause: thin
+  nmos switches on the unit tail under npn cascodes; while both gates crossed, the tail's collector fell to 0.1 V
+  and the npn saturated. Fix: an npn pair whose bases take the input and its inverse at full 1.2 V swing, with a
+  resistor tail (its emitters sit at vdd less vbe, about 0.38 V at every corner): 50 ps at typical.
+- cml2cmos, swing at slow. Symptom: at 2.6 GHz and slow the output reached 0.23 to 1.2 V with a 72% duty cycle.
+  Cause: a 100 uA mirror amplifier and three inverters; a fanout-4 inverter takes 88 ps at slow. Fix: 300 uA in
+  the amplifier and two inverters.
+- div23_cml, vb_cml lifted. Symptom: vb_cml rose above its reference when the divider ran from the bias block.
+  Cause: the followers' unit sinks sat at a Vce near 2.3 V, where npn13G2's base current reverses. Fix: a kit
+  resistor in each sink's collector keeps its Vce under 1.9 V.
+- divider, operating point. Symptom: Newton, gmin and source stepping and ngspice's pseudo-transient all fail on
+  the divider with the bias block and divbuf, although each cell converges alone. Cause: divbuf is AC-coupled, so
+  at DC the clock is balanced and the latch loops have only their metastable middle as a DC state; the TSPC cells
+  hold nodes that only off transistors touch. Fix (div bench): each run is prepared from three small runs (bias
+  operating point, the divider powered up from ideal sources with its clock held apart, the bias again with the
+  divider's vb_cml current) and every node is held at those values by .ic for the operating point and released at
+  t = 0. Open for the whole-loop decks.
+- div bench, run time. Symptom: the first bench took 8 minutes for one ratio at typical. Cause: the stepped input was
+  a PWL source, and each of its points was a time-step breakpoint (59 000 steps where 15 000 were planned). Fix: the
+  input is a chain of sine sources, each step's sine cancelled a whole number of cycles later by one of opposite sign.
