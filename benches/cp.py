@@ -65,7 +65,7 @@ GRID = 20e-12
 
 
 BIAS = {"xbandgap": ("bandgap", ("vdd33", "0", "en", "vbg")),
-        "xbias": ("bias", ("vdd33", "0", "vbg", "en", "icp_ref", "vb_cml", "vb_vco"))}
+        "xbias": ("bias", ("vdd33", "0", "vbg", "en", "icp_ref", "vb_cml", "vb_vco", "vpark"))}
 
 
 def hinted_nodes(netlist, instances):
@@ -115,7 +115,7 @@ def supplies(vdd, vdd33, en):
         f"vsupply_cp vdd_cp 0 pwl(0 0 {RAMP:g} {vdd:g})",
         f"ven en 0 pwl({en})",
         "xbandgap vdd33 0 en vbg bandgap",
-        "xbias vdd33 0 vbg en icp_ref vb_cml vb_vco bias",
+        "xbias vdd33 0 vbg en icp_ref vb_cml vb_vco vpark bias",
     ])
 
 
@@ -178,7 +178,7 @@ def dc_deck(vdd, vdd33, netlist):
     table = [levels(state, vdd) for state in states]
     en_steps = [(START + n * STATE_HOLD, row["en"]) for n, row in enumerate(table)]
     lines = [supplies(vdd, vdd33, pwl_text(enable_points(vdd, en_steps))), cold_start(netlist),
-             "xcp vdd_cp 0 up upb dn dnb icp_ref hold en b2 b3 vcp cp",
+             "xcp vdd_cp 0 up upb dn dnb icp_ref vpark hold en b2 b3 vcp cp",
              "rmeter vcp meter 1"]
     for name in ("up", "upb", "dn", "dnb", "b2", "b3", "hold", "meter"):
         first = table[0][name]
@@ -302,7 +302,7 @@ def transient_deck(vdd, vdd33, netlist):
         "xfbdriver vdd 0 pad_fb fb refbuf",
         "xpfd vdd_pfd 0 ref fb up upb dn dnb pfd",
         "vhold hold 0 0", "vb2 b2 0 0", "vb3 b3 0 0",
-        "xcp vdd_cp 0 up upb dn dnb icp_ref hold en b2 b3 vcp cp",
+        "xcp vdd_cp 0 up upb dn dnb icp_ref vpark hold en b2 b3 vcp cp",
         "rmeter vcp meter 1", f"vmeter meter 0 pwl(0 0 {RAMP:g} {NOMINAL:g})",
         spice.control(f"tran {COARSE:g} {stop:g} {fine:g} uic",
                       ["v(pad_ref)", "v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vmeter)",

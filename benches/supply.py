@@ -39,7 +39,7 @@ vdd vdd 0 {vdd}
 ven enp 0 pwl(0 0 %(en_at)g 0 %(en_rise)g {vdd})
 ren enp en 1k
 xbandgap sbg 0 en vbg bandgap
-xbias sbi 0 vbg en icp_ref vb_cml vb_vco bias
+xbias sbi 0 vbg en icp_ref vb_cml vb_vco vpark bias
 xldo sld 0 vbg en vreg ldo
 
 * pump reference diode at vdd

@@ -26,7 +26,7 @@ def supply():
 vvdd33 vdd33 0 {vdd33}
 vvdd vdd 0 {vdd}
 xbandgap vdd33 0 vdd vbg bandgap
-xbias vdd33 0 vbg vdd icp_ref vb_cml vb_vco bias
+xbias vdd33 0 vbg vdd icp_ref vb_cml vb_vco vpark bias
 xldo vdd33 0 vbg vdd vreg ldo
 xpumpref icp_ref icp_ref vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 """

@@ -1,4 +1,4 @@
-.subckt bias vdd33 vss vbg en icp_ref vb_cml vb_vco
+.subckt bias vdd33 vss vbg en icp_ref vb_cml vb_vco vpark
 * enable level shift
 xne enb en vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; beats xpe at en 1.14 v
 xpe enb vss vdd33 vdd33 sg13_hv_pmos w=0.3u l=20u as=0.1p ad=0.1p ps=1.28u pd=1.28u ; 1 uA pull-up
@@ -13,6 +13,9 @@ xnp pd og nr vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20
 xrr nr vss vss rppd w=1u l=231.5u ; 60k, same width as the filter r1
 xno og enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; off
 xpr pd pd vdd33 vdd33 sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 20 uA reference
+* pump park level: the reference current into half the v-to-i resistor, vpark = vbg/2
+xpv vpark pd vdd33 vdd33 sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 20 uA copy of xpr
+xrv vpark vss vss rppd w=1u l=115.75u ; 30k, half of xrr and matched to it
 * pump reference
 xpc nd pd vdd33 vdd33 sg13_hv_pmos w=4.94u l=2u as=1.68p ad=1.68p ps=10.56u pd=10.56u ; 10 uA, trimmed for 20 uA at the pump diode
 xnd nd nd vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 10 uA diode, also tail bias
@@ -68,6 +71,7 @@ cw_ga ga vss 2f ; local node
 cw_gb gb vss 2f ; local node
 cw_vb_cml vb_cml vss 50f ; routed to every cml cell
 cw_vb_vco vb_vco vss 10f ; route to the vco
+cw_vpark vpark vss 10f ; route to the pump
 * operating-point hints: newton misses the high-gain loops from a cold guess.
 * selft=0 on the hbts: microwatts each, and the thermal nodes upset newton
 .nodeset v(c)=1.62 v(vr)=0.9 v(vref)=0.96 v(nr)=1.2 v(nd)=0.92 v(ga)=1.9 v(gb)=1.87 v(og)=2.4 v(pd)=2.1 v(vb_cml)=0.96 v(vb_vco)=0.96

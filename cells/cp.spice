@@ -1,4 +1,4 @@
-.subckt cp vdd vss up upb dn dnb icp_ref hold en b2 b3 vcp
+.subckt cp vdd vss up upb dn dnb icp_ref vpark hold en b2 b3 vcp
 
 * mode: pump on when en and not hold; divider on when hold and en
 xhold_inv_n hold_n hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, minimum
@@ -9,10 +9,6 @@ xon_gate_pa on_n en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 xon_gate_pb on_n hold_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xon_inv_n on on_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xon_inv_p on on_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpark_gate_na park_n hold park_gate_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpark_gate_nb park_gate_mid en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpark_gate_pa park_n hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpark_gate_pb park_n en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * reference: the bias block sinks 20 uA from this diode; 0.6u x 1u units
 xreference icp_ref icp_ref vdd vdd sg13_lv_pmos w=12u l=1u ng=20 as=2.142p ad=2.142p ps=19.74u pd=19.74u ; 20 units, icp_ref near vdd - 0.55 V
@@ -80,11 +76,9 @@ xdump_sink_c dump_c dump_c vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4
 xdump_sink_out dump dump_c vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdump_c dump vss cap_cmim w=30u l=30u ; 1.35 pF: holds the dump node between pulses
 
-* hold: vcp to vdd/2 through 4k + 4k
-xpark_top park_high park_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpark_upper park_high vcp vss rppd w=1u l=15.3u b=0 ; 4k: with r1, c1 charges in 0.56 us (time constant)
-xpark_lower vcp park_low vss rppd w=1u l=15.3u b=0 ; 4k
-xpark_bottom park_low hold vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* hold alone parks vcp at vpark (vbg/2 from the bias block)
+xpark_n vcp hold vpark vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpark_p vcp hold_n vpark vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 cw_vbn vbn vss 2f
 cw_vbnc vbnc vss 2f

@@ -3,7 +3,7 @@
 
 * references and regulator
 xbandgap vdd33 vss en vbg bandgap
-xbias vdd33 vss vbg en icp_ref vb_cml vb_vco bias
+xbias vdd33 vss vbg en icp_ref vb_cml vb_vco vpark bias
 xldo vdd33 vss vbg en vreg ldo
 
 * oscillator and its loads
@@ -19,7 +19,7 @@ xfbdiv4 vdd vss fb fb_div4 div4
 xrefbuf vdd vss ref_in ref refbuf
 xrefdiv4 vdd vss ref clk80 div4
 xpfd vdd vss ref fb up upb dn dnb pfd
-xcp vdd vss up upb dn dnb icp_ref hold cp_en b2 b3 vcp cp
+xcp vdd vss up upb dn dnb icp_ref vpark hold cp_en b2 b3 vcp cp
 xlpf vcp vctrl vss lpf
 
 * wire loads
