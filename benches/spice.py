@@ -166,3 +166,156 @@ xload vreg 0 0 rppd w=1u l=1.8u
     if set(values) != {"vbg", "vb_cml", "vb_vco"} or not 0.9 < values["vbg"] < 1.5:
         raise BenchError(f"supply operating point: {values}")
     return values
+
+
+def read_raw_point(path):
+    """Node voltages at the last point of an ASCII raw file (write with filetype=ascii).
+
+    Branch currents and the internal nodes of compact models (names with #) are left out."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    text = path.read_text()
+    try:
+        head, body = text.split("\nVariables:")[1].split("\nValues:")
+    except (IndexError, ValueError) as exc:
+        raise BenchError(f"{path}: not an ASCII raw file") from exc
+    names = [line.split()[1] for line in head.strip().splitlines() if len(line.split()) >= 3]
+    words = body.split()
+    width = len(names) + 1
+    if not names or len(words) < width or len(words) % width:
+        raise BenchError(f"{path}: {len(words)} values for {len(names)} vectors")
+    nodes = {}
+    for name, word in zip(names, words[-width + 1:]):
+        if name.startswith("v(") and name.endswith(")") and "#" not in name:
+            nodes[name[2:-1]] = _finite(path, name, word)
+    if not nodes:
+        raise BenchError(f"{path}: no node voltages")
+    return nodes
+
+
+def _finite(path, name, word):
+    try:
+        value = float(word)
+    except ValueError as exc:
+        raise BenchError(f"{path}: {name} is {word}") from exc
+    if not np.isfinite(value):
+        raise BenchError(f"{path}: {name} is {word}")
+    return value
+
+
+def read_raw_current(path, source):
+    """Current through a voltage source at the last point of an ASCII raw file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    text = path.read_text()
+    try:
+        head, body = text.split("\nVariables:")[1].split("\nValues:")
+    except (IndexError, ValueError) as exc:
+        raise BenchError(f"{path}: not an ASCII raw file") from exc
+    names = [line.split()[1] for line in head.strip().splitlines() if len(line.split()) >= 3]
+    words = body.split()
+    width = len(names) + 1
+    if len(words) < width or len(words) % width:
+        raise BenchError(f"{path}: {len(words)} values for {len(names)} vectors")
+    wanted = f"i({source.lower()})"
+    if wanted not in names:
+        raise BenchError(f"{path}: no {wanted}")
+    return _finite(path, wanted, words[-width + 1 + names.index(wanted)])
+
+
+def supply_state(corner, loads=None):
+    """Every node of the supply operating point of spice.supply_point, by name, and the
+    current that the bias block sinks from the pump's reference diode.
+
+    loads: node -> current drawn from it (A), for the bias outputs loaded as in a deck."""
+    sources = "".join(f"iload_{k} {node} 0 {amps:.6e}\n" for k, (node, amps) in enumerate((loads or {}).items()))
+    body = f"""
+vsupply33 vdd33 0 {{vdd33}}
+vsupply vdd 0 {{vdd}}
+xbandgap vdd33 0 vdd vbg bandgap
+xbias vdd33 0 vbg vdd icp_ref vb_cml vb_vco vpark bias
+xldo vdd33 0 vbg vdd vreg ldo
+vpumpref icp_ref icp_diode 0
+xpumpref icp_diode icp_diode vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+{sources}"""
+    if not loads:
+        body += "xload vreg 0 0 rppd w=1u l=1.8u\n"
+    control = "\n".join([".control", "set filetype=ascii", "op", "write state.raw", ".endc"])
+    name = "supply_state_loaded" if loads else "supply_state"
+    folder = corner.run(name, corner.deck("supply operating point, every node", body + control))
+    values = read_raw_point(folder / "state.raw")
+    if not 0.9 < values.get("vbg", 0.0) < 1.5:
+        raise BenchError(f"supply operating point: vbg = {values.get('vbg')}")
+    return values, -read_raw_current(folder / "state.raw", "vpumpref")
+
+
+RESISTORS = ("rppd", "rsil", "rhigh")
+
+
+def _cards(text):
+    """Netlist lines with continuations joined and comments removed."""
+    cards = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and cards:
+            cards[-1] += " " + line.lstrip()[1:]
+        else:
+            cards.append(line.strip())
+    return cards
+
+
+def subcircuits(text):
+    """name -> (ports, element cards) of every .subckt in a netlist text."""
+    found, current = {}, None
+    for card in _cards(text):
+        words = card.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            found[current] = ([w for w in words[2:] if "=" not in w], [])
+        elif head == ".ends":
+            current = None
+        elif current is not None and not head.startswith("."):
+            found[current][1].append(words)
+    return found
+
+
+def resistor_only_nodes(texts, instance, cell):
+    """Flattened names of the nodes inside instance (of our subcircuit cell) that touch only
+    resistors (kit rppd, rsil, rhigh or plain r). KLU cannot take an initial value on them.
+
+    texts: netlist texts that define our subcircuits; kit devices are any other name."""
+    ours = {}
+    for text in texts:
+        ours.update(subcircuits(text))
+    kinds = {}
+
+    def walk(name, prefix, mapping):
+        ports, cards = ours[name]
+        for words in cards:
+            element = words[0].lower()
+            plain = [w for w in words[1:] if "=" not in w]
+            if element.startswith("x"):
+                target = plain[-1].lower()
+                nodes = plain[:-1]
+            else:
+                target = element[0]
+                nodes = plain[:2] if element[0] in "rclvi" else plain
+            flat = [mapping.get(n.lower(), f"{prefix}{n.lower()}") for n in nodes]
+            if target in ours:
+                inner = dict(zip([p.lower() for p in ours[target][0]], flat))
+                walk(target, f"{prefix}{element}.", inner)
+                continue
+            resistor = target in RESISTORS or target == "r"
+            for node in flat:
+                kinds.setdefault(node, set()).add(resistor)
+
+    if cell.lower() not in ours:
+        raise BenchError(f"subcircuit {cell} is not defined")
+    ports = [p.lower() for p in ours[cell.lower()][0]]
+    walk(cell.lower(), f"{instance}.", {p: p for p in ports})
+    return {node for node, kind in kinds.items() if kind == {True} and node not in ports}
