@@ -1,26 +1,42 @@
 """Detector and charge pump bench: refbuf, pfd and cp with the bandgap and bias block.
 
-Both runs start cold (supplies ramped from zero, no operating point solved),
+Every run starts cold (supplies ramped from zero, no operating point solved),
 because Newton does not always find the bias block's operating point. The bias
-block sinks icp_ref from the pump as on the chip.
+block sinks icp_ref from the pump as on the chip. The bias block's enable rises
+once the supplies are up; the pump's own enable (en) is driven apart from it,
+as the sequencer does.
 
 Pump currents: a slow transient visits up alone and down alone at vcp 0.3, 0.6
-and 0.9 V for each band count k = 2*b3 + b2, then hold at two vcp values (the
-hold voltage is where the line through them crosses zero current), then en = 0
+and 0.9 V for each band count k = 2*b3 + b2, then up and down each asserted
+with the pump disabled (en low, bias up: both currents must stay on the dump
+node), then hold at two vcp values (the park level is where the line through
+them crosses zero current, its slope gives the park resistance), then en = 0
 on the bias and the pump (current into vcp at 0.3 and 0.9 V). vcp is held by a
 voltage source behind a 1 ohm meter. Each state is read over its last 100 ns
 and must agree with the 100 ns before. icp_up_ua and icp_dn_ua are taken at
 band count 0 and vcp 0.6 V, icp_ua_k0..k3 are the mean of up and down at
 0.6 V, and mismatch_max_pct is the worst over every code and vcp.
 
+Park: the loop filter is loaded on vcp and starts charged to 0.3 V (en low
+while hold rises) or 0.9 V (en high while hold rises). The settling time runs
+from hold to the last time vcp or the filter's C1 node is more than 30 mV from
+0.6 V; the park level is read with the pump's enable at both levels.
+
 Detector and pump: after the bias has settled, the reference comes as the chip
 sees it (0 to 1.2 V, 100 ps edges, 50 ohm, 0.5 pF pad) through refbuf, which
 also drives a div4 as the clk80 path. The feedback comes the same way through
-a second refbuf, so both pfd inputs have the same edges. Its phase steps
-through 0, +10, -10, +100 and -100 ps (positive: feedback later, reference
-leading) while vcp is held at 0.6 V; the net charge into vcp is taken over
-whole reference cycles at the end of each step. Reference leading must give
-positive charge.
+a second refbuf, so both pfd inputs have the same edges. The pump's enable
+rises between two pulses of a zero phase error. The net charge into vcp from
+that edge to the end of the tenth reference cycle after it (enable_net_fc)
+holds the detector's static offset as well, so a second run whose pump is
+enabled with the supplies gives the charge of the same span, and the
+difference is the charge of the pump's start (enable_signed_fc, and its
+magnitude enable_charge_fc). A third run releases hold with the same edge,
+as the sequencer closes the loop (closure_signed_fc, closure_charge_fc).
+The feedback phase then steps through 0, +10, -10, +100 and -100 ps
+(positive: feedback later, reference leading) while vcp is held at 0.6 V;
+the net charge into vcp is taken over whole reference cycles at the end of
+each step. Reference leading must give positive charge.
 """
 
 import pathlib
@@ -37,8 +53,11 @@ from measure import edges, power  # noqa: E402
 CODES = (0, 1, 2, 3)
 CONTROL = (0.3, 0.6, 0.9)
 NOMINAL = 0.6
-HOLD_AT = (0.5, 0.7)
+HOLD_AT = (0.55, 0.65)
 LEAK_AT = (0.3, 0.9)
+PARK = 0.6
+PARK_BAND = 30e-3
+PARK_FROM = (0.3, 0.9)
 
 RAMP = 200e-9
 EN_AT = 300e-9
@@ -55,17 +74,25 @@ PERIOD = 3.125e-9
 EDGE = 100e-12
 REF_HIGH = 1.2
 FIRST_EDGE = START
-SETTLE_CYCLES = 8
+DISABLED_CYCLES = 4
+ENABLE_CYCLES = 10
+SETTLE_CYCLES = DISABLED_CYCLES + ENABLE_CYCLES + 4
 STEP_CYCLES = 5
 MEASURED_CYCLES = 2
 ERRORS = (0.0, 10e-12, -10e-12, 100e-12, -100e-12)
 NAMES = {0.0: "zero", 10e-12: "p10", -10e-12: "m10", 100e-12: "p100", -100e-12: "m100"}
 COARSE = 1e-9
 GRID = 20e-12
+EN_EDGE = 100e-12
+EN_SOURCE = 1e3
+
+HOLD_AT_TIME = START
+PARK_SETTLE = 4e-6
+PARK_READ = 1e-6
 
 
-BIAS = {"xbandgap": ("bandgap", ("vdd33", "0", "en", "vbg")),
-        "xbias": ("bias", ("vdd33", "0", "vbg", "en", "icp_ref", "vb_cml", "vb_vco", "vpark"))}
+BIAS = {"xbandgap": ("bandgap", ("vdd33", "0", "bias_en", "vbg")),
+        "xbias": ("bias", ("vdd33", "0", "vbg", "bias_en", "icp_ref", "vb_cml", "vb_vco", "vpark"))}
 
 
 def hinted_nodes(netlist, instances):
@@ -107,15 +134,19 @@ def cold_start(netlist):
     return ".ic " + " ".join(f"v({node})=0" for node in nodes) if nodes else ""
 
 
-def supplies(vdd, vdd33, en):
-    """Cold start: supplies ramp from zero, en rises after them; en is a PWL body."""
+def supplies(vdd, vdd33, en, pump_ramp=True):
+    """Cold start: supplies ramp from zero, the bias block's en rises after them; en is a PWL body.
+
+    pump_ramp False keeps the pump's supply up from the start, so that a charged filter
+    does not forward-bias the pump's pmos junctions while the supply is low."""
+    pump = f"pwl(0 0 {RAMP:g} {vdd:g})" if pump_ramp else f"{vdd:g}"
     return "\n".join([
         f"vvdd33 vdd33 0 pwl(0 0 {RAMP:g} {vdd33:g})",
         f"vvdd vdd 0 pwl(0 0 {RAMP:g} {vdd:g})",
-        f"vsupply_cp vdd_cp 0 pwl(0 0 {RAMP:g} {vdd:g})",
-        f"ven en 0 pwl({en})",
-        "xbandgap vdd33 0 en vbg bandgap",
-        "xbias vdd33 0 vbg en icp_ref vb_cml vb_vco vpark bias",
+        f"vsupply_cp vdd_cp 0 {pump}",
+        f"vbias_en bias_en 0 pwl({en})",
+        "xbandgap vdd33 0 bias_en vbg bandgap",
+        "xbias vdd33 0 vbg bias_en icp_ref vb_cml vb_vco vpark bias",
     ])
 
 
@@ -132,19 +163,22 @@ def dc_states():
     for k in CODES:
         for vcp in CONTROL:
             states += [("up", k, vcp), ("dn", k, vcp)]
+    states += [("steer_up", 0, NOMINAL), ("steer_dn", 0, NOMINAL)]
     states += [("hold", 0, vcp) for vcp in HOLD_AT]
     states += [("off", 0, vcp) for vcp in LEAK_AT]
     return states
 
 
 def levels(state, vdd):
-    """Source levels for one state."""
+    """Source levels for one state; bias_en is the bias block's enable, en the pump's."""
     kind, k, vcp = state
     b2, b3 = code_levels(k, vdd)
-    up = vdd if kind == "up" else 0.0
-    dn = vdd if kind == "dn" else 0.0
+    up = vdd if kind in ("up", "steer_up") else 0.0
+    dn = vdd if kind in ("dn", "steer_dn") else 0.0
+    en = 0.0 if kind in ("off", "steer_up", "steer_dn") else vdd
     return {"up": up, "upb": vdd - up, "dn": dn, "dnb": vdd - dn, "b2": b2, "b3": b3,
-            "hold": vdd if kind == "hold" else 0.0, "en": 0.0 if kind == "off" else vdd, "meter": vcp}
+            "hold": vdd if kind == "hold" else 0.0, "en": en,
+            "bias_en": 0.0 if kind == "off" else vdd, "meter": vcp}
 
 
 def held(values, first):
@@ -176,11 +210,11 @@ def dc_deck(vdd, vdd33, netlist):
     """The slow transient through every pump state."""
     states = dc_states()
     table = [levels(state, vdd) for state in states]
-    en_steps = [(START + n * STATE_HOLD, row["en"]) for n, row in enumerate(table)]
-    lines = [supplies(vdd, vdd33, pwl_text(enable_points(vdd, en_steps))), cold_start(netlist),
+    bias_steps = [(START + n * STATE_HOLD, row["bias_en"]) for n, row in enumerate(table)]
+    lines = [supplies(vdd, vdd33, pwl_text(enable_points(vdd, bias_steps))), cold_start(netlist),
              "xcp vdd_cp 0 up upb dn dnb icp_ref vpark hold en b2 b3 vcp cp",
              "rmeter vcp meter 1"]
-    for name in ("up", "upb", "dn", "dnb", "b2", "b3", "hold", "meter"):
+    for name in ("up", "upb", "dn", "dnb", "b2", "b3", "hold", "en", "meter"):
         first = table[0][name]
         lines.append(f"v{name} {name} 0 pwl({pwl_text(held([row[name] for row in table], first))})")
     stop = START + len(states) * STATE_HOLD
@@ -274,14 +308,26 @@ def windows():
     return out
 
 
-def transient_deck(vdd, vdd33, netlist):
+def transient_deck(vdd, vdd33, netlist, offsets, enable_at, release_hold=False):
     """Cold start, then the clocked detector and pump at vcp 0.6 V, band count 0.
 
-    The bias settles on 1 ns steps; from just before the first clock edge a
-    1 mV grid source into its own resistor puts a breakpoint every GRID, which
-    holds the step there."""
-    offsets = feedback_delays()
-    offsets.append(offsets[-1])
+    offsets: feedback edge offsets, one a reference cycle. enable_at: time of the
+    pump's enable edge, or None for a pump enabled with the supplies. release_hold:
+    hold is high until enable_at and falls with the enable edge, as at loop closure. The bias
+    settles on 1 ns steps; from just before the first clock edge a 1 mV grid
+    source into its own resistor puts a breakpoint every GRID, which holds the
+    step there."""
+    offsets = list(offsets) + [offsets[-1]]
+    if enable_at is None:
+        enable = f"pwl(0 0 {RAMP:g} {vdd:g})"
+    else:
+        enable = f"pwl(0 0 {pwl_text([(enable_at, 0.0), (enable_at + EN_EDGE, vdd)])})"
+    if release_hold:
+        points = [(RAMP, vdd), (enable_at, vdd), (enable_at + EN_EDGE, 0.0)]
+        hold = [f"vsource_hold source_hold 0 pwl(0 0 {pwl_text(points)})",
+                f"rsource_hold source_hold hold {EN_SOURCE:g}"]
+    else:
+        hold = ["vhold hold 0 0"]
     stop = FIRST_EDGE + (len(offsets) - 0.5) * PERIOD
     fine = FIRST_EDGE - 2 * PERIOD
     return "\n".join([
@@ -301,13 +347,101 @@ def transient_deck(vdd, vdd33, netlist):
         "cpad_fb pad_fb 0 0.5p",
         "xfbdriver vdd 0 pad_fb fb refbuf",
         "xpfd vdd_pfd 0 ref fb up upb dn dnb pfd",
-        "vhold hold 0 0", "vb2 b2 0 0", "vb3 b3 0 0",
+        *hold, "vb2 b2 0 0", "vb3 b3 0 0",
+        f"vsource_en source_en 0 {enable}",
+        f"rsource_en source_en en {EN_SOURCE:g}",
         "xcp vdd_cp 0 up upb dn dnb icp_ref vpark hold en b2 b3 vcp cp",
         "rmeter vcp meter 1", f"vmeter meter 0 pwl(0 0 {RAMP:g} {NOMINAL:g})",
         spice.control(f"tran {COARSE:g} {stop:g} {fine:g} uic",
-                      ["v(pad_ref)", "v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vmeter)",
-                       "i(vsupply_refbuf)", "i(vsupply_pfd)", "i(vsupply_cp)"]),
+                      ["v(pad_ref)", "v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(en)",
+                       "i(vmeter)", "i(vsupply_refbuf)", "i(vsupply_pfd)", "i(vsupply_cp)"]),
     ])
+
+
+def enable_time():
+    """The pump's enable edge: half a period before reference edge DISABLED_CYCLES, between pulses."""
+    return FIRST_EDGE + (DISABLED_CYCLES - 0.5) * PERIOD
+
+
+def park_deck(vdd, vdd33, netlist, start, en_first):
+    """Loop filter charged to `start`, hold rises at HOLD_AT_TIME with the pump's en at en_first,
+    en toggles PARK_SETTLE later."""
+    toggle = HOLD_AT_TIME + PARK_SETTLE
+    stop = toggle + PARK_READ
+    first = vdd if en_first else 0.0
+    en = [(0.0, first), (toggle, first), (toggle + STATE_RAMP, vdd - first)]
+    hold = [(0.0, 0.0), (HOLD_AT_TIME, 0.0), (HOLD_AT_TIME + STATE_RAMP, vdd)]
+    return "\n".join([
+        supplies(vdd, vdd33, pwl_text(enable_points(vdd)), pump_ramp=False), cold_start(netlist),
+        filter_charge(netlist, "xlpf", start),
+        "vup up 0 0", f"vupb upb 0 pwl(0 0 {RAMP:g} {vdd:g})",
+        "vdn dn 0 0", f"vdnb dnb 0 pwl(0 0 {RAMP:g} {vdd:g})",
+        "vb2 b2 0 0", "vb3 b3 0 0",
+        f"ven_cp en 0 pwl({pwl_text(en)})",
+        f"vhold hold 0 pwl({pwl_text(hold)})",
+        "xcp vdd_cp 0 up upb dn dnb icp_ref vpark hold en b2 b3 vcp cp",
+        "xlpf vcp vctrl 0 lpf",
+        spice.control(f"tran {DC_STEP:g} {stop:g} 0 {DC_MAX_STEP:g} uic",
+                      ["v(vcp)", "v(xlpf.zero)", "v(vpark)"]),
+    ])
+
+
+def filter_charge(netlist, instance, level):
+    """.ic that starts every capacitor of the lpf cell at `level`: its nets and the kit
+    capacitor's inner node behind its series resistor, which uic would otherwise start at 0."""
+    nodes, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            inside = words[1].lower() == "lpf"
+            ports = [word.lower() for word in words[2:]]
+        elif key == ".ends":
+            inside = False
+        elif inside and key.startswith("x") and "cap_cmim" in (word.lower() for word in words):
+            plus = words[1].lower()
+            nodes.append(f"{instance}.{key}.1")
+            if plus not in ports:
+                nodes.append(f"{instance}.{plus}")
+    if not nodes:
+        raise ValueError("no cap_cmim in the lpf cell")
+    return ".ic " + " ".join(f"v({node})={level:g}" for node in dict.fromkeys(nodes))
+
+
+def settling_time(t, x, t0, target, band):
+    """Time from t0 to the last sample of x outside target +- band; x must end inside."""
+    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
+    if t.size != x.size or t.size < 2 or not np.all(np.isfinite(x)):
+        raise ValueError("t and x need the same length, at least 2, and finite x")
+    after = t >= t0
+    if after.sum() < 2:
+        raise ValueError(f"fewer than 2 points after {t0:.4g} s")
+    t, x = t[after], x[after]
+    outside = np.nonzero(np.abs(x - target) > band)[0]
+    if outside.size and outside[-1] == x.size - 1:
+        raise ValueError(f"still {x[-1] - target:+.3g} from {target:g} at {t[-1]:.4g} s")
+    if outside.size == 0:
+        return 0.0
+    return t[outside[-1] + 1] - t0
+
+
+def farthest(values, target):
+    """The value farthest from target."""
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("need finite values")
+    return float(values[np.argmax(np.abs(values - target))])
+
+
+def window_mean(t, x, t_start, t_stop):
+    """Time average of x over [t_start, t_stop]."""
+    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
+    inside = (t >= t_start) & (t <= t_stop)
+    if inside.sum() < 2:
+        raise ValueError(f"fewer than 2 points between {t_start:.4g} and {t_stop:.4g} s")
+    return np.trapezoid(x[inside], t[inside]) / (t[inside][-1] - t[inside][0])
 
 
 def grid_points(start, stop):
@@ -395,22 +529,59 @@ def measure_dc(corner):
     spice.figure("icp_span_pct", 100 * span.max())
     hold = [meter[index[("hold", 0, v)]] for v in HOLD_AT]
     spice.figure("vcp_hold_v", zero_crossing(HOLD_AT, hold))
+    spice.figure("park_ohm", (HOLD_AT[0] - HOLD_AT[1]) / (hold[1] - hold[0]))
+    spice.figure("steer_leak_na", 1e9 * max(abs(meter[index[(kind, 0, NOMINAL)]]) for kind in ("steer_up", "steer_dn")))
     spice.figure("leak_off_na", 1e9 * max(abs(meter[index[("off", 0, v)]]) for v in LEAK_AT))
     spice.figure("idd_off_ua", 1e6 * max(supply[index[("off", 0, v)]] for v in LEAK_AT))
 
 
+def detector_edges(w, vdd, cycles):
+    """Reference edges at the pfd (one per source edge, NaN where refbuf missed one), feedback
+    edges and source edges; raises unless edges 1..cycles are all there."""
+    t = w["time"]
+    pad = edges.crossings(t, w["v(pad_ref)"], REF_HIGH / 2)
+    ref = following(pad, edges.crossings(t, w["v(ref)"], vdd / 2), PERIOD / 2)
+    if ref.size < cycles + 1 or not np.all(np.isfinite(ref[1:cycles + 1])):
+        raise spice.BenchError(f"reference edges missing: {int(np.isfinite(ref).sum())} of {cycles + 1}")
+    return ref, edges.crossings(t, w["v(fb)"], vdd / 2), pad
+
+
 def measure_transient(corner):
-    deck = transient_deck(corner.vdd, corner.vdd33, corner.netlist.read_text())
-    folder = corner.run("transient", corner.deck("cp detector", deck))
+    netlist = corner.netlist.read_text()
+    start = [0.0] * (DISABLED_CYCLES + ENABLE_CYCLES + 1)
+    jobs = [("transient", corner.deck("cp detector", transient_deck(
+                corner.vdd, corner.vdd33, netlist, feedback_delays(), enable_time()))),
+            ("enabled", corner.deck("cp detector, pump enabled throughout", transient_deck(
+                corner.vdd, corner.vdd33, netlist, start, None))),
+            ("closure", corner.deck("cp detector, hold released with the enable", transient_deck(
+                corner.vdd, corner.vdd33, netlist, start, enable_time(), release_hold=True)))]
+    folder, reference_folder, closure_folder = corner.run_many(jobs)
     w = spice.read_wrdata(folder / "out.txt")
     t = w["time"]
     level = corner.vdd / 2
-    pad = edges.crossings(t, w["v(pad_ref)"], REF_HIGH / 2)
-    ref = following(pad, edges.crossings(t, w["v(ref)"], level), PERIOD / 2)
-    fb = edges.crossings(t, w["v(fb)"], level)
     cycles = len(feedback_delays())
-    if ref.size < cycles + 1 or not np.all(np.isfinite(ref[1:cycles + 1])):
-        raise spice.BenchError(f"reference edges missing: {int(np.isfinite(ref).sum())} of {cycles + 1}")
+    ref, fb, pad = detector_edges(w, corner.vdd, cycles)
+
+    enabled = edges.crossings(t, w["v(en)"], level)
+    if enabled.size != 1 or not ref[DISABLED_CYCLES - 1] < enabled[0] < ref[DISABLED_CYCLES]:
+        raise spice.BenchError(f"pump enable edges {enabled} not between reference edges "
+                               f"{DISABLED_CYCLES - 1} and {DISABLED_CYCLES}")
+    end = DISABLED_CYCLES + ENABLE_CYCLES
+    net = cycle_charges(t, w["i(vmeter)"], [enabled[0], ref[end]])[0]
+    reference = spice.read_wrdata(reference_folder / "out.txt")
+    ref_enabled = detector_edges(reference, corner.vdd, end)[0]
+    steady = cycle_charges(reference["time"], reference["i(vmeter)"], [enabled[0], ref_enabled[end]])[0]
+    spice.figure("enable_net_fc", net * 1e15)
+    spice.figure("enable_signed_fc", (net - steady) * 1e15)
+    spice.figure("enable_charge_fc", abs(net - steady) * 1e15)
+    closure = spice.read_wrdata(closure_folder / "out.txt")
+    ref_closure = detector_edges(closure, corner.vdd, end)[0]
+    closed = edges.crossings(closure["time"], closure["v(en)"], level)
+    if closed.size != 1 or abs(closed[0] - enabled[0]) > EN_EDGE:
+        raise spice.BenchError(f"closure run: pump enable edges {closed}, {enabled[0]:.6g} s expected")
+    released = cycle_charges(closure["time"], closure["i(vmeter)"], [closed[0], ref_closure[end]])[0]
+    spice.figure("closure_signed_fc", (released - steady) * 1e15)
+    spice.figure("closure_charge_fc", abs(released - steady) * 1e15)
     charge = np.concatenate([[np.nan], cycle_charges(t, w["i(vmeter)"], ref[1:cycles + 1])])
     results = {}
     for error, first, end in windows():
@@ -442,9 +613,43 @@ def measure_transient(corner):
     spice.figure("idd_detector_ua", 1e6 * sum(current.values()))
 
 
+def measure_park(corner):
+    """Settling from each end of the control range and the park level at both enable levels."""
+    netlist = corner.netlist.read_text()
+    jobs = []
+    for start in PARK_FROM:
+        en_first = start > PARK
+        text = park_deck(corner.vdd, corner.vdd33, netlist, start, en_first)
+        jobs.append((f"park_{start:g}", corner.deck(f"cp park from {start:g} V", text)))
+    folders = corner.run_many(jobs)
+    toggle = HOLD_AT_TIME + PARK_SETTLE
+    level = {0: [], 1: []}
+    slowest = 0.0
+    for start, folder in zip(PARK_FROM, folders):
+        w = spice.read_wrdata(folder / "out.txt")
+        t = w["time"]
+        begin = HOLD_AT_TIME + STATE_RAMP / 2
+        for node in ("v(vcp)", "v(xlpf.zero)"):
+            before = float(np.interp(HOLD_AT_TIME, t, w[node]))
+            if abs(before - start) > PARK_BAND:
+                raise spice.BenchError(f"park from {start:g} V: {node} is {before:.3f} V when hold rises")
+        settle = max(settling_time(t, w[node], begin, PARK, PARK_BAND) for node in ("v(vcp)", "v(xlpf.zero)"))
+        name = "low" if start < PARK else "high"
+        spice.figure(f"park_settle_{name}_us", settle * 1e6)
+        slowest = max(slowest, settle)
+        en_first = int(start > PARK)
+        level[en_first].append(window_mean(t, w["v(vcp)"], toggle - PARK_READ / 2, toggle))
+        level[1 - en_first].append(window_mean(t, w["v(vcp)"], t[-1] - PARK_READ / 2, t[-1]))
+    spice.figure("park_settle_us", slowest * 1e6)
+    for en in (0, 1):
+        spice.figure(f"park_en{en}_v", farthest(level[en], PARK))
+    spice.figure("park_error_mv", 1e3 * abs(farthest(level[0] + level[1], PARK) - PARK))
+
+
 def main():
     corner = spice.Corner()
     measure_dc(corner)
+    measure_park(corner)
     measure_transient(corner)
 
 
