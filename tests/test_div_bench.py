@@ -1,0 +1,347 @@
+import pathlib
+import re
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import div  # noqa: E402
+import spice  # noqa: E402
+
+
+# staircase and tank sources: a sine whose frequency steps without a phase jump
+
+def sources_value(text, t):
+    """The sum of the deck's sine sources on one side, as ngspice evaluates them."""
+    total = np.zeros_like(t)
+    for amplitude, freq, delay in re.findall(r"sin\(0 (\S+) (\S+) (\S+) 0 0\)", text):
+        a, f, d = float(amplitude), float(freq), float(delay)
+        total += np.where(t >= d, a * np.sin(2 * np.pi * f * (t - d)), 0.0)
+    return total
+
+
+def test_staircase_holds_whole_cycles_and_room_for_the_counted_periods():
+    steps, stop = div.staircase(31)
+    assert [round(f / 1e9, 3) for _, f, _ in steps] == list(div.FREQUENCIES)
+    for k, (t0, f, cycles) in enumerate(steps):
+        end = steps[k + 1][0] if k + 1 < len(steps) else stop
+        assert end - t0 == pytest.approx(cycles / f, rel=1e-12)
+        room = end - t0 - div.GUARD - (div.START if k == 0 else 0.0)
+        assert room * f >= (div.CHECKED + 1) * 31
+
+
+def test_tank_sources_sum_to_one_sine_stepping_in_frequency():
+    steps, stop = div.staircase(30)
+    text = div.tank_sources(steps, "p", 1)
+    t = np.linspace(0.0, stop, 400001)
+    v = sources_value(text, t)
+    cycles = np.concatenate([[0], np.cumsum([c for _, _, c in steps])])
+    starts = [s[0] for s in steps] + [stop]
+    phase = np.zeros_like(t)
+    for k, (t0, f, _) in enumerate(steps):
+        inside = (t >= t0) & (t < starts[k + 1])
+        phase[inside] = cycles[k] + f * (t[inside] - t0)
+    assert np.max(np.abs(v - div.AMPLITUDE * np.sin(2 * np.pi * phase))) < 1e-6
+    # the other side is the negative
+    assert np.allclose(sources_value(div.tank_sources(steps, "n", -1), t), -v, atol=1e-9)
+
+
+def test_tank_sources_end_on_the_resistor_to_the_tank():
+    steps, _ = div.staircase(30)
+    lines = div.tank_sources(steps, "n", -1).splitlines()
+    assert len(lines) == 2 * len(steps)
+    assert lines[-1].split()[0] == "rtankn" and lines[-1].split()[2] == "tankn"
+
+
+# step counts and fmax
+
+def fb_edges(steps, stop, n, delay=0.7e-9, slip=None):
+    """fb rising edges of a chain that divides by n, each stage's step at its own frequency;
+    slip = (step index, cycles) makes one period of that step wrong."""
+    times, t = [], steps[0][0] + delay
+    starts = [s[0] for s in steps] + [stop]
+    for k, (t0, f, _) in enumerate(steps):
+        done = False
+        while t < starts[k + 1]:
+            times.append(t)
+            extra = 0
+            if slip and slip[0] == k and not done and t > t0 + div.GUARD + 1e-9:
+                extra, done = slip[1], True
+            t += (n + extra) / f
+    return np.array(times)
+
+
+def test_a_correct_chain_passes_every_step():
+    steps, stop = div.staircase(31)
+    results = div.step_counts(fb_edges(steps, stop, 31), steps, stop, 31)
+    assert all(passed for _, passed, _ in results)
+    assert div.highest_passing(results) == div.FREQUENCIES[-1]
+
+
+def test_one_missed_cycle_fails_its_step_and_sets_fmax_below_it():
+    steps, stop = div.staircase(30)
+    for k, cycles in ((5, -1), (2, 1)):
+        results = div.step_counts(fb_edges(steps, stop, 30, slip=(k, cycles)), steps, stop, 30)
+        assert [passed for _, passed, _ in results][k] is False
+        assert div.highest_passing(results) == div.FREQUENCIES[k - 1]
+
+
+def test_a_ratio_of_31_fails_as_30():
+    steps, stop = div.staircase(31)
+    results = div.step_counts(fb_edges(steps, stop, 31), steps, stop, 30)
+    assert not any(passed for _, passed, _ in results)
+    assert div.highest_passing(results) == 0.0
+
+
+def test_a_stopped_divider_fails():
+    steps, stop = div.staircase(30)
+    edges_ = fb_edges(steps, stop, 30)
+    results = div.step_counts(edges_[edges_ < steps[3][0]], steps, stop, 30)
+    assert [passed for _, passed, _ in results][:4] == [True, True, True, False]
+    assert div.highest_passing(results) == div.FREQUENCIES[2]
+
+
+# delays, edges and the modulus return
+
+def test_chain_delays_walk_back_stage_by_stage():
+    stages = [("a", np.array([1.0e-9, 9.6e-9, 20e-9])),
+              ("b", np.array([9.5e-9, 9.55e-9])),
+              ("c", np.arange(0, 10e-9, 0.1e-9))]
+    delays = div.chain_delays(10.0e-9, stages)
+    assert delays["a"] == pytest.approx(400.0)
+    assert delays["b"] == pytest.approx(50.0)
+    assert delays["c"] == pytest.approx(50.0, abs=1e-3)
+    assert delays["delay_fb_ps"] == pytest.approx(500.0, abs=1e-3)
+
+
+def test_chain_delays_fail_without_an_earlier_input_edge():
+    with pytest.raises(spice.BenchError):
+        div.chain_delays(1e-9, [("a", np.array([2e-9]))])
+
+
+def trapezoid(t, period, rise, fall, high, vdd):
+    phase = t % period
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - rise - high) / fall, 0, 1)
+    return vdd * (up - down)
+
+
+def test_edge_rates_of_unequal_edges():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = trapezoid(t, 3.2e-9, 100e-12, 50e-12, 1e-9, 1.2)
+    rates = div.edge_rates(t, v, 1e-9, 19e-9, 1.2)
+    assert rates["fb_rise_ps"] == pytest.approx(60.0, abs=1.0)
+    assert rates["fb_fall_ps"] == pytest.approx(30.0, abs=1.0)
+
+
+def test_edge_rates_fail_on_a_flat_line():
+    t = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(spice.BenchError):
+        div.edge_rates(t, 0 * t, 0, 5e-9, 1.2)
+
+
+def test_modulus_delay_takes_the_larger_delay_each_way():
+    t = np.arange(0, 20e-9, 0.5e-12)
+    mo = trapezoid(t, 4e-9, 20e-12, 20e-12, 1.5e-9, 1.2)
+    # mi: rising edges 45 ps later, falling ones 70 ps later, 0.36 V a side around zero
+    late_up = trapezoid(t - 45e-12, 4e-9, 20e-12, 20e-12, 1.5e-9 + 25e-12, 1.2)
+    mi = (late_up / 1.2 - 0.5) * 0.72
+    delays = div.modulus_delay(t, mo, mi, 1e-9, 19e-9, 1.2)
+    assert delays["modulus_rise_ps"] == pytest.approx(45.0, abs=0.5)
+    assert delays["modulus_fall_ps"] == pytest.approx(70.0, abs=0.5)
+
+
+# raw files
+
+RAW = """Title: state
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(a)\tvoltage
+\t2\tv(q.x1.q#base)\tvoltage
+\t3\ti(vsup)\tcurrent
+Values:
+ 0\t1.0e-9
+\t1.5
+\t0.7
+\t-1e-3
+ 1\t2.0e-9
+\t1.25
+\t0.8
+\t-2e-3
+"""
+
+
+def test_read_raw_takes_the_last_point_of_node_voltages(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW)
+    assert div.read_raw(path) == {"a": 1.25}
+
+
+def test_read_raw_fails_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(spice.BenchError):
+        div.read_raw(tmp_path / "absent.raw")
+    path = tmp_path / "state.raw"
+    path.write_text(RAW.replace(" 1\t2.0e-9\n", " 1\t2.0e-9\n\t9\n"))
+    with pytest.raises(spice.BenchError):
+        div.read_raw(path)
+    path.write_text("not a raw file")
+    with pytest.raises(spice.BenchError):
+        div.read_raw(path)
+
+
+# cml2cmos duty and divbuf load
+
+def quarter_wave(t, f, duty, pattern=(4, 4, 6)):
+    """A 0 to 1.2 V wave whose periods last the pattern's input cycles in turn; duty applies
+    to the 4-cycle periods, the others are high for half their length."""
+    v = np.zeros_like(t)
+    start, k = 0.0, 0
+    while start < t[-1]:
+        length = pattern[k % len(pattern)] / f
+        high = duty * length if pattern[k % len(pattern)] == 4 else 0.5 * length
+        v[(t >= start) & (t < start + high)] = 1.2
+        start += length
+        k += 1
+    return v
+
+
+def test_period_duties_read_the_high_share_of_four_cycle_periods_only():
+    f = 10.4e9
+    t = np.arange(0, 10e-9, 0.2e-12)
+    for duty in (0.3, 0.7):
+        duties = div.period_duties(t, quarter_wave(t, f, duty), 0.6, f, 0.1e-9, 9.9e-9)
+        assert duties.size >= 8
+        assert np.allclose(duties, 100 * duty, atol=0.5)
+
+
+def test_period_duties_fail_without_a_four_cycle_period():
+    f = 10.4e9
+    t = np.arange(0, 10e-9, 0.2e-12)
+    with pytest.raises(spice.BenchError):
+        div.period_duties(t, quarter_wave(t, f, 0.5, pattern=(6,)), 0.6, f, 0.1e-9, 9.9e-9)
+    with pytest.raises(spice.BenchError):
+        div.period_duties(t, 0 * t, 0.6, f, 0.1e-9, 9.9e-9)
+
+
+def test_load_capacitance_of_a_capacitor_and_of_an_inductor():
+    f, ohms = 9.97e9, 100.0
+    w = 2 * np.pi * f
+    t = np.arange(0, 3e-9, 0.5e-12)
+    source = 2.5 + 0.4 * np.sin(w * t)
+    for c in (10e-15, 40e-15):
+        # the node of a source behind ohms loaded by c
+        h = 1 / (1 + 1j * w * ohms * c)
+        node = 2.5 + 0.4 * abs(h) * np.sin(w * t + np.angle(h))
+        assert div.load_capacitance(t, source, node, ohms, f, 0.5e-9, 2.9e-9) == pytest.approx(c, rel=1e-3)
+    # an inductive load reads negative
+    h = 1 / (1 + ohms / (1j * w * 1e-9))
+    node = 2.5 + 0.4 * abs(h) * np.sin(w * t + np.angle(h))
+    assert div.load_capacitance(t, source, node, ohms, f, 0.5e-9, 2.9e-9) < 0
+
+
+def test_load_capacitance_fails_on_a_short_or_garbled_window():
+    f = 9.97e9
+    t = np.arange(0, 3e-9, 0.5e-12)
+    v = np.sin(2 * np.pi * f * t)
+    with pytest.raises(spice.BenchError):
+        div.load_capacitance(t, v, v, 100.0, f, 2.95e-9, 3.0e-9)
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(spice.BenchError):
+        div.load_capacitance(t, bad, v, 100.0, f, 0.5e-9, 2.9e-9)
+    with pytest.raises(spice.BenchError):
+        div.load_capacitance(t, v[:-1], v, 100.0, f, 0.5e-9, 2.9e-9)
+
+
+# the worse of the two ratios
+
+def ratio(fmax, duty_min, duty_max, load, current):
+    return fmax, {"duty_min_pct": duty_min, "duty_max_pct": duty_max, "divbuf_load_ff": load,
+                  "divider_vdd33_ma": current}
+
+
+def test_summary_takes_the_worse_ratio_in_either_order():
+    better = ratio(12.0, 48.0, 53.0, 8.0, 5.0)
+    worse = ratio(10.5, 44.0, 57.0, 9.0, 6.0)
+    for result30, result31 in ((better, worse), (worse, better)):
+        figures = div.summary("typ", result30, result31)
+        assert figures["fmax_ghz"] == 10.5
+        assert figures["top_margin_ghz"] == pytest.approx(10.5 - 10.32)
+        assert figures["duty_min_pct"] == 44.0
+        assert figures["duty_max_pct"] == 57.0
+        assert figures["divbuf_load_ff"] == 9.0
+        # current comes from the n = 31 run only
+        assert figures["divider_vdd33_ma"] == result31[1]["divider_vdd33_ma"]
+    assert div.summary("typ", better, worse)["fmax_n30_ghz"] == 12.0
+
+
+def test_summary_reads_the_top_of_each_corner_and_fails_below_it():
+    result = ratio(10.16, 48.0, 53.0, 8.0, 5.0)
+    assert div.summary("slow", result, result)["top_margin_ghz"] == pytest.approx(0.0)
+    assert div.summary("fast", result, result)["top_margin_ghz"] == pytest.approx(10.16 - 10.48)
+    assert div.summary("slow_cold", result, result)["vco_top_ghz"] == 10.48
+
+
+def test_summary_fails_on_a_missing_figure():
+    with pytest.raises(KeyError):
+        div.summary("typ", (12.0, {"duty_min_pct": 50.0}), ratio(12.0, 48.0, 53.0, 8.0, 5.0))
+
+
+# bias side: a bandgap that did not start is refused
+
+class FakeCorner:
+    vdd, vdd33 = 1.2, 3.3
+
+    def __init__(self, folder, vbg):
+        self.folder, self.vbg = folder, vbg
+
+    def deck(self, title, body, parents=()):
+        return title + "\n" + body
+
+    def run(self, name, text):
+        assert "pwl(0 0" in text and "tran " in text
+        (self.folder / "state.raw").write_text(RAW.replace("v(a)", "v(vbg)").replace("1.25", f"{self.vbg}"))
+        return self.folder
+
+
+def test_bias_state_takes_a_started_bandgap_and_refuses_a_false_state(tmp_path):
+    assert div.bias_state(FakeCorner(tmp_path, 1.2), "bias", 0.0) == {"vbg": 1.2}
+    for vbg in (2.1, 0.0):
+        with pytest.raises(spice.BenchError):
+            div.bias_state(FakeCorner(tmp_path, vbg), "bias", 0.0)
+
+
+# a transient that ngspice gave up
+
+def test_a_stop_fails_its_step_and_every_later_one():
+    steps, stop = div.staircase(31)
+    fb = fb_edges(steps, stop, 31)
+    stopped = steps[4][0] + 0.6e-9
+    results = div.step_counts(fb[fb < stopped], steps, stop, 31, stopped)
+    assert [passed for _, passed, _ in results] == [True] * 4 + [False] * 6
+    assert div.highest_passing(results) == div.FREQUENCIES[3]
+    # a stop late in a step fails that step even with its periods counted
+    stopped = steps[5][0] - 1e-12
+    results = div.step_counts(fb, steps, stop, 31, stopped)
+    assert div.highest_passing(results) == div.FREQUENCIES[3]
+
+
+LOG_STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 7.67889e-08, timestep = 8.33337e-24: trouble\n"
+
+
+def test_stopped_at_reads_the_time_only_with_vectors_written(tmp_path):
+    (tmp_path / "ngspice.log").write_text(LOG_STOPPED)
+    assert div.stopped_at(tmp_path) is None
+    (tmp_path / "out.txt").write_text("time v(fb)\n0 0\n1e-9 1\n")
+    assert div.stopped_at(tmp_path) == pytest.approx(7.67889e-08)
+    (tmp_path / "ngspice.log").write_text("Error: unknown subckt divider\n")
+    assert div.stopped_at(tmp_path) is None
