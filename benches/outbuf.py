@@ -72,7 +72,7 @@ def band_for(corner, target):
 
 def main():
     corner = spice.Corner()
-    vco.PINS.update(spice.supply_point(corner))
+    vco.PINS.update(vco.start_pins(corner))
     code, middle = band_for(corner, TARGET)
     vctrl = float(np.clip(0.6 + (TARGET - middle) / GAIN_GUESS, 0.3, 0.9))
     frequency, amplitude = point(corner, code, round(vctrl, 3), outputs=True)

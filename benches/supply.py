@@ -9,7 +9,7 @@ One transient from all nodes and capacitors at zero: vdd33 ramps up in
 200 ns, enable at 300 ns, steady values read just before 3 us, then 50 mV pp
 at 10 MHz on vdd33 for the supply rejection.
 The operating point is never solved, since a cold start is what the chip does
-and Newton needs help at the slow corner (see docs/failures.md).
+and Newton needs help at the slow corner (failure notes, supply and bias).
 """
 
 import pathlib
@@ -80,7 +80,7 @@ VECTORS = ["v(vbg)", "v(vreg)", "v(vb_cml)", "v(vb_vco)", "i(vicp)", "i(vunc)", 
 
 # the cells carry .nodeset hints for the operating point; this cold start from
 # zero overrides them, else the first time point starts from the hints
-COLD = [("xbandgap", "en33 s x pg b e e2"), ("xbias", "c vr vref nr nd ga gb og pd"),
+COLD = [("xbandgap", "en33 s x pg b e e2 k c1 c2"), ("xbias", "c vr vref nr nd ga gb og pd"),
         ("xldo", "en33 vc vcf nb tail m y x g fb vref")]
 COLD_PORTS = "vbg vreg vb_cml vb_vco"
 

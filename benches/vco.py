@@ -19,6 +19,17 @@ STOP = 1.4e-9
 # largest change of frequency between the two halves of the counting window
 DRIFT_MAX = 8e6
 
+# band settling: code changes of a search step; 7 to 8 and back flip every bit both ways
+CHANGES = ((7, 8), (8, 7))
+SETTLE_STEP = 4e-12
+SWITCH_AT = 1e-9
+SETTLE_STOP = 90e-9
+SETTLE_CYCLES = 10
+SETTLE_TOLERANCE = 2e6
+# the frequency must stay inside the tolerance for this long before the run ends
+SETTLE_HOLD = 20e-9
+BIT_EDGE = 100e-12
+
 
 def supply():
     """Bandgap, bias and regulator from the pins, with the pump's reference diode on icp_ref."""
@@ -36,16 +47,19 @@ def loads():
     """Output buffer into 100 fF a side; divider buffer into the first CML cell's clock input.
 
     The clock input is the cell's four clock pairs (tails of 2, 2, 1 and 1 units) lumped into
-    one pair of four emitters on a 6-unit tail. Their collectors go to vdd33: the base-collector
-    capacitance is a small part of the input, and a follower there made the operating point
-    fragile."""
+    one pair of four emitters on a 6-unit tail. Their collectors sit where the cell's latch
+    emitters hold them, half a swing and two vbe below vdd33, from two diodes: at vdd33 they
+    would sit in avalanche, and a follower there made the operating point fragile."""
     return """
 xoutbuf vdd33 0 tankp tankn outp outn vb_cml outbuf
 cloadp outp 0 100f
 cloadn outn 0 100f
 xdivbuf vdd33 0 tankp tankn ckp ckn vb_cml divbuf
-xclockp vdd33 ckp clocktail 0 npn13G2 Nx=4
-xclockn vdd33 ckn clocktail 0 npn13G2 Nx=4
+xclockp clocksense ckp clocktail 0 npn13G2 Nx=4
+xclockn clocksense ckn clocktail 0 npn13G2 Nx=4
+xclockdrop vdd33 clocktop 0 rppd w=10u l=5u
+xclocklevel1 clocktop clocktop clockmiddle 0 npn13G2 Nx=4
+xclocklevel2 clockmiddle clockmiddle clocksense 0 npn13G2 Nx=4
 xclocktail clocktail vb_cml clockemit 0 npn13G2 Nx=6
 xclockemit clockemit 0 0 rppd w=6u l=2u
 cw_ckp ckp 0 20f ; divider input route
@@ -62,8 +76,44 @@ xcfilter vctrl 0 cap_cmim w=18.2u l=18.2u
 """
 
 
-# bias outputs for the operating point, from spice.supply_point at this corner
+# nodes held for the operating point and released at the first time point: the loaded
+# bias loops do not converge from ngspice's own guess. vbg and the bias amplifiers' outputs
+# are held, at the supply's operating point under this deck's load currents. Holding
+# vb_cml and vb_vco themselves drives their amplifiers to a rail, and at slow vb_cml then
+# fell 0.1 V and vb_vco 12 mV within one run
+HELD = ("vbg", "xbias.ga", "xbias.gb")
 PINS = {}
+
+
+def load_deck(unloaded):
+    """The vco, its loads and its control filter, fed from ideal sources at the supply's
+    unloaded outputs: a preparation run that measures the currents drawn from them."""
+    sources = "\n".join(f"vsource_{node} {node} 0 {unloaded[node]:.6f}" for node in ("vreg", "vb_cml", "vb_vco"))
+    measure = "\n".join(f"echo {node} $&i(vsource_{node}) >> loads.txt" for node in ("vreg", "vb_cml", "vb_vco"))
+    return "\n".join([
+        "vvdd33 vdd33 0 {vdd33}", "vvdd vdd 0 {vdd}", sources, control_source(0.6), bits(8),
+        "xvco vreg 0 vctrl b0 b1 b2 b3 vb_vco tankp tankn vco", loads(),
+        ".control", "op", measure, ".endc"])
+
+
+def start_pins(corner):
+    """Values of the HELD nodes at the supply's operating point under this deck's loads."""
+    unloaded, _ = spice.supply_state(corner)
+    folder = corner.run("supply_loads", corner.deck("vco bench: supply loads", load_deck(unloaded), parents=["vco"]))
+    drawn = {}
+    path = folder / "loads.txt"
+    if not path.is_file():
+        raise spice.BenchError(f"{path} was not written")
+    for line in path.read_text().splitlines():
+        node, value = line.split()
+        drawn[node] = -float(value)
+    if set(drawn) != {"vreg", "vb_cml", "vb_vco"} or not all(np.isfinite(list(drawn.values()))):
+        raise spice.BenchError(f"supply loads: {drawn}")
+    loaded, _ = spice.supply_state(corner, drawn)
+    missing = [node for node in HELD if node not in loaded]
+    if missing:
+        raise spice.BenchError(f"supply operating point has no {', '.join(missing)}")
+    return {node: loaded[node] for node in HELD}
 
 
 def bits(code):
@@ -98,6 +148,110 @@ def deck(corner, code, controls, vectors=("v(tankp)", "v(tankn)", "v(vctrl)")):
         "\n".join(lines),
     ])
     return corner.deck(f"vco band {code}", body, parents=["vco"])
+
+
+def switched_bits(start, end, vdd):
+    """Bit sources from the logic: start code, then end code from SWITCH_AT with real edges
+    behind 1 kohm."""
+    lines = []
+    for k in range(4):
+        before = vdd if (start >> k) & 1 else 0.0
+        after = vdd if (end >> k) & 1 else 0.0
+        lines += [f"vb{k} bit{k} 0 pwl(0 {before:g} {SWITCH_AT:.4e} {before:g} {SWITCH_AT + BIT_EDGE:.4e} {after:g})",
+                  f"rb{k} bit{k} b{k} 1k"]
+    return "\n".join(lines)
+
+
+def settle_deck(corner, start, end):
+    """The loaded vco at vctrl 0.6 V: code `start` until SWITCH_AT, then `end`. With start
+    equal to end it is the reference run on the same grid."""
+    body = "\n".join([
+        supply(),
+        control_source(0.6),
+        switched_bits(start, end, corner.vdd),
+        "xvco vreg 0 vctrl b0 b1 b2 b3 vb_vco tankp tankn vco",
+        loads(),
+        "ikick tankp tankn pwl(0 0 5p 2m 45p 2m 50p 0)",
+        ".ic " + " ".join(f"v({name})={value:.6f}" for name, value in PINS.items()) if PINS else "",
+        ".option klu",
+        spice.control(f"tran {SETTLE_STEP} {SETTLE_STOP} 0 {SETTLE_STEP}", ["v(tankp)", "v(tankn)"]),
+    ])
+    return corner.deck(f"vco band change {start} to {end}", body, parents=["vco"])
+
+
+def windowed_frequency(t, tank, cycles=SETTLE_CYCLES):
+    """(window centres, mean frequency) over consecutive windows of `cycles` tank periods,
+    from the rising zero crossings of the differential tank voltage."""
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles = {cycles}: need a whole number of at least 1")
+    up = edges.crossings(t, tank, 0.0)
+    count = (up.size - 1) // int(cycles)
+    if count < 2:
+        raise ValueError(f"{up.size} tank edges, too few for two windows of {cycles} cycles")
+    bounds = up[:count * int(cycles) + 1:int(cycles)]
+    return 0.5 * (bounds[1:] + bounds[:-1]), cycles / np.diff(bounds)
+
+
+def settle_time(times, freq, reference_times, reference, switch_at, tolerance=SETTLE_TOLERANCE,
+                hold=SETTLE_HOLD):
+    """Time from switch_at until the frequency last differs from the reference run's by more
+    than the tolerance (both Hz, against window centres in s).
+
+    The reference is the same deck held at the final code from the start, so the slow drift
+    of the oscillator's own start-up cancels. Raises ValueError on a garbled input, and when
+    the difference is still outside the tolerance within `hold` of the run's end."""
+    times = np.asarray(times, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    reference_times = np.asarray(reference_times, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    for name, x, y in (("run", times, freq), ("reference", reference_times, reference)):
+        if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+            raise ValueError(f"{name}: times and frequencies must be 1-D, equal and at least 2 long")
+        if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+            raise ValueError(f"{name}: NaN or infinity")
+        if np.any(np.diff(x) <= 0):
+            raise ValueError(f"{name}: times are not increasing")
+    if not tolerance > 0 or not hold >= 0:
+        raise ValueError("tolerance must be positive and hold not negative")
+    after = (times >= switch_at) & (times >= reference_times[0]) & (times <= reference_times[-1])
+    if after.sum() < 2:
+        raise ValueError("fewer than two windows after the switch inside the reference run")
+    t = times[after]
+    difference = freq[after] - np.interp(t, reference_times, reference)
+    outside = np.abs(difference) > tolerance
+    if not outside.any():
+        return 0.0
+    last = t[outside][-1]
+    if last > t[-1] - hold:
+        raise ValueError(f"still {difference[-1] / 1e6:.1f} MHz off the reference at the end of the run")
+    return last - switch_at
+
+
+def band_settling(corner, changes=CHANGES):
+    """Settling time in s of each code change, {(start, end): time}."""
+    jobs = []
+    for start, end in changes:
+        jobs.append((f"settle_{start:02d}_{end:02d}", settle_deck(corner, start, end)))
+    for end in sorted({end for _, end in changes}):
+        jobs.append((f"settle_{end:02d}_{end:02d}", settle_deck(corner, end, end)))
+    folders = dict(zip([name for name, _ in jobs], corner.run_many(jobs)))
+
+    def curve(name):
+        data = spice.read_wrdata(folders[name] / "out.txt")
+        try:
+            return windowed_frequency(data["time"], data["v(tankp)"] - data["v(tankn)"])
+        except ValueError as exc:
+            raise spice.BenchError(f"{name}: {exc}") from exc
+
+    result = {}
+    for start, end in changes:
+        times, freq = curve(f"settle_{start:02d}_{end:02d}")
+        reference_times, reference = curve(f"settle_{end:02d}_{end:02d}")
+        try:
+            result[(start, end)] = settle_time(times, freq, reference_times, reference, SWITCH_AT)
+        except ValueError as exc:
+            raise spice.BenchError(f"band change {start} to {end}: {exc}") from exc
+    return result
 
 
 def frequency(path):
@@ -175,7 +329,7 @@ def tune(freq, target_ghz, controls=CONTROL):
 
 def main():
     corner = spice.Corner()
-    PINS.update(spice.supply_point(corner))
+    PINS.update(start_pins(corner))
     freq = sweep(corner)
     table = bands.band_table(freq, CONTROL)
     with open(corner.dir / "vco_table.csv", "w", newline="") as handle:
@@ -198,6 +352,14 @@ def main():
     for code in CODES:
         middle = (freq[code][MIDDLE + 1] - freq[code][MIDDLE - 1]) / (CONTROL[MIDDLE + 1] - CONTROL[MIDDLE - 1])
         spice.figure(f"kvco_mhz_v_k{code}", middle * 1e3)
+    print_settling(band_settling(corner))
+
+
+def print_settling(settling):
+    """Each code change's settling time and the worst of them, in ns."""
+    for (start, end), seconds in settling.items():
+        spice.figure(f"band_settle_ns_{start}_{end}", seconds * 1e9)
+    spice.figure("band_settle_ns", max(settling.values()) * 1e9)
 
 
 if __name__ == "__main__":

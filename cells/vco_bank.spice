@@ -10,10 +10,11 @@ cw_source source vss 2f ; local node
 .ends vco_bank_unit
 
 .subckt vco_bank_driver vreg vss bit gate bias
-* level shift and bias inverter: the 1.2 V bit pulls down against a weak load to vreg
-* the junction bias draws no current, so the weak load holds it high when the bit is clear
-xbiasn bias bit vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; beats the load at 1.14 V
-xbiasp bias vss vreg vreg sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u ; a few uA
+* level shift and bias inverter: the 1.2 V bit pulls down against a load to vreg
+* the load charges the bank's junction bias when the bit clears: two units hold about
+* 0.3 pF of junction and plate, so 19 to 37 uA settles them in about 30 ns
+xbiasn bias bit vss vss sg13_hv_nmos w=4u l=0.45u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; beats four loads at 1.14 V
+xbiasp bias vss vreg vreg sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one load
 * gate inverter, high when the bit is set
 xgatep gate bias vreg vreg sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static, small
 xgaten gate bias vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -58,4 +59,7 @@ xunit3e tankp tankn gate3 bias3 vss vco_bank_unit
 xunit3f tankp tankn gate3 bias3 vss vco_bank_unit
 xunit3g tankp tankn gate3 bias3 vss vco_bank_unit
 xunit3h tankp tankn gate3 bias3 vss vco_bank_unit
+* more load on the wider bits' bias, one for every two units, so each bit settles alike
+xload2 bias2 vss vreg vreg sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one more
+xload3 bias3 vss vreg vreg sg13_hv_pmos w=0.5u l=1u m=3 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; three more
 .ends vco_bank

@@ -5,10 +5,12 @@ xq2 tankn basen emitter vss npn13G2 Nx=4
 * bases ac-coupled, biased below the collectors for swing headroom
 xcd1 tankn basep cap_cmim w=8u l=8u ; 98 fF, about twice the base input
 xcd2 tankp basen cap_cmim w=8u l=8u
-xrb1 basep vbase vss rppd w=1u l=15u ; 3.9k, low loss at the base
-xrb2 basen vbase vss rppd w=1u l=15u
-xrtop vreg vbase vss rppd w=1u l=46u ; 12k over 13k: 1.3 V, 100 uA
-xrbot vbase vss vss rppd w=1u l=50u
+* avalanche reverses the base current near vce 2 V: a low base feed keeps it from
+* lifting the base, so the bias holds over temperature and life
+xrb1 basep vbase vss rppd w=2u l=7.56u ; 1k, about 2.3k across the tank side
+xrb2 basen vbase vss rppd w=2u l=7.56u
+xrtop vreg vbase vss rppd w=4u l=15.4u ; 1k over 1.09k: 1.3 V, 1.2 mA, 0.52k feed
+xrbot vbase vss vss rppd w=4u l=16.7u
 xcbase vbase vss cap_cmim w=30u l=30u ; 1.35 pF
 * tail, 20 units
 xqt1 emitter tailbase tailemit1 vss npn13G2 Nx=10 ; ten units
@@ -24,5 +26,5 @@ cw_basep basep vss 3f ; base route
 cw_basen basen vss 3f ; base route
 cw_emitter emitter vss 5f ; emitter and tail route
 * operating-point hints: newton from zero meets a singular matrix at the hot corner
-.nodeset v(basep)=1.36 v(basen)=1.36 v(vbase)=1.36 v(emitter)=0.55 v(tailbase)=0.95 v(tailemit1)=0.14 v(tailemit2)=0.14
+.nodeset v(basep)=1.32 v(basen)=1.32 v(vbase)=1.31 v(emitter)=0.55 v(tailbase)=0.95 v(tailemit1)=0.14 v(tailemit2)=0.14
 .ends vco_core

@@ -139,3 +139,91 @@ def test_harmonic_rejects_garbled_input():
         outbuf.harmonic(t, t, 0.0, 2e-9, 10)
     with pytest.raises(ValueError):
         outbuf.harmonic(t, t, 0.0, 1e-9, 2.5)
+
+
+# band settling: windowed frequency against a reference run
+
+def tank_of(t, freq):
+    """Differential tank voltage whose instantaneous frequency is freq(t), by its phase integral."""
+    f = freq(t)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    return 0.4 * np.sin(2 * np.pi * phase + 0.3)
+
+
+def settle_of(freq, reference, stop=60e-9, step=2e-12):
+    t = np.arange(0.0, stop, step)
+    times, f = vco.windowed_frequency(t, tank_of(t, freq))
+    reference_times, f_ref = vco.windowed_frequency(t, tank_of(t, reference))
+    return vco.settle_time(times, f, reference_times, f_ref, switch_at=1e-9)
+
+
+def test_windowed_frequency_of_a_steady_sine():
+    t = np.arange(0.0, 5e-9, 1e-12)
+    times, f = vco.windowed_frequency(t, tank_of(t, lambda t: np.full(t.size, 9.6e9)), cycles=10)
+    assert f == pytest.approx(9.6e9, rel=1e-5)
+    assert np.diff(times) == pytest.approx(10 / 9.6e9, rel=1e-4)
+
+
+def test_exponential_approach_settles_in_its_log_ratio_of_time_constants():
+    tau = 5e-9
+    final = lambda t: np.full(t.size, 9.6e9)
+    moving = lambda t: 9.6e9 + np.where(t < 1e-9, -470e6, 500e6 * np.exp(-(t - 1e-9) / tau))
+    # 500 MHz down to 2 MHz: tau ln 250 = 27.6 ns, to within a window
+    assert settle_of(moving, final) == pytest.approx(tau * np.log(250), abs=1.2e-9)
+
+
+def test_a_late_dip_below_the_reference_counts_as_well_as_one_above():
+    final = lambda t: np.full(t.size, 9.6e9)
+    below = lambda t: 9.6e9 - 5e6 * ((t > 20e-9) & (t < 25e-9))
+    above = lambda t: 9.6e9 + 5e6 * ((t > 10e-9) & (t < 15e-9))
+    assert settle_of(below, final) == pytest.approx(24e-9, abs=1.5e-9)
+    assert settle_of(above, final) == pytest.approx(14e-9, abs=1.5e-9)
+
+
+def test_the_start_up_drift_of_both_runs_cancels():
+    drift = lambda t: 9.6e9 + 30e6 * np.exp(-t / 20e-9)
+    step = lambda t: drift(t) + np.where(t < 1e-9, 0.0, 200e6 * np.exp(-(t - 1e-9) / 2e-9))
+    # 200 MHz down to 2 MHz: 2 ns ln 100 = 9.2 ns, though the drift itself is 2 MHz only at 54 ns
+    assert settle_of(step, drift) == pytest.approx(2e-9 * np.log(100), abs=1.2e-9)
+
+
+def test_a_change_that_has_not_settled_by_the_end_fails():
+    final = lambda t: np.full(t.size, 9.6e9)
+    slow = lambda t: 9.6e9 + 500e6 * np.exp(-t / 20e-9)
+    with pytest.raises(ValueError):
+        settle_of(slow, final)
+
+
+def test_no_difference_settles_at_once():
+    final = lambda t: np.full(t.size, 9.6e9)
+    assert settle_of(final, final) == 0.0
+
+
+def test_settle_time_rejects_garbled_input():
+    times = np.linspace(1e-9, 50e-9, 50)
+    freq = np.full(50, 9.6e9)
+    with pytest.raises(ValueError):
+        vco.settle_time(times, freq[:-1], times, freq, 1e-9)
+    with pytest.raises(ValueError):
+        vco.settle_time(times[::-1], freq, times, freq, 1e-9)
+    with pytest.raises(ValueError):
+        vco.settle_time(times, np.full(50, np.nan), times, freq, 1e-9)
+    with pytest.raises(ValueError):
+        vco.settle_time(times, freq, times, freq, 1e-9, tolerance=0)
+    with pytest.raises(ValueError):
+        vco.settle_time(times, freq, times, freq, 60e-9)
+
+
+def test_windowed_frequency_fails_without_an_oscillation():
+    t = np.linspace(0.0, 5e-9, 5001)
+    with pytest.raises(ValueError):
+        vco.windowed_frequency(t, 0.0 * t + 0.1)
+
+
+def test_the_worst_change_is_printed_in_either_order(capsys):
+    for order in (((7, 8), (8, 7)), ((8, 7), (7, 8))):
+        times = {(7, 8): 31e-9, (8, 7): 44e-9}
+        settling = {change: times[change] for change in order}
+        vco.print_settling(settling)
+        out = capsys.readouterr().out
+        assert "band_settle_ns = 44\n" in out
