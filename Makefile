@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/mbato_synth.toml
 CORNER ?= typ
 
-.PHONY: setup test lock vco cp outbuf supply signoff clean
+.PHONY: setup test lock vco cp outbuf supply div op signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -13,7 +13,7 @@ test: setup
 lock: setup
 	signoff sim $(CONFIG) lock --corner typ
 
-vco cp outbuf supply: setup
+vco cp outbuf supply div op: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff: setup

@@ -14,53 +14,62 @@ frequency synthesizer application", section 3.1.3).
                           | fb (1.2 V CMOS, 320 MHz)         divbuf          outbuf -> outp/outn
   div23_tspc x2 <- cml2cmos <- div23_cml x2 <-----------------+
   fb -> div4 -> fb_div4            refbuf -> div4 -> clk80
-  vdd33 -> bandgap -> ldo -> vreg 2.5 V (VCO only)      bias: icp_ref, vb_cml, vb_vco
+  vdd33 -> bandgap -> ldo -> vreg 2.5 V (VCO only)      bias: icp_ref, vb_cml, vb_vco, vpark
 ```
 
 ## Results
 
 All figures are from transistor-level schematics with estimated wire loads (none is from an extracted layout or
-the model yet). The values at each corner come from one `signoff run signoff/mbato_synth.toml` on 2026-12-20; "met"
-means met on the schematic, and "pending" rows are listed with their reasons in `signoff/pending`.
+the model yet). Each comes from a run of that bench at that corner, `signoff sim signoff/mbato_synth.toml BENCH
+--corner CORNER`, on 2026-12-20 on this tree; "met" means met on the schematic, and the rows still open are listed
+with their reasons in `signoff/pending`.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
-| f_low: lowest frequency reached (vco) | at most 9.55 GHz | 9.143 | 8.920 | 9.379 | met |
-| f_high: highest frequency reached (vco) | at least 9.97 GHz | 10.315 | 10.159 | 10.470 | met |
-| band_overlap: smallest overlap of adjacent bands (vco) | at least 30% | 155.7 | 127.4 | 191.3 | met |
-| kvco_flat: KVCO max/min in a band (vco, stretch) | at most 1.5 | 1.13 | 1.30 | 1.21 | met |
-| div_fmax: divider chain speed (div) | at least 9.97 GHz | | | | pending: div bench not built |
-| lock_typ: phase error over the last 50 cycles, whole loop (lock) | at most 25 ps | | | | pending: not measured |
-| power: both supplies in lock (lock) | at most 60 mW | | | | pending: not measured |
+| f_low: lowest frequency reached (vco) | at most 9.55 GHz | 9.196 | 8.968 | 9.439 | met |
+| f_high: highest frequency reached (vco) | at least 9.97 GHz | 10.368 | 10.201 | 10.541 | met |
+| band_overlap: smallest overlap of adjacent bands (vco) | at least 30% | 160.4 | 130.8 | 195.7 | met |
+| kvco_flat: KVCO max/min in a band (vco, stretch) | at most 1.5 | 1.28 | 1.31 | 1.14 | met |
+| div_fmax: divider chain, N = 30 and 31 (div) | at least 9.97 GHz | 12.5 | 12.0 | 12.5 | met (12.5 is the highest step tried) |
+| div_fmax_margin (div, stretch) | at least 10.97 GHz | 12.5 | 12.0 | 12.5 | met |
+| lock_typ: phase error over the last 50 cycles, whole loop (lock) | at most 25 ps | 47.9 | | | pending |
+| power: both supplies in lock (lock) | at most 60 mW | 53.6 | | | met |
 | loop bandwidth, phase margin, jitter, cold start (model) | specification | | | | pending: model not built |
 | VCO phase noise, reference spur, supply-ripple jitter | specification | | | | pending: benches not built |
-| cp_mismatch: pump up/dn mismatch, vcp 0.3 to 0.9 V (cp) | at most 5% | 0.76 | 1.40 | 0.46 | met (project row) |
-| pfd_pulse_up / dn: reset pulse (cp) | at least 150 ps | 279 / 282 | 386 / 390 | 199 / 202 | met (project row) |
-| outbuf_swing: per side into 100 fF at 9.97 GHz (outbuf) | at least 200 mV | 256 | 232 | 277 | met (project row) |
-| supply_start: bandgap, bias, regulator after enable (supply) | at most 2 us | 1.08 | 1.52 | 0.82 | met (project row) |
+| cp_mismatch: pump up/dn mismatch, vcp 0.3 to 0.9 V (cp) | at most 5% | 1.15 | 1.35 | 0.88 | met (project row) |
+| pfd_pulse_up / dn: reset pulse (cp) | at least 150 ps | 279 / 283 | 385 / 389 | 198 / 202 | met (project row) |
+| cp_enable_charge: net charge after enable (cp) | at most 3.5 fC | 0.23 | 0.23 | 0.18 | met (project row) |
+| cp_closure_charge: the same with hold released (cp) | at most 3.5 fC | 0.06 | 0.40 | 0.20 | met (project row) |
+| cp_park_error: vcp with hold set, from 0.6 V (cp) | at most 30 mV | 8.2 | 12.0 | 6.6 | met (project row) |
+| cp_park_settle: park from vcp 0.3 and 0.9 V (cp) | at most 2 us | 1.24 | 1.71 | 0.94 | met (project row) |
+| div_vco_top: fmax less the VCO's top frequency (div) | at least 0 GHz | 2.18 | 1.84 | 2.02 | met (project row) |
+| cml2cmos_duty_low / high (div) | 40 to 60% | 52.1 / 55.0 | 49.2 / 55.6 | 52.2 / 54.6 | met (project row) |
+| divbuf_load: per side on the tank (div) | at most 30 fF | 8.0 | 8.5 | 7.5 | met (project row) |
+| hbt_avalanche: npn13G2 with reversed base current (op) | at most 0 | 0 | 0 | 0 | met (project row) |
+| vb_cml_hold: vb_cml deviation in the whole loop (lock) | at most 10 mV | 9.58 | | | met (project row) |
+| outbuf_swing: per side into 100 fF at 9.97 GHz (outbuf) | at least 200 mV | | 241 | | met at slow (project row) |
+| supply_start: bandgap, bias, regulator after enable (supply) | at most 2 us | 1.08 | 1.46 | 0.81 | met (project row) |
 
-The whole transistor loop does not reach lock at typical yet. Every block exists on transistors and `cells/pll_top.spice`
-wires them, but the operating point of the whole loop does not converge with the netlist that signoff writes, so the
-`lock` bench stops before its closed-loop run and `lock_typ` and `power` are not measured (see "Whole loop" in
-`docs/failures.md`). A development run of the whole loop at typical, outside the project's benches and with its operating point forced,
-divided by 31 and showed vb_cml rising to 1.3 V, a bias fault that is listed as well. The
-lock run's cost was measured at 28 ms a 2 ps step (about 80 minutes for the run), so the bench uses 4 ps steps,
-which still needs about 45 minutes against the 30-minute budget of a corner. The behavioural loop
-(`python3 benches/behavioural_loop.py`, a development bench) settles from 100 ps to under 25 ps in 0.16 us at 200 MHz/V and
-0.11 us at 340 MHz/V with the first-cut filter.
+The whole transistor loop starts and acquires at typical but does not yet hold lock_typ. The lock bench starts it
+from a plain operating point with every node held by .ic and released at t = 0, the values taken from three partial
+solutions in the same bench (failure notes, whole loop). From a 100 ps start error the phase error crosses zero
+100 ns after closure, overshoots to about -47 ps and stays there while the VCO drifts about 47 MHz/us after the
+start, which the type-II loop tracks with a steady error; the drift's cause is still open. The run takes 31 to 33
+minutes at typical on a quiet machine (1825, 1852 and 1964 s in three runs) at 4 ps steps. The behavioural loop
+(`python3 benches/behavioural_loop.py`, a development bench) settles from 100 ps to under 25 ps in 0.16 us at
+200 MHz/V and 0.11 us at 340 MHz/V with the first-cut filter.
 
-Block figures at typical, from the same run:
+Block figures at typical, from the same runs:
 
 | block | figure | typ |
 |---|---|---|
-| bandgap | vbg (slow / fast) | 1.204 V (1.215 / 1.197) |
-| ldo | vreg at about 5.5 mA; rejection at 10 MHz | 2.501 V; 25.3 dB |
-| bias | unit tail current; icp_ref sink | 249.6 uA; 20.0 uA |
-| vco | KVCO over bands and points (slow / fast) | 233 to 357 MHz/V (201 to 333 / 245 to 367) |
-| vco | band span; step between bands | 149 to 199 MHz; 57 to 77 MHz |
-| cp | Icp at counts 0 and 3, vcp 0.6 V | 174 and 234 uA |
-| cp | static phase offset of pfd and pump | -0.7 ps |
-| refbuf, pfd, cp | current from 1.2 V | 480 uA |
+| bandgap | vbg | 1.204 V |
+| ldo | rejection at 10 MHz (typ / slow / fast) | 25.3 / 23.7 / 30.4 dB |
+| vco | KVCO over bands and points (slow / fast) | 216 to 348 MHz/V (202 to 351 / 259 to 375) |
+| vco | band settling after a code change (slow / fast) | 23.7 ns (32.9 / 18.0) |
+| cp | Icp at counts 0 and 3, vcp 0.6 V | 173 and 232 uA |
+| cp | static phase offset of pfd and pump | -1.4 ps |
+| divider | current from vdd33 and vdd at 9.92 GHz | 5.68 and 0.75 mA |
 
 ## Use
 
@@ -86,9 +95,9 @@ listed, with its best figure and reason, in `signoff/pending`, which CI prints.
 |---|---|
 | `cells/` | one block a file; `vco`, `divider` and `pll_top` are parents included by the decks |
 | `models/` | the coil's pi model |
-| `benches/` | bench scripts run by signoff (`vco`, `div`, `lock`) and development benches |
+| `benches/` | bench scripts run by signoff (`vco`, `outbuf`, `div`, `cp`, `supply`, `op`, `lock`) and development benches |
 | `measure/` | edge, frequency, phase-error, power and band measurements |
 | `model/` | the linear loop model |
 | `signoff/` | configuration, locked limits and the pending list |
-| `docs/` | design failures, review status; `doc/` the design review |
+| `doc/` | the design review, the review status and the design failures |
 | `tests/` | tests; `cases/`, `fixtures/` and `faults/` |
