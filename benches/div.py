@@ -78,30 +78,7 @@ xfbdiv4 vdd 0 fb fb_div4 div4
 """
 
 
-def read_raw(path):
-    """Node voltages at the last point of an ASCII raw file."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise spice.BenchError(f"{path} was not written")
-    text = path.read_text()
-    try:
-        head, body = text.split("\nVariables:")[1].split("\nValues:")
-    except (IndexError, ValueError) as exc:
-        raise spice.BenchError(f"{path}: not an ASCII raw file") from exc
-    names = [line.split()[1] for line in head.strip().splitlines() if len(line.split()) >= 3]
-    words = body.split()
-    width = len(names) + 1
-    if not names or len(words) < width or len(words) % width:
-        raise spice.BenchError(f"{path}: {len(words)} values for {len(names)} vectors")
-    last = [float(w) for w in words[-width + 1:]]
-    nodes = {}
-    for name, value in zip(names, last):
-        match = re.fullmatch(r"v\((.+)\)", name)
-        if match and "#" not in name:
-            nodes[match.group(1)] = value
-    if not nodes:
-        raise spice.BenchError(f"{path}: no node voltages")
-    return nodes
+read_raw = spice.read_raw_point
 
 
 def bias_deck(corner, load_amps):

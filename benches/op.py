@@ -34,35 +34,8 @@ SHARE = 0.01
 DEVICE = re.compile(r"i\(@q\.(.+)\.qnpn13g2\[(ic|ib)\]\)")
 
 
-def read_raw(path, point=-1):
-    """Vector name and value at one point (by default the last) of an ASCII raw file."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise spice.BenchError(f"{path} was not written")
-    text = path.read_text()
-    try:
-        head, body = text.split("\nVariables:")[1].split("\nValues:")
-    except (IndexError, ValueError) as exc:
-        raise spice.BenchError(f"{path}: not an ASCII raw file") from exc
-    names = []
-    for line in head.strip().splitlines():
-        words = line.split()
-        if len(words) < 3 or not words[0].isdigit() or int(words[0]) != len(names):
-            raise spice.BenchError(f"{path}: garbled variable line {line!r}")
-        names.append(words[1].lower())
-    words = body.split()
-    width = len(names) + 1
-    if not names or len(words) < width or len(words) % width:
-        raise spice.BenchError(f"{path}: {len(words)} values for {len(names)} vectors")
-    points = len(words) // width
-    if not -points <= point < points:
-        raise spice.BenchError(f"{path}: no point {point} among {points}")
-    start = (point % points) * width + 1
-    try:
-        values = [float(word) for word in words[start:start + width - 1]]
-    except ValueError as exc:
-        raise spice.BenchError(f"{path}: {exc}") from exc
-    return dict(zip(names, values))
+read_raw = spice.read_raw
+node_voltages = spice.node_voltages
 
 
 def hbt_currents(vectors):
@@ -100,15 +73,7 @@ def reversed_devices(currents, floor=FLOOR, share=SHARE):
 
 def supply_deck():
     """bandgap, bias and ldo with the pump's reference diode and about 5 mA on vreg."""
-    return """
-vvdd33 vdd33 0 {vdd33}
-vvdd vdd 0 {vdd}
-xbandgap vdd33 0 vdd vbg bandgap
-xbias vdd33 0 vbg vdd icp_ref vb_cml vb_vco vpark bias
-xldo vdd33 0 vbg vdd vreg ldo
-xpumpref icp_ref icp_ref vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload vreg 0 0 rppd w=1u l=1.8u
-"""
+    return vco.supply() + "xload vreg 0 0 rppd w=1u l=1.8u\n"
 
 
 def vco_deck(code, pins):
@@ -174,18 +139,6 @@ def div_deck(corner):
         div.supplies(corner), div.bias_block(), div.divider_block(0, corner.vdd),
         f"rtankp tank_middle tankp {div.SOURCE_OHM}", f"rtankn tank_middle tankn {div.SOURCE_OHM}",
         ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in held.items())])
-
-
-def node_voltages(vectors):
-    """{node: voltage} of a raw file's vectors, without the devices' own inner nodes."""
-    nodes = {}
-    for name, value in vectors.items():
-        match = re.fullmatch(r"v\((.+)\)", name)
-        if match and "#" not in name:
-            nodes[match.group(1)] = value
-    if not nodes:
-        raise ValueError("no node voltages among the vectors")
-    return nodes
 
 
 def operating_point(corner, name, body, start=None, parents=(), held=False):

@@ -168,10 +168,8 @@ xload vreg 0 0 rppd w=1u l=1.8u
     return values
 
 
-def read_raw_point(path):
-    """Node voltages at the last point of an ASCII raw file (write with filetype=ascii).
-
-    Branch currents and the internal nodes of compact models (names with #) are left out."""
+def read_raw(path, point=-1):
+    """Vector name (lower case) and value at one point (by default the last) of an ASCII raw file."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"{path} was not written")
@@ -180,49 +178,55 @@ def read_raw_point(path):
         head, body = text.split("\nVariables:")[1].split("\nValues:")
     except (IndexError, ValueError) as exc:
         raise BenchError(f"{path}: not an ASCII raw file") from exc
-    names = [line.split()[1] for line in head.strip().splitlines() if len(line.split()) >= 3]
+    names = []
+    for line in head.strip().splitlines():
+        words = line.split()
+        if len(words) < 3 or not words[0].isdigit() or int(words[0]) != len(names):
+            raise BenchError(f"{path}: garbled variable line {line!r}")
+        names.append(words[1].lower())
     words = body.split()
     width = len(names) + 1
     if not names or len(words) < width or len(words) % width:
         raise BenchError(f"{path}: {len(words)} values for {len(names)} vectors")
+    points = len(words) // width
+    if not -points <= point < points:
+        raise BenchError(f"{path}: no point {point} among {points}")
+    start = (point % points) * width + 1
+    try:
+        values = [float(word) for word in words[start:start + width - 1]]
+    except ValueError as exc:
+        raise BenchError(f"{path}: {exc}") from exc
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"{path}: a vector is not finite at point {point}")
+    return dict(zip(names, values))
+
+
+def node_voltages(vectors):
+    """{node: voltage} of a raw file's vectors, without currents and the devices' own inner nodes."""
     nodes = {}
-    for name, word in zip(names, words[-width + 1:]):
+    for name, value in vectors.items():
         if name.startswith("v(") and name.endswith(")") and "#" not in name:
-            nodes[name[2:-1]] = _finite(path, name, word)
+            nodes[name[2:-1]] = value
     if not nodes:
-        raise BenchError(f"{path}: no node voltages")
+        raise ValueError("no node voltages among the vectors")
     return nodes
 
 
-def _finite(path, name, word):
+def read_raw_point(path):
+    """Node voltages at the last point of an ASCII raw file (write with filetype=ascii)."""
     try:
-        value = float(word)
+        return node_voltages(read_raw(path))
     except ValueError as exc:
-        raise BenchError(f"{path}: {name} is {word}") from exc
-    if not np.isfinite(value):
-        raise BenchError(f"{path}: {name} is {word}")
-    return value
+        raise BenchError(f"{path}: {exc}") from exc
 
 
 def read_raw_current(path, source):
     """Current through a voltage source at the last point of an ASCII raw file."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} was not written")
-    text = path.read_text()
-    try:
-        head, body = text.split("\nVariables:")[1].split("\nValues:")
-    except (IndexError, ValueError) as exc:
-        raise BenchError(f"{path}: not an ASCII raw file") from exc
-    names = [line.split()[1] for line in head.strip().splitlines() if len(line.split()) >= 3]
-    words = body.split()
-    width = len(names) + 1
-    if len(words) < width or len(words) % width:
-        raise BenchError(f"{path}: {len(words)} values for {len(names)} vectors")
+    vectors = read_raw(path)
     wanted = f"i({source.lower()})"
-    if wanted not in names:
+    if wanted not in vectors:
         raise BenchError(f"{path}: no {wanted}")
-    return _finite(path, wanted, words[-width + 1 + names.index(wanted)])
+    return vectors[wanted]
 
 
 def supply_state(corner, loads=None):
