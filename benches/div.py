@@ -23,11 +23,12 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 import spice  # noqa: E402
+import vco  # noqa: E402
 from measure import edges, power  # noqa: E402
 
-# the vco's top frequency at each corner (code 0, vctrl 0.9 V) is a step of its own
+# steps near the vco's top frequency at the three corners (code 0, vctrl 0.9 V), which
+# the bench measures in its own run
 FREQUENCIES = (9.0, 9.92, 9.97, 10.16, 10.32, 10.48, 11.0, 11.5, 12.0, 12.5)
-VCO_TOP = {"slow": 10.16, "typ": 10.32, "fast": 10.48}
 POWER_AT = 9.92
 DUTY_UP_TO = 10.48       # GHz in: cml2cmos duty at up to 2.62 GHz
 LOAD_AT = 9.97           # GHz: divbuf's load on the tank
@@ -406,12 +407,18 @@ def job(corner, n31):
     return evaluate(corner, folder, n, steps, stop, stopped)
 
 
-def summary(corner_name, result30, result31):
-    """Figures of the two ratios: the worse of each, and the n = 31 run's current and delays
-    at 9.92 GHz, its carrier."""
+def vco_top(corner):
+    """The loaded vco's highest frequency at this corner in GHz: code 0, control at 0.9 V."""
+    vco.PINS.update(vco.start_pins(corner))
+    frequency, _ = vco.vco_point(corner, 0, max(vco.CONTROL))
+    return frequency / 1e9
+
+
+def summary(top, result30, result31):
+    """Figures of the two ratios: the worse of each, the margin over the vco's top frequency
+    (GHz), and the n = 31 run's current and delays at 9.92 GHz, its carrier."""
     (f30, extra30), (f31, extra31) = result30, result31
     fmax = min(f30, f31)
-    top = VCO_TOP.get(corner_name, max(VCO_TOP.values()))
     figures = {"fmax_ghz": fmax, "fmax_n30_ghz": f30, "fmax_n31_ghz": f31,
                "vco_top_ghz": top, "top_margin_ghz": fmax - top,
                "duty_min_pct": min(extra30["duty_min_pct"], extra31["duty_min_pct"]),
@@ -424,9 +431,10 @@ def summary(corner_name, result30, result31):
 
 def main():
     corner = spice.Corner()
+    top = vco_top(corner)
     with concurrent.futures.ThreadPoolExecutor(min(2, corner.jobs)) as pool:
         result30, result31 = pool.map(lambda n31: job(corner, n31), (0, 1))
-    for name, value in summary(corner.name, result30, result31).items():
+    for name, value in summary(top, result30, result31).items():
         spice.figure(name, value)
 
 

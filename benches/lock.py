@@ -100,6 +100,19 @@ def loop_without(parts):
     return text.replace("pll_top", "pll_open")
 
 
+def without_self_heating(text):
+    """Netlist text with self-heating off on every npn13G2, for a first guess only."""
+    lines = []
+    for line in text.splitlines():
+        cut = min([k for k in (line.find(";"), line.find("$")) if k >= 0], default=len(line))
+        code, comment = line[:cut], line[cut:]
+        words = code.split()
+        if len(words) >= 6 and words[0][:1].lower() == "x" and words[5].lower() == "npn13g2":
+            code = code.rstrip() + " selft=0" + (" " if comment else "")
+        lines.append(code + comment)
+    return "\n".join(lines) + "\n"
+
+
 def loop_state(corner, code, vctrl, supply, icp, fb):
     """Operating point of the loop without its supply blocks and divider (instance names as
     in the whole loop), and the current that it draws from each supply output.
@@ -107,7 +120,8 @@ def loop_state(corner, code, vctrl, supply, icp, fb):
     Ideal sources of a preparation run, whose node voltages only become initial values of
     the real run: the supply outputs at their operating point, the pump's reference current,
     vcp and vctrl at the preset, fb at the divider's prepared level."""
-    body = "\n".join([
+    title = "lock start: loop without supply and divider"
+    head = "\n".join([
         fixture(corner, code, REF_DELAY, 1.0),
         loop_without(SUPPLY_BLOCKS + DIVIDER_PARTS),
         "xtop vdd33 vdd 0 ref_in en n31 b0 b1 b2 b3 hold cp_en outp outn fb_div4 clk80 pll_open",
@@ -116,10 +130,21 @@ def loop_state(corner, code, vctrl, supply, icp, fb):
         f"ipin_icp_ref xtop.icp_ref 0 {icp:.6e}",
         f"vpin_fb xtop.fb 0 {fb:.6f}",
         f"vpin_vcp xtop.vcp 0 {vctrl:.6f}",
-        f"vpin_vctrl xtop.vctrl 0 {vctrl:.6f}",
-        ".control", "set filetype=ascii", "op", "write state.raw", ".endc"])
-    folder = corner.run("lock_start_loop", corner.deck("lock start: loop without supply and divider", body,
-                                                       parents=["vco"]))
+        f"vpin_vctrl xtop.vctrl 0 {vctrl:.6f}"])
+    tail = "\n".join([".control", "set filetype=ascii", "op", "write state.raw", ".endc"])
+
+    # with self-heating on every npn13G2, Newton misses this point from its own first guess
+    # (divbuf's level diodes); the same circuit with self-heating off gives the guess, which
+    # the real run takes as .nodeset only
+    cells = corner.dir / "cells_without_self_heating.spice"
+    cells.write_text(without_self_heating(corner.netlist.read_text()))
+    text = corner.deck(title, head + "\n" + tail, parents=["vco"])
+    text = text.replace(f".include {corner.netlist}\n", f".include {cells}\n", 1)
+    guess = spice.read_raw_point(corner.run("lock_start_loop_guess", text) / "state.raw")
+    items = [f"v({name})={value:.6f}" for name, value in guess.items()]
+    hints = "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
+
+    folder = corner.run("lock_start_loop", corner.deck(title, "\n".join([head, hints, tail]), parents=["vco"]))
     raw = folder / "state.raw"
     loads = {name: -spice.read_raw_current(raw, f"vpin_{name}") for name in SUPPLY_OUTPUTS}
     return spice.read_raw_point(raw), loads

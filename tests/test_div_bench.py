@@ -273,7 +273,7 @@ def test_summary_takes_the_worse_ratio_in_either_order():
     better = ratio(12.0, 48.0, 53.0, 8.0, 5.0)
     worse = ratio(10.5, 44.0, 57.0, 9.0, 6.0)
     for result30, result31 in ((better, worse), (worse, better)):
-        figures = div.summary("typ", result30, result31)
+        figures = div.summary(10.32, result30, result31)
         assert figures["fmax_ghz"] == 10.5
         assert figures["top_margin_ghz"] == pytest.approx(10.5 - 10.32)
         assert figures["duty_min_pct"] == 44.0
@@ -281,19 +281,20 @@ def test_summary_takes_the_worse_ratio_in_either_order():
         assert figures["divbuf_load_ff"] == 9.0
         # current comes from the n = 31 run only
         assert figures["divider_vdd33_ma"] == result31[1]["divider_vdd33_ma"]
-    assert div.summary("typ", better, worse)["fmax_n30_ghz"] == 12.0
+    assert div.summary(10.32, better, worse)["fmax_n30_ghz"] == 12.0
 
 
-def test_summary_reads_the_top_of_each_corner_and_fails_below_it():
+def test_summary_holds_fmax_against_the_vco_top_and_goes_negative_below_it():
     result = ratio(10.16, 48.0, 53.0, 8.0, 5.0)
-    assert div.summary("slow", result, result)["top_margin_ghz"] == pytest.approx(0.0)
-    assert div.summary("fast", result, result)["top_margin_ghz"] == pytest.approx(10.16 - 10.48)
-    assert div.summary("slow_cold", result, result)["vco_top_ghz"] == 10.48
+    assert div.summary(10.16, result, result)["top_margin_ghz"] == pytest.approx(0.0)
+    assert div.summary(10.48, result, result)["top_margin_ghz"] == pytest.approx(10.16 - 10.48)
+    assert div.summary(9.5, result, result)["top_margin_ghz"] == pytest.approx(10.16 - 9.5)
+    assert div.summary(10.48, result, result)["vco_top_ghz"] == 10.48
 
 
 def test_summary_fails_on_a_missing_figure():
     with pytest.raises(KeyError):
-        div.summary("typ", (12.0, {"duty_min_pct": 50.0}), ratio(12.0, 48.0, 53.0, 8.0, 5.0))
+        div.summary(10.32, (12.0, {"duty_min_pct": 50.0}), ratio(12.0, 48.0, 53.0, 8.0, 5.0))
 
 
 # bias side: a bandgap that did not start is refused

@@ -88,3 +88,13 @@ def test_loop_without_leaves_out_the_named_instances_only():
     assert "xvco" in words and "xcp" in words
     with pytest.raises(spice.BenchError):
         lock.loop_without(("xmissing",))
+
+
+def test_self_heating_goes_off_on_npn13g2_only():
+    text = "\n".join(["xq c b e vss npn13G2 Nx=1 ; 15 uA", "xr a b vss rppd w=1u l=2u",
+                      "xq2 c b e vss npn13G2 Nx=8", "* xq3 c b e vss npn13G2"])
+    lines = lock.without_self_heating(text).splitlines()
+    assert lines[0] == "xq c b e vss npn13G2 Nx=1 selft=0 ; 15 uA"
+    assert lines[1] == "xr a b vss rppd w=1u l=2u"
+    assert lines[2] == "xq2 c b e vss npn13G2 Nx=8 selft=0"
+    assert lines[3] == "* xq3 c b e vss npn13G2"
