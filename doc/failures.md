@@ -209,6 +209,12 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   self-heated device. Fix: the kit's self-heating on every npn13G2 (no selft=0 anywhere). In a 100 ns open-loop run the
   reference then holds its starting value and the VCO drifts -0.1 MHz/us after the first 50 ns, against -5.2 MHz/us
   and growing before.
+- whole loop, first guess with self-heating on. Symptom: once every npn13G2 self-heats, the operating point of the
+  partial loop (without supply blocks and divider) failed ("timestep too small", trouble named at the VCO core's
+  pair), where it had converged with divbuf's level diodes unheated. Cause: Newton's own first guess of the level
+  diodes' thermal nodes. Fix: the same partial circuit with self-heating off is solved first, and its node voltages
+  are given to the real partial run as .nodeset only, so the values that start the whole loop are still those of the
+  self-heated circuit.
 - whole loop, simulation time. Symptom: 28 ms a time step for the whole loop with 2 ps steps, so a 0.35 us run would
   take about 80 minutes. Cause: about 700 kit devices (PSP, VBIC with self-heating and r3_cmc), 60% of the time in the
   divider chain. Fix: 4 ps steps for the lock run, with the preset search at the same step: 31 to 33 minutes at
