@@ -215,6 +215,15 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   diodes' thermal nodes. Fix: the same partial circuit with self-heating off is solved first, and its node voltages
   are given to the real partial run as .nodeset only, so the values that start the whole loop are still those of the
   self-heated circuit.
+- whole loop, hidden frequency error at closure. Symptom: with the bias steady (vb_vco within 0.12 mV over the run),
+  the phase error still fell from 114 ps to 0 at 100 ns, undershot to -47.6 ps and returned only to -45 ps by 344 ns;
+  vctrl rose to 0.587 V at 70 ns and then relaxed to about 0.549 V, 18 mV below the preset of 0.565 V. Cause: the
+  preset is trimmed from a 22 ns open-loop run, but the VCO settles faster than that over the following hundreds of
+  nanoseconds (its devices' thermal nodes and bias start from a non-oscillating point): 18 mV at 296 MHz/V is about
+  5 MHz. A linear model of the loop (Icp 173 uA, 296 MHz/V, the filter's values) gives -17 ps at most in the window
+  for the 100 ps phase step alone, so most of the error is the loop's answer to that frequency step, held by the
+  filter zero's 0.4 us tail. Fix: not made yet; the preset must come from the settled oscillator (a longer open-loop
+  trim or a start from its oscillating state), within the bench's time budget.
 - whole loop, simulation time. Symptom: 28 ms a time step for the whole loop with 2 ps steps, so a 0.35 us run would
   take about 80 minutes. Cause: about 700 kit devices (PSP, VBIC with self-heating and r3_cmc), 60% of the time in the
   divider chain. Fix: 4 ps steps for the lock run, with the preset search at the same step: 31 to 33 minutes at
