@@ -27,7 +27,7 @@ xroutn outn clock vss rppd w=1u l=38.6u
 * follower, so the resistor takes 0.28 V
 xrlevel vdd33 level vss rppd w=1u l=54.2u ; 14k
 xqlevel1 level level middle vss npn13G2 Nx=1
-xqlevel2 middle middle clock vss npn13G2 Nx=1
+xqlevel2 middle middle clock vss npn13G2 Nx=1 ; second vbe of the level stack
 xrsink clock vss vss rppd w=1u l=293.5u ; 75k, 20 uA
 xcclock clock vss cap_cmim w=25u l=25u ; 0.9 pF
 cw_basep basep vss 2f ; local node
