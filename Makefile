@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/mbato_synth.toml
 CORNER ?= typ
 
-.PHONY: setup test lock vco cp outbuf supply div op signoff clean
+.PHONY: setup test lock logic flow layout vco cp outbuf supply div op signoff crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -13,8 +13,32 @@ test: setup
 lock: setup
 	signoff sim $(CONFIG) lock --corner typ
 
+logic: setup
+	signoff sim $(CONFIG) logic --corner typ
+
+# the drawn first CML 2/3 cell: writes build/gds/div23_cml.gds (the kit's klayout in the
+# machine's PYTHON_EXE, which must be set)
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE is not set" >&2; exit 1; }
+	$(PYTHON_EXE) layout/div23_cml.py
+
+# the logic through the kit's stock ORFS flow, timed at its slow and fast corners
+flow: setup
+	signoff sim $(CONFIG) flow --corner typ
+
 vco cp outbuf supply div op: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+CROSSING_BENCHES ?= supply cp div op outbuf lockdet
+CROSSING_CORNERS ?= slow_cold fast_hot_low slow_bcs fast_wcs
+
+# once, outside CI: the block benches at the crossings of the specification's ranges
+crossings: setup
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench@$$corner.log 2>&1; \
+	done; done
+	$(PYTHON) benches/crossings_report.py build/crossings
 
 signoff: setup
 	signoff run $(CONFIG)

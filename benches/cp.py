@@ -288,11 +288,12 @@ def feedback_delays():
     return offsets
 
 
-def square_pwl(offsets, high):
-    """PWL points for a square wave with one rising edge per period, shifted by offsets[n]."""
+def square_pwl(offsets, high, first_edge=FIRST_EDGE):
+    """PWL points for a square wave with one rising edge per period from first_edge, edge n
+    shifted by offsets[n]."""
     points = [(0.0, 0.0)]
     for n, offset in enumerate(offsets):
-        start = FIRST_EDGE + n * PERIOD + offset
+        start = first_edge + n * PERIOD + offset
         fall = start + PERIOD / 2
         points += [(start, 0.0), (start + EDGE, high), (fall, high), (fall + EDGE, 0.0)]
     return " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in points)

@@ -10,6 +10,9 @@ DC, the latch loops rest in their metastable middle and the TSPC cells hold node
 off devices touch, so Newton fails. Each run therefore starts from node voltages held by .ic
 and released at t = 0, taken from three small runs: the bias side alone, the divider powered
 up with its clock held apart, and the bias side again with the divider's vb_cml current.
+With the clock held apart, cml2cmos's coupling capacitors charge to the static cml level; its
+gates start instead where a running chain leaves them, so no coupling offset is left to settle
+in the first step's counted periods.
 """
 
 import concurrent.futures
@@ -25,10 +28,14 @@ sys.path.insert(0, str(HERE.parent))
 import spice  # noqa: E402
 import vco  # noqa: E402
 from measure import edges, power  # noqa: E402
+from measure.steps import step_counts as steps_counted  # noqa: E402
 
 # steps near the vco's top frequency at the three corners (code 0, vctrl 0.9 V), which
 # the bench measures in its own run
-FREQUENCIES = (9.0, 9.92, 9.97, 10.16, 10.32, 10.48, 11.0, 11.5, 12.0, 12.5)
+FREQUENCIES = (9.0, 9.6, 9.92, 9.97, 10.16, 10.32, 10.48, 11.0, 11.5, 12.0, 12.5)
+# the loop's lower output: fmax is the top of the unbroken run of passing steps from here up;
+# a failing step below it (the lowest band at slow reaches 8.97 GHz) is printed and counted
+LOOP_LOW = 9.6
 POWER_AT = 9.92
 DUTY_UP_TO = 10.48       # GHz in: cml2cmos duty at up to 2.62 GHz
 LOAD_AT = 9.97           # GHz: divbuf's load on the tank
@@ -43,6 +50,12 @@ CLOCK_APART = 0.1        # V each side, clock held apart for the operating point
 SUPPLY_RAMP = 1e-6       # s, bias side powered up from zero
 SUPPLY_SETTLED = 4e-6    # s, end of the bias side's power-up
 VBG_RANGE = (1.1, 1.3)   # V, a bandgap that started
+# cml2cmos's input, AC-coupled: (cml output, gate) each side, the gates' bias node, and the
+# share of the output's swing that reaches a gate (100 fF coupling against about 12 fF)
+COUPLED = (("xdivider.quarter_p", "xdivider.xconvert.gate_p"),
+           ("xdivider.quarter_n", "xdivider.xconvert.gate_n"))
+COUPLED_BIAS = "xdivider.xconvert.bias"
+COUPLED_SHARE = 0.89
 DRIVEN = ("vdd33", "vdd", "vdd33_divider", "vdd_divider", "tank_middle", "n31_source", "0")
 
 
@@ -195,7 +208,27 @@ def prepare(corner, n31=0):
     held.update({k: v for k, v in divider.items() if k not in DRIVEN and k not in bias})
     held["ckp"] = bias["ckp"] + CLOCK_APART
     held["ckn"] = bias["ckn"] - CLOCK_APART
-    return held
+    return coupled_as_running(held)
+
+
+def coupled_as_running(held, pairs=COUPLED, bias=COUPLED_BIAS, share=COUPLED_SHARE):
+    """held with each AC-coupled gate where a running chain leaves it at this output level.
+
+    Running, the outputs swing about their middle and each coupling capacitor holds the
+    middle less the bias, so a gate sits at bias + share * (output - middle). The held start
+    has charged the capacitors to the static outputs instead, an offset that would decay at
+    the coupling corner (about 4 ns) and shift the chain's output edges for some 10 ns."""
+    nodes = [node for pair in pairs for node in pair] + [bias]
+    missing = [node for node in nodes if node not in held]
+    if missing:
+        raise spice.BenchError(f"held state lacks {', '.join(missing)}")
+    if not all(np.isfinite(held[node]) for node in nodes):
+        raise spice.BenchError("held state of the coupled input is not finite")
+    middle = np.mean([held[output] for output, _ in pairs])
+    result = dict(held)
+    for output, gate in pairs:
+        result[gate] = float(held[bias] + share * (held[output] - middle))
+    return result
 
 
 def rising_before(times, t):
@@ -209,27 +242,25 @@ def step_counts(fb, steps, stop, n, stopped=None):
     """(frequency in GHz, passed, counts) of each step: the fb periods that start after the
     guard, in input cycles. A step that the simulation did not finish (it stopped at
     `stopped`) fails."""
-    bounds = [s[0] for s in steps[1:]] + [stop]
-    results = []
-    for k, ((t0, f, _), t1) in enumerate(zip(steps, bounds)):
-        begin = t0 + GUARD + (START if k == 0 else 0.0)
-        inside = fb[(fb >= begin) & (fb <= t1)]
-        counts = np.diff(inside) * f
-        passed = counts.size >= CHECKED and bool(np.all(np.abs(counts - n) <= TOLERANCE))
-        if stopped is not None and stopped < t1:
-            passed = False
-        results.append((f / 1e9, passed, counts))
-    return results
+    return steps_counted(fb, steps, stop, n, GUARD, START, CHECKED, TOLERANCE, stopped)
 
 
-def highest_passing(results):
-    """The highest step below the first failing one; 0 when the first step fails."""
+def highest_passing(results, low=LOOP_LOW):
+    """The highest step of the unbroken run of passing steps from the first step at or above
+    low (GHz); 0 when that step fails."""
     fmax = 0.0
     for f_ghz, passed, _ in results:
+        if f_ghz < low - 1e-9:
+            continue
         if not passed:
             break
         fmax = f_ghz
     return fmax
+
+
+def low_failures(results, low=LOOP_LOW):
+    """Failing steps below low (GHz)."""
+    return sum(1 for f_ghz, passed, _ in results if f_ghz < low - 1e-9 and not passed)
 
 
 def evaluate(corner, folder, n, steps, stop, stopped=None):
@@ -245,6 +276,9 @@ def evaluate(corner, folder, n, steps, stop, stopped=None):
         print(f"N = {n}, {f_ghz:.3f} GHz: {'pass' if passed else 'FAIL'}, counts "
               f"{np.round(counts, 3).tolist()}", file=sys.stderr)
     fmax = highest_passing(results)
+    below = low_failures(results)
+    if below:
+        print(f"N = {n}: {below} failing step(s) below the loop's lower output, {LOOP_LOW} GHz", file=sys.stderr)
     if all(passed for _, passed, _ in results):
         print(f"N = {n}: no failure up to {FREQUENCIES[-1]} GHz; fmax is a lower bound", file=sys.stderr)
     # at POWER_AT: supply power of the divider, fb edges, delays
@@ -254,12 +288,12 @@ def evaluate(corner, folder, n, steps, stop, stopped=None):
     window = (t >= t0) & (t <= t1)
     supply = {"vdd33": (corner.vdd33, -data["i(vvdd33_divider)"][window]),
               "vdd": (vdd, -data["i(vvdd_divider)"][window])}
-    extra = {"power_mw": power.average_power(t[window], supply) * 1e3}
+    extra = {"power_mw": power.average_power(t[window], supply) * 1e3, "low_failures": below}
     for name, (_, amps) in supply.items():
         extra[f"divider_{name}_ma"] = np.trapezoid(amps, t[window]) / (t[window][-1] - t[window][0]) * 1e3
 
     # cml2cmos duty over the quarter-rate periods of cell 2's divide-by-2 cycles; the first
-    # step is left out, because its coupling capacitors are still settling from the held state
+    # step is left out, because it holds the release from the held state
     duties = []
     for (start, f, _), end in list(zip(steps, bounds))[1:]:
         if f / 1e9 <= DUTY_UP_TO + 1e-9:
@@ -423,7 +457,8 @@ def summary(top, result30, result31):
                "vco_top_ghz": top, "top_margin_ghz": fmax - top,
                "duty_min_pct": min(extra30["duty_min_pct"], extra31["duty_min_pct"]),
                "duty_max_pct": max(extra30["duty_max_pct"], extra31["duty_max_pct"]),
-               "divbuf_load_ff": max(extra30["divbuf_load_ff"], extra31["divbuf_load_ff"])}
+               "divbuf_load_ff": max(extra30["divbuf_load_ff"], extra31["divbuf_load_ff"]),
+               "low_failures": extra30["low_failures"] + extra31["low_failures"]}
     for name, value in extra31.items():
         figures.setdefault(name, value)
     return figures

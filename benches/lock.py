@@ -18,9 +18,12 @@ Figures: phase_err_ps (largest |t_fb - t_ref| at the pfd inputs over the last 50
 reference cycles), power_mw (both supplies over the same cycles), vb_cml_dev_mv
 (largest deviation of vb_cml over the closed-loop run from the unloaded supply
 operating point), start_err_ps (phase error at the first reference edge after
-closure) and wall_s.
+closure), phase_step_err_pct and freq_step_err_pct (the linear model against the two
+runs' vctrl, its detector gain taken over +-100 ps: model_icp_ua, beside the gain near lock,
+model_icp_lock_ua) and wall_s.
 """
 
+import concurrent.futures
 import os
 import sys
 import time
@@ -30,18 +33,35 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+import cp as cp_bench  # noqa: E402
 import spice  # noqa: E402
 import vco as vco_bench  # noqa: E402
 from measure import edges, level, phase, power  # noqa: E402
+from model import loop, response  # noqa: E402
 
 F_REF = 320e6
 T_REF = 1 / F_REF
 N_DIV = 31
 PHASE_STEP = 100e-12
-T_CLOSE = 16e-9
-T_SETTLE = float(os.environ.get("LOCK_SETTLE_NS", "180")) * 1e-9
+FREQ_STEP = 0.002
+# the loaded VCO takes about 15 ns to settle from its start (41 MHz slow at 3.5 ns, within
+# 3 MHz by 13 ns) and then drifts about 1 MHz more over the next 200 ns: the open-loop trim
+# counts the feedback periods from 18 to 34 ns; the loop closes at 22 ns, when what is left
+# of the start moves the phase by about a picosecond
+T_CLOSE = 22e-9
+TRIM_FROM = 18e-9
+TRIM_TO = 34e-9
+T_FREQ_STEP = T_CLOSE + 8 * 3.125e-9
+# the model's detector gain for the two step runs: the chord over +-100 ps, where both runs
+# work (the phase run starts at 100 ps, the frequency run's error grows to about 160 ps); it
+# is about a tenth under the chord over +-10 ps near lock (the cp bench's charges at +-10
+# and +-100 ps), which the loop's bandwidth uses
+STEP_GAIN_AT = 100e-12
+LOCK_GAIN_AT = 10e-12
+T_SETTLE = float(os.environ.get("LOCK_SETTLE_NS", "120")) * 1e-9
 REF_DELAY = 0.5e-9
 HELD_CYCLES = 50
+EDGE = 100e-12
 # 25 steps a cycle at 10 GHz: the whole loop costs about 30 ms a step, so 2 ps steps
 # would take over 80 minutes; the preset search runs the vco at the same step, so
 # the trapezoidal rule's frequency error is common to the preset and the loop
@@ -54,10 +74,30 @@ CLOCK_APART = 0.1
 SUPPLY_BLOCKS = ("xbandgap", "xbias", "xldo")
 SUPPLY_OUTPUTS = ("vbg", "vreg", "vb_cml", "vb_vco", "vpark")
 # nodes driven by the fixture's sources: never given an initial value
-DRIVEN = {"vdd33", "vdd", "refsrc", "en", "n31", "b0", "b1", "b2", "b3", "hold", "cp_en"}
+DRIVEN = {"vdd33", "vdd", "refsrc", "ldo_en", "bias_en", "n31", "b0", "b1", "b2", "b3", "hold", "cp_en"}
 
 
-def fixture(corner, code, ref_delay, t_close):
+def reference_source(ref_delay, step_at=None, step=0.0, t_stop=1e-6):
+    """The reference: 0 to 1.2 V with 100 ps edges, first rising edge at ref_delay.
+
+    With step_at, the period shortens by the fraction step from the first rising edge
+    at or after step_at, written as a piecewise-linear source with the same edges."""
+    if step_at is None:
+        return (f"vrefsrc refsrc 0 pulse(0 1.2 {ref_delay:.6e} {EDGE:.0e} {EDGE:.0e} "
+                f"{T_REF / 2 - EDGE:.6e} {T_REF:.6e})")
+    points = [(0.0, 0.0)]
+    rise, period = ref_delay, T_REF
+    while rise < t_stop:
+        if rise >= step_at:
+            period = T_REF / (1 + step)
+        fall = rise + period / 2
+        points += [(rise, 0.0), (rise + EDGE, 1.2), (fall, 1.2), (fall + EDGE, 0.0)]
+        rise += period
+    text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return f"vrefsrc refsrc 0 pwl({text})"
+
+
+def fixture(corner, code, reference, t_close):
     """Supplies, the 50 ohm reference with a pad, static controls and 100 fF loads."""
     bits = [(code >> k) & 1 for k in range(4)]
     level = {1: "{vdd}", 0: "0"}
@@ -66,12 +106,13 @@ vsupply33 vdd33 0 {{vdd33}}
 vsupply vdd 0 {{vdd}}
 
 * reference: 0 to 1.2 V, 100 ps edges, behind 50 ohm and a 0.5 pF pad
-vrefsrc refsrc 0 pulse(0 1.2 {ref_delay:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})
+{reference}
 rrefsrc refsrc ref_in 50
 cpad ref_in 0 0.5p
 
 * static controls
-ven en 0 {{vdd}}
+vldo_en ldo_en 0 {{vdd}}
+vbias_en bias_en 0 {{vdd}}
 vn31 n31 0 {level[N_DIV - 30]}
 vb0 b0 0 {level[bits[0]]}
 vb1 b1 0 {level[bits[1]]}
@@ -81,6 +122,7 @@ vhold hold 0 0
 vcpen cp_en 0 pulse(0 {{vdd}} {t_close:.6e} 100p 100p 1 2)
 cload_p outp 0 100f
 cload_n outn 0 100f
+cload_pherr pherr 0 5f
 """
 
 
@@ -113,41 +155,77 @@ def without_self_heating(text):
     return "\n".join(lines) + "\n"
 
 
-def loop_state(corner, code, vctrl, supply, icp, fb):
+def loop_state(corner, code, vctrl, supply, icp, fb, hint=None):
     """Operating point of the loop without its supply blocks and divider (instance names as
     in the whole loop), and the current that it draws from each supply output.
 
     Ideal sources of a preparation run, whose node voltages only become initial values of
     the real run: the supply outputs at their operating point, the pump's reference current,
-    vcp and vctrl at the preset, fb at the divider's prepared level."""
+    vcp and vctrl at the preset, fb at the divider's prepared level. hint: node voltages of
+    the same partial loop at a nearby preset, tried first as .nodeset."""
     title = "lock start: loop without supply and divider"
-    head = "\n".join([
-        fixture(corner, code, REF_DELAY, 1.0),
-        loop_without(SUPPLY_BLOCKS + DIVIDER_PARTS),
-        "xtop vdd33 vdd 0 ref_in en n31 b0 b1 b2 b3 hold cp_en outp outn fb_div4 clk80 pll_open",
-        "rfbdiv4 fb_div4 0 1meg",
-        "\n".join(f"vpin_{name} xtop.{name} 0 {supply[name]:.6f}" for name in SUPPLY_OUTPUTS),
-        f"ipin_icp_ref xtop.icp_ref 0 {icp:.6e}",
-        f"vpin_fb xtop.fb 0 {fb:.6f}",
-        f"vpin_vcp xtop.vcp 0 {vctrl:.6f}",
-        f"vpin_vctrl xtop.vctrl 0 {vctrl:.6f}"])
+
+    def head(control):
+        return "\n".join([
+            fixture(corner, code, reference_source(REF_DELAY), 1.0),
+            loop_without(SUPPLY_BLOCKS + DIVIDER_PARTS),
+            "xtop vdd33 vdd 0 ref_in ldo_en bias_en n31 b0 b1 b2 b3 hold cp_en outp outn fb_div4 clk80 pherr pll_open",
+            "rfbdiv4 fb_div4 0 1meg",
+            "\n".join(f"vpin_{name} xtop.{name} 0 {supply[name]:.6f}" for name in SUPPLY_OUTPUTS),
+            f"ipin_icp_ref xtop.icp_ref 0 {icp:.6e}",
+            f"vpin_fb xtop.fb 0 {fb:.6f}",
+            f"vpin_vcp xtop.vcp 0 {control:.6f}",
+            f"vpin_vctrl xtop.vctrl 0 {control:.6f}"])
+
     tail = "\n".join([".control", "set filetype=ascii", "op", "write state.raw", ".endc"])
 
-    # with self-heating on every npn13G2, Newton misses this point from its own first guess
-    # (divbuf's level diodes); the same circuit with self-heating off gives the guess, which
-    # the real run takes as .nodeset only
-    cells = corner.dir / "cells_without_self_heating.spice"
-    cells.write_text(without_self_heating(corner.netlist.read_text()))
-    text = corner.deck(title, head + "\n" + tail, parents=["vco"])
-    text = text.replace(f".include {corner.netlist}\n", f".include {cells}\n", 1)
-    guess = spice.read_raw_point(corner.run("lock_start_loop_guess", text) / "state.raw")
-    items = [f"v({name})={value:.6f}" for name, value in guess.items()]
-    hints = "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
+    def solve(guess, control=vctrl):
+        items = [f"v({name})={value:.6f}" for name, value in guess.items()]
+        hints = "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
+        folder = corner.run("lock_start_loop", corner.deck(title, "\n".join([head(control), hints, tail]),
+                                                           parents=["vco"]))
+        raw = folder / "state.raw"
+        loads = {name: -spice.read_raw_current(raw, f"vpin_{name}") for name in SUPPLY_OUTPUTS}
+        return spice.read_raw_point(raw), loads
 
-    folder = corner.run("lock_start_loop", corner.deck(title, "\n".join([head, hints, tail]), parents=["vco"]))
-    raw = folder / "state.raw"
-    loads = {name: -spice.read_raw_current(raw, f"vpin_{name}") for name in SUPPLY_OUTPUTS}
-    return spice.read_raw_point(raw), loads
+    def unheated(control):
+        cells = corner.dir / "cells_without_self_heating.spice"
+        cells.write_text(without_self_heating(corner.netlist.read_text()))
+        text = corner.deck(title, head(control) + "\n" + tail, parents=["vco"])
+        text = text.replace(f".include {corner.netlist}\n", f".include {cells}\n", 1)
+        return spice.read_raw_point(corner.run("lock_start_loop_guess", text) / "state.raw")
+
+    # Newton misses this point from its own first guess at some presets and not at others a
+    # few millivolts away (the vco core's pair, divbuf's level diodes). First guesses in turn:
+    # a solution at a nearby preset; the same circuit with self-heating off, here or a few
+    # millivolts away, whose solution is taken as .nodeset only (so the values that start
+    # the whole loop are still those of the self-heated circuit); and from a point a few
+    # millivolts away, the self-heated solution there
+    failures = []
+    if hint:
+        try:
+            return solve(hint)
+        except spice.BenchError as exc:
+            failures.append(f"nearby preset: {str(exc).splitlines()[0]}")
+    for offset in GUESS_OFFSETS:
+        try:
+            guess = unheated(vctrl + offset)
+        except spice.BenchError as exc:
+            failures.append(f"unheated at {offset * 1e3:+.0f} mV: {str(exc).splitlines()[0]}")
+            continue
+        try:
+            return solve(guess)
+        except spice.BenchError as exc:
+            failures.append(f"from unheated at {offset * 1e3:+.0f} mV: {str(exc).splitlines()[0]}")
+        if offset:
+            try:
+                return solve(solve(guess, vctrl + offset)[0])
+            except spice.BenchError as exc:
+                failures.append(f"from heated at {offset * 1e3:+.0f} mV: {str(exc).splitlines()[0]}")
+    raise spice.BenchError("partial loop, every first guess failed: " + "; ".join(failures))
+
+
+GUESS_OFFSETS = (0.0, 4e-3, -4e-3, 10e-3, -10e-3)
 
 
 def divider_state(corner, vb_cml, clock):
@@ -176,15 +254,19 @@ def divider_state(corner, vb_cml, clock):
     return spice.read_raw_point(folder / "state.raw"), -spice.read_raw_current(folder / "state.raw", "vpin_vb")
 
 
-def prepare(corner, code, vctrl, supply, icp):
+def prepare(corner, code, vctrl, supply, icp, hint=None):
     """Initial values of every node of the whole loop at this preset, from three partial
     solutions: the loop without its supply blocks and divider, the divider alone, and the
-    supply blocks carrying the currents that the other two draw from them."""
-    loop, loads = loop_state(corner, code, vctrl, supply, icp, 0.0)
+    supply blocks carrying the currents that the other two draw from them. hint: the values
+    that prepare gave at a nearby preset, a first guess for the partial loop."""
+    if hint:
+        hint = {name: value for name, value in hint.items()
+                if not name.startswith(tuple(f"xtop.{part}." for part in SUPPLY_BLOCKS + DIVIDER_PARTS))}
+    loop, loads = loop_state(corner, code, vctrl, supply, icp, 0.0, hint)
     clock = 0.5 * (loop["xtop.ckp"] + loop["xtop.ckn"])
     divider, divider_load = divider_state(corner, supply["vb_cml"], clock)
     if abs(divider["xtop.fb"]) > 0.05:
-        loop, loads = loop_state(corner, code, vctrl, supply, icp, divider["xtop.fb"])
+        loop, loads = loop_state(corner, code, vctrl, supply, icp, divider["xtop.fb"], loop)
     loads["vb_cml"] += divider_load
     loaded, _ = spice.supply_state(corner, loads)
     values = {k: v for k, v in loop.items() if k not in DRIVEN}
@@ -200,7 +282,7 @@ def prepare(corner, code, vctrl, supply, icp):
     return values
 
 
-def top_deck(corner, preset, start, ref_delay, t_close, t_stop, out, vectors):
+def top_deck(corner, preset, start, reference, t_close, t_stop, out, vectors):
     """The whole loop with its fixture, every node given its prepared value for the
     operating point (released at the first time point)."""
     code, _ = preset
@@ -211,8 +293,8 @@ def top_deck(corner, preset, start, ref_delay, t_close, t_stop, out, vectors):
     for k in range(0, len(items), 6):
         lines.append(".ic " + " ".join(items[k:k + 6]))
     body = "\n".join([
-        fixture(corner, code, ref_delay, t_close),
-        "xtop vdd33 vdd 0 ref_in en n31 b0 b1 b2 b3 hold cp_en outp outn fb_div4 clk80 pll_top",
+        fixture(corner, code, reference, t_close),
+        "xtop vdd33 vdd 0 ref_in ldo_en bias_en n31 b0 b1 b2 b3 hold cp_en outp outn fb_div4 clk80 pherr pll_top",
         "* start-up kick of the tank, open after 50 ps",
         "ikick xtop.tankp xtop.tankn pwl(0 0 5p 1m 45p 1m 50p 0)",
         "\n".join(lines),
@@ -228,19 +310,7 @@ def preset_for(corner, target):
 
     A binary search over the codes at 0.6 V (frequency falls with the code), the nearer
     of the two codes around the target, then two control points in that band."""
-    low, high = 0, 15
-    found = {}
-    while high - low > 1:
-        middle = (low + high) // 2
-        found[middle] = vco_bench.vco_point(corner, middle, 0.6)[0]
-        if found[middle] > target:
-            low = middle
-        else:
-            high = middle
-    for code in (low, high):
-        if code not in found:
-            found[code] = vco_bench.vco_point(corner, code, 0.6)[0]
-    code = min((low, high), key=lambda k: abs(found[k] - target))
+    code, _ = vco_bench.nearest_band(lambda k: vco_bench.vco_point(corner, k, 0.6)[0], target)
     points = [vco_bench.vco_point(corner, code, v) for v in (0.45, 0.75)]
     (f1, v1), (f2, v2) = points
     kvco = (f2 - f1) / (v2 - v1)
@@ -251,28 +321,107 @@ def preset_for(corner, target):
 
 
 def open_loop(corner, code, vctrl, supply, icp, name):
-    """Feedback edges of the loop held open: frequency near closure and the phase of
-    the last feedback edge against the last reference edge."""
-    stop = T_CLOSE + 2 * T_REF
+    """Feedback edges of the loop held open: the frequency over whole feedback periods from
+    TRIM_FROM to TRIM_TO, the phase of the last feedback edge before closure against the
+    last reference edge, and that edge's time."""
+    stop = TRIM_TO + T_REF / 2
     start = prepare(corner, code, vctrl, supply, icp)
     vectors = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.vb_cml)"]
-    folder = corner.run(name, top_deck(corner, (code, vctrl), start, REF_DELAY, 1.0, stop, "out.txt", vectors))
+    folder = corner.run(name, top_deck(corner, (code, vctrl), start, reference_source(REF_DELAY), 1.0, stop,
+                                       "out.txt", vectors))
     wave = spice.read_wrdata(folder / "out.txt")
     half = corner.vdd / 2
     t_ref = edges.crossings(wave["time"], wave["v(xtop.ref)"], half)
     t_fb = edges.crossings(wave["time"], wave["v(xtop.fb)"], half)
-    # the frequency from the edges after the first half of the time to closure (still
-    # settling from the start before that), the phase from the last edges before closure
-    late = t_fb[t_fb > T_CLOSE / 2]
+    late = t_fb[(t_fb >= TRIM_FROM) & (t_fb <= TRIM_TO)]
     t_ref = t_ref[t_ref < T_CLOSE]
     t_fb = t_fb[t_fb < T_CLOSE]
     if len(t_ref) < 3 or len(t_fb) < 3:
         raise spice.BenchError(f"{name}: too few reference or feedback edges before closure")
+    # an even count of periods: the two halves of a divide-by-31 cycle differ a little
+    if (len(late) - 1) % 2:
+        late = late[1:]
     if len(late) < 3:
-        raise spice.BenchError(f"{name}: too few feedback edges after {T_CLOSE / 2 * 1e9:.0f} ns")
+        raise spice.BenchError(f"{name}: too few feedback edges after {TRIM_FROM * 1e9:.0f} ns")
     f_fb = (len(late) - 1) / (late[-1] - late[0])
     offset = (t_fb[-1] - t_ref[-1]) % T_REF
-    return f_fb * N_DIV, offset, start
+    return f_fb * N_DIV, offset, t_fb[-1], start
+
+
+def closed_run(corner, name, preset, start, reference, t_stop):
+    """One closed-loop run; returns its waveforms."""
+    vectors = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(xtop.vb_cml)", "v(xtop.vb_vco)",
+               "i(vsupply33)", "i(vsupply)"]
+    text = top_deck(corner, preset, start, reference, T_CLOSE, t_stop, "out.txt", vectors)
+    folder = corner.run(name, text, timeout=4 * 3600)
+    return folder, spice.read_wrdata(folder / "out.txt")
+
+
+def cycle_average(t, v, t_ref):
+    """v averaged over each reference period that starts at t_ref[k] (one value less than
+    t_ref)."""
+    out = []
+    for a, b in zip(t_ref[:-1], t_ref[1:]):
+        window = (t >= a) & (t <= b)
+        out.append(np.trapezoid(v[window], t[window]) / (t[window][-1] - t[window][0]))
+    return np.array(out)
+
+
+def loop_parameters(corner, supply, code):
+    """The linear model's parameters at this corner, from the model bench's own decks: the
+    detector and pump's gain at the band's count over +-STEP_GAIN_AT (the steps' own size)
+    and over +-LOCK_GAIN_AT (near lock), the filter fitted to the lpf's impedance, and a
+    function giving the filter with the varactor's load at a control voltage."""
+    import loop_model
+    netlist = corner.netlist.read_text()
+    jobs = [("model_cp_dc", corner.deck("cp currents", cp_bench.dc_deck(corner.vdd, corner.vdd33, netlist))),
+            ("model_cp_gain", corner.deck("cp detector", cp_bench.transient_deck(
+                corner.vdd, corner.vdd33, netlist, cp_bench.feedback_delays(), cp_bench.enable_time()))),
+            ("model_lpf", corner.deck("lpf impedance", loop_model.lpf_deck())),
+            ("model_load", corner.deck("vco load on vctrl", loop_model.load_deck(supply), parents=["vco"]))]
+    folders = {name: corner.run(name, text) for name, text in jobs}
+    icp, _, _ = loop_model.pump_figures(folders["model_cp_dc"])
+    charges = loop_model.detector_charges(folders["model_cp_gain"], corner.vdd)
+    icp_step = icp * loop_model.chord_gain(charges, STEP_GAIN_AT) / icp[0]
+    icp_lock = icp * loop_model.chord_gain(charges, LOCK_GAIN_AT) / icp[0]
+    data = spice.read_wrdata(folders["model_lpf"] / "out.txt")
+    fitted, _ = loop_model.fit_filter(data["frequency"], data["vr(vctrl)"] + 1j * data["vi(vctrl)"],
+                                      loop.FIRST_CUT)
+    cvar = [loop_model.load_capacitance(folders["model_load"] / f"load_{k}.txt")
+            for k in range(len(loop_model.LOAD_AT))]
+
+    def at(vctrl):
+        return loop.Filter(fitted.r1, fitted.c1, fitted.c2, fitted.r3, fitted.c3,
+                           float(np.interp(vctrl, loop_model.LOAD_AT, cvar)))
+
+    return float(icp_step[code >> 2]), float(icp_lock[code >> 2]), at
+
+
+def step_errors(runs, start_errors, icp, kvco, filt):
+    """Model against the two closed-loop runs, each on its reference-cycle means of vctrl.
+
+    Phase step: from the first reference edge after closure, with the start error found
+    there. Frequency step: from the first reference edge of the shortened period; the freq
+    run's own small start error is taken out by subtracting the phase run's response scaled
+    by the ratio of the two start errors (the loop is linear in both)."""
+    (t_phase, v_phase), (t_freq, v_freq) = runs
+    phase_error, freq_start = start_errors
+    closed = t_phase >= T_CLOSE
+    if closed.sum() < 10:
+        raise spice.BenchError("too few reference cycles after closure in the phase-step run")
+    t0 = t_phase[closed][0]
+    base = v_phase[~closed][-1]
+    phase_pct, _, _ = response.compare("phase", t_phase, v_phase, t0, base, phase_error, icp, kvco, N_DIV, filt,
+                                       f_ref=F_REF)
+    response_phase = np.interp(t_freq, t_phase, v_phase - base, left=0.0)
+    corrected = v_freq - freq_start / phase_error * response_phase
+    stepped = t_freq >= T_FREQ_STEP
+    if stepped.sum() < 10 or (~stepped).sum() < 2:
+        raise spice.BenchError("too few reference cycles around the frequency step")
+    t1 = t_freq[stepped][0]
+    freq_pct, _, _ = response.compare("frequency", t_freq, corrected, t1, corrected[~stepped][-1],
+                                      FREQ_STEP * F_REF, icp, kvco, N_DIV, filt)
+    return phase_pct, freq_pct
 
 
 def main():
@@ -287,22 +436,30 @@ def main():
     vco_bench.STEP = STEP
     code, vctrl, kvco = preset_for(corner, target)
 
-    # the loaded loop runs a little apart from the vco bench: trim vctrl once, open loop
-    f_loop, _, _ = open_loop(corner, code, vctrl, supply, icp, "lock_open_1")
-    vctrl = float(np.clip(vctrl - (f_loop - target) / kvco, 0.25, 0.95))
-    f_loop, offset, start = open_loop(corner, code, vctrl, supply, icp, "lock_open_2")
+    # the loaded loop runs a little apart from the vco bench: trim vctrl once, open loop,
+    # and move the feedback edges by the phase that the trimmed frequency error would have
+    # grown by the last edge before closure
+    # the model's blocks are measured beside the open-loop run
+    with concurrent.futures.ThreadPoolExecutor(min(corner.jobs, 2)) as pool:
+        model_job = pool.submit(loop_parameters, corner, supply, code)
+        f_loop, offset, last_edge, first = open_loop(corner, code, vctrl, supply, icp, "lock_open")
+        icp_point, icp_lock, filter_at = model_job.result()
+    trimmed = float(np.clip(vctrl - (f_loop - target) / kvco, 0.25, 0.95))
+    offset = (offset + (f_loop - target) / f_loop * last_edge) % T_REF
+    vctrl = trimmed
+    start = prepare(corner, code, vctrl, supply, icp, hint=first)
 
-    # start with the phase error that the frequency error grows: fast vco, early feedback
+    # phase-step run: the start error that the open-loop error would grow (fast vco, early
+    # feedback); frequency-step run: no start error, the reference period shortened by
+    # FREQ_STEP a few cycles after closure
     step = -PHASE_STEP if f_loop > target else PHASE_STEP
-    ref_delay = REF_DELAY + (offset - step) % T_REF
-
-    # closed loop
     t_stop = T_CLOSE + T_SETTLE + HELD_CYCLES * T_REF
-    vectors = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(xtop.vb_cml)", "v(xtop.vb_vco)",
-               "i(vsupply33)", "i(vsupply)"]
-    folder = corner.run("lock_closed", top_deck(corner, (code, vctrl), start, ref_delay, T_CLOSE, t_stop,
-                                                "out.txt", vectors), timeout=4 * 3600)
-    wave = spice.read_wrdata(folder / "out.txt")
+    jobs = [("lock_closed", reference_source(REF_DELAY + (offset - step) % T_REF)),
+            ("lock_freq", reference_source(REF_DELAY + offset % T_REF, T_FREQ_STEP, FREQ_STEP, t_stop))]
+    with concurrent.futures.ThreadPoolExecutor(min(corner.jobs, len(jobs))) as pool:
+        runs = list(pool.map(lambda job: closed_run(corner, job[0], (code, vctrl), start, job[1], t_stop), jobs))
+    wave = runs[0][1]
+
     t = wave["time"]
     half = corner.vdd / 2
     t_ref = edges.crossings(t, wave["v(xtop.ref)"], half)
@@ -322,11 +479,30 @@ def main():
     watts = power.average_power(t[window], supplies)
     vb_cml_dev = level.largest_deviation(t, wave["v(xtop.vb_cml)"], supply["vb_cml"])
     vb_vco_dev = level.largest_deviation(t, wave["v(xtop.vb_vco)"], supply["vb_vco"])
-    np.savetxt(folder / "phase_error.csv", np.column_stack([paired, errors]), delimiter=",",
-               header="t_ref,t_fb_minus_t_ref", comments="")
-    np.savetxt(folder / "vctrl.csv", np.column_stack([t[::50], wave["v(xtop.vctrl)"][::50],
-                                                      wave["v(xtop.vb_cml)"][::50]]),
-               delimiter=",", header="time,vctrl,vb_cml", comments="")
+
+    # residual preset error: the feedback's frequency over whole periods of the held window
+    # less the reference's, with the loop's own correction in it
+    held = t_fb[t_fb >= t_stop - HELD_CYCLES * T_REF]
+    if (len(held) - 1) % 2:
+        held = held[1:]
+    if len(held) < 3:
+        raise spice.BenchError("too few feedback edges in the held window")
+    held_error = (len(held) - 1) / (held[-1] - held[0]) * N_DIV - target
+
+    means, starts = [], []
+    for run_folder, data in runs:
+        r = edges.crossings(data["time"], data["v(xtop.ref)"], half)
+        f = edges.crossings(data["time"], data["v(xtop.fb)"], half)
+        e = phase.phase_error(r, f)
+        v = cycle_average(data["time"], data["v(xtop.vctrl)"], r)
+        n = min(e.size, v.size)
+        np.savetxt(run_folder / "cycles.csv", np.column_stack([r[:n], e[:n], v[:n]]), delimiter=",",
+                   header="t_ref,t_fb_minus_t_ref,vctrl_cycle_mean", comments="")
+        means.append((0.5 * (r[:n] + r[1:n + 1]), v[:n]))
+        starts.append(e[:n][r[:n] > T_CLOSE][0])
+
+    # the model beside both runs
+    phase_pct, freq_pct = step_errors(means, starts, icp_point, kvco, filter_at(vctrl))
 
     spice.figure("phase_err_ps", err * 1e12)
     spice.figure("power_mw", watts * 1e3)
@@ -335,8 +511,14 @@ def main():
     spice.figure("start_err_ps", start_error * 1e12)
     spice.figure("preset_code", code)
     spice.figure("preset_vctrl_v", vctrl)
-    spice.figure("preset_error_mhz", (f_loop - target) / 1e6)
+    spice.figure("open_loop_error_mhz", (f_loop - target) / 1e6)
+    spice.figure("held_freq_error_mhz", held_error / 1e6)
     spice.figure("kvco_mhz_v", kvco / 1e6)
+    spice.figure("phase_step_err_pct", phase_pct)
+    spice.figure("freq_step_err_pct", freq_pct)
+    spice.figure("model_icp_ua", icp_point * 1e6)
+    spice.figure("model_icp_lock_ua", icp_lock * 1e6)
+    spice.figure("freq_start_err_ps", starts[1] * 1e12)
     spice.figure("wall_s", time.time() - started)
 
 

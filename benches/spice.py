@@ -10,6 +10,7 @@ raises, so a bench that cannot simulate exits non-zero.
 import os
 import pathlib
 import subprocess
+import time
 import concurrent.futures
 
 import numpy as np
@@ -45,7 +46,9 @@ class Corner:
         self.vdd = float(_need("SIGNOFF_VDD"))
         self.vdd33 = float(_need("SIGNOFF_VDD33"))
         self.temp = float(_need("SIGNOFF_TEMP"))
-        self.coil_q = float(_need("SIGNOFF_COIL_Q"))
+        # the coil's Q reaches the decks through the header's parameters; a configuration
+        # without the coil (the drawn cell's) sets none
+        self.coil_q = float(os.environ["SIGNOFF_COIL_Q"]) if os.environ.get("SIGNOFF_COIL_Q") else None
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
@@ -74,6 +77,7 @@ class Corner:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("\n".join(self.spiceinit) + "\n")
         (folder / "deck.cir").write_text(text)
+        began = time.time()
         try:
             done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, timeout=timeout,
                                   capture_output=True, text=True)
@@ -81,6 +85,7 @@ class Corner:
             raise BenchError(f"{name}: ngspice ran past {timeout} s") from exc
         log = done.stdout + done.stderr
         (folder / "ngspice.log").write_text(log)
+        print(f"# run {name}: {time.time() - began:.0f} s", flush=True)
         check_log(name, log, done.returncode)
         return folder
 
@@ -101,6 +106,9 @@ def check_log(name, log, returncode):
         raise BenchError(f"{name}: ngspice exited {returncode}\n{log[-2000:]}")
     for line in log.splitlines():
         low = line.lower()
+        # ngspice echoes the deck's title as "Circuit: ..."; a title is not a message
+        if low.startswith("circuit:"):
+            continue
         if any(word in low for word in FATAL) and "reference value" not in low:
             raise BenchError(f"{name}: {line.strip()}")
 
@@ -229,14 +237,13 @@ def read_raw_current(path, source):
     return vectors[wanted]
 
 
-def supply_state(corner, loads=None):
-    """Every node of the supply operating point of spice.supply_point, by name, and the
-    current that the bias block sinks from the pump's reference diode.
-
-    loads: node -> current drawn from it (A), for the bias outputs loaded as in a deck."""
+def supply_cards(loads=None, vdd33_ac=False):
+    """Bandgap, bias and regulator from the pins, the pump's reference diode on icp_ref behind
+    the meter vpumpref, and a current source for each (node, A) of loads. vdd33_ac: the vdd33
+    source carries ac 1, for .noise and .ac against it."""
     sources = "".join(f"iload_{k} {node} 0 {amps:.6e}\n" for k, (node, amps) in enumerate((loads or {}).items()))
-    body = f"""
-vsupply33 vdd33 0 {{vdd33}}
+    return f"""
+vsupply33 vdd33 0 {{vdd33}}{' ac 1' if vdd33_ac else ''}
 vsupply vdd 0 {{vdd}}
 xbandgap vdd33 0 vdd vbg bandgap
 xbias vdd33 0 vbg vdd icp_ref vb_cml vb_vco vpark bias
@@ -244,11 +251,30 @@ xldo vdd33 0 vbg vdd vreg ldo
 vpumpref icp_ref icp_diode 0
 xpumpref icp_diode icp_diode vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 {sources}"""
+
+
+def supply_state(corner, loads=None):
+    """Every node of the supply operating point of spice.supply_point, by name, and the
+    current that the bias block sinks from the pump's reference diode.
+
+    loads: node -> current drawn from it (A), for the bias outputs loaded as in a deck."""
+    body = supply_cards(loads)
     if not loads:
         body += "xload vreg 0 0 rppd w=1u l=1.8u\n"
     control = "\n".join([".control", "set filetype=ascii", "op", "write state.raw", ".endc"])
     name = "supply_state_loaded" if loads else "supply_state"
-    folder = corner.run(name, corner.deck("supply operating point, every node", body + control))
+    try:
+        folder = corner.run(name, corner.deck("supply operating point, every node", body + control))
+    except BenchError:
+        if not loads:
+            raise
+        # Newton from its own guess misses the loaded point at some temperatures (the
+        # bandgap's core at -40 C); the unloaded point is the guess then
+        unloaded, _ = supply_state(corner)
+        items = [f"v({node})={value:.6f}" for node, value in unloaded.items() if node not in ("vdd33", "vdd")]
+        hints = "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
+        folder = corner.run(name + "_guessed",
+                            corner.deck("supply operating point, every node", body + hints + "\n" + control))
     values = read_raw_point(folder / "state.raw")
     if not 0.9 < values.get("vbg", 0.0) < 1.5:
         raise BenchError(f"supply operating point: vbg = {values.get('vbg')}")
@@ -323,3 +349,99 @@ def resistor_only_nodes(texts, instance, cell):
     ports = [p.lower() for p in ours[cell.lower()][0]]
     walk(cell.lower(), f"{instance}.", {p: p for p in ports})
     return {node for node, kind in kinds.items() if kind == {True} and node not in ports}
+
+
+def kit_instances(texts):
+    """Lower-case names of the instances, in our subcircuits, of kit devices (any subcircuit
+    that the texts do not define: npn13G2, rppd, cap_cmim and the MOS wrappers).
+
+    texts: netlist texts that define our subcircuits."""
+    ours = {}
+    for text in texts:
+        ours.update(subcircuits(text))
+    found = set()
+    for _, cards in ours.values():
+        for words in cards:
+            element = words[0].lower()
+            plain = [w for w in words[1:] if "=" not in w]
+            if element.startswith("x") and plain and plain[-1].lower() not in ours:
+                found.add(element)
+    return found
+
+
+def circuit_nodes(values, texts):
+    """values without the kit devices' own inner nodes (an npn13G2's thermal and excess-phase
+    nodes, a resistor's thermal node, a capacitor's inner node): each device solves those from
+    its terminals. Held by .ic at another deck's values, a self-heated transistor's temperature
+    node stopped the operating point at slow (failure notes, operating points), while the
+    same deck started from its terminals alone."""
+    devices = kit_instances(texts)
+    kept = {}
+    for name, value in values.items():
+        parts = name.lower().split(".")
+        if len(parts) >= 2 and parts[-2] in devices:
+            continue
+        kept[name] = value
+    return kept
+
+
+def start_holds(values, texts):
+    """The held starts that run_started tries in turn: every node of the solution that gave
+    values; the same without the kit devices' inner nodes; none; the deck's own operating point
+    found with a shunt on every node (shunted_state). Newton's path from a held
+    start through the self-heated bandgap and bias is chaotic: each of the first two has
+    stopped with NaN in a deck where the other ran (spur bench at typical and at slow)."""
+    return [("held", dict(values)), ("circuit", circuit_nodes(values, texts)), ("free", {}), ("shunted", None)]
+
+
+# the run proper of a shunted start keeps a 1 Tohm shunt on every node: about 1 pA at 1.2 V,
+# a hundred-millionth of the pump's current; one mismatch sample of the spur bench stopped in its
+# first time point without it, even from its own shunted operating point held by .ic
+RUN_SHUNT = 1e12
+
+
+def with_shunt(text, ohms):
+    """The deck with ngspice's rshunt set ahead of its control section."""
+    if ".control" not in text:
+        raise BenchError("the deck has no control section to put a shunt ahead of")
+    return text.replace(".control", f".option rshunt={ohms:g}\n.control", 1)
+
+
+def shunted_state(corner, name, text):
+    """Node voltages of a deck's own operating point found with a 1 Gohm shunt from every
+    node to ground (ngspice's rshunt), which lets Newton through where the self-heated
+    bandgap gives NaN from every start of its own. The 1 Gohm shunt is in this preparation run
+    only: the run proper starts from these values held by .ic with RUN_SHUNT (run_started)."""
+    if ".control" not in text or ".endc" not in text:
+        raise BenchError(f"{name}: the deck has no control section to replace")
+    head, rest = text.split(".control", 1)
+    tail = rest.split(".endc", 1)[1]
+    prepared = (head + ".option rshunt=1e9\n.control\nset filetype=ascii\nop\nwrite state.raw\n.endc"
+                + tail)
+    folder = corner.run(f"{name}_shunted_op", prepared)
+    return read_raw_point(folder / "state.raw")
+
+
+def run_started(corner, name, build, holds):
+    """Runs the deck build(held) for each (label, held) of holds in turn until one runs, and
+    returns its folder; a run after the first takes the label into its folder's name. A held
+    of None is the deck's own shunted operating point (shunted_state of the deck that the
+    previous start built), and its run keeps a RUN_SHUNT on every node. Every failure is
+    kept, and all of them are raised if none runs."""
+    failures = []
+    previous = None
+    for k, (label, held) in enumerate(holds):
+        try:
+            if held is None:
+                if previous is None:
+                    raise BenchError(f"{name}: a shunted start needs a deck before it")
+                held = shunted_state(corner, name, previous)
+                text = with_shunt(build(held), RUN_SHUNT)
+            else:
+                text = build(held)
+            previous = text
+            return corner.run(name if k == 0 else f"{name}_{label}", text)
+        except BenchError as exc:
+            failures.append(f"{label}: {str(exc).splitlines()[0]}")
+            print(f"# {name}: the {label} start failed, {len(holds) - k - 1} left", flush=True)
+    raise BenchError(f"{name}: every start failed: " + "; ".join(failures))

@@ -8,10 +8,13 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 import spice
+import supply as supply_bench
 from measure import bands, edges
 
 CODES = tuple(range(16))
-CONTROL = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+# five points a band: the range's ends for the band edges and overlaps, the middle for the
+# search, and the quarter points for KVCO's spread (seven points cost 40% more run time)
+CONTROL = (0.3, 0.45, 0.6, 0.75, 0.9)
 MIDDLE = CONTROL.index(0.6)
 STEP = 2e-12
 SETTLE = 0.7e-9
@@ -19,11 +22,13 @@ STOP = 1.4e-9
 # largest change of frequency between the two halves of the counting window
 DRIFT_MAX = 8e6
 
-# band settling: code changes of a search step; 7 to 8 and back flip every bit both ways
-CHANGES = ((7, 8), (8, 7))
+# band settling: 8 to 7 flips every bit and clears b3, the bank's slowest (design review R19);
+# 7 to 8, the other way, settled within 1 ns of it at fast (17.0 against 18.0 ns) and is not run
+CHANGES = ((8, 7),)
 SETTLE_STEP = 4e-12
 SWITCH_AT = 1e-9
-SETTLE_STOP = 90e-9
+# 66 ns: the slowest change settles in 33 ns at slow, then the 20 ns hold (90 ns cost a third more)
+SETTLE_STOP = 66e-9
 SETTLE_CYCLES = 10
 SETTLE_TOLERANCE = 2e6
 # the frequency must stay inside the tolerance for this long before the run ends
@@ -314,6 +319,26 @@ def vco_point(corner, code, vctrl):
     return frequency(folder / f"point_{vctrl:.3f}.txt")
 
 
+def nearest_band(frequency_at, target):
+    """Band for target as the logic picks it: a binary search over the codes (frequency falls
+    with the code), then the nearer of the two codes around the target. frequency_at(code)
+    gives a band's frequency (Hz) at the search's control voltage. Returns the code and every
+    frequency measured, by code."""
+    low, high = 0, 15
+    found = {}
+    while high - low > 1:
+        middle = (low + high) // 2
+        found[middle] = frequency_at(middle)
+        if found[middle] > target:
+            low = middle
+        else:
+            high = middle
+    for code in (low, high):
+        if code not in found:
+            found[code] = frequency_at(code)
+    return min((low, high), key=lambda k: abs(found[k] - target)), found
+
+
 def tune(freq, target_ghz, controls=CONTROL):
     """Band and control voltage that put the VCO at target_ghz, from a sweep's table.
 
@@ -353,6 +378,47 @@ def main():
         middle = (freq[code][MIDDLE + 1] - freq[code][MIDDLE - 1]) / (CONTROL[MIDDLE + 1] - CONTROL[MIDDLE - 1])
         spice.figure(f"kvco_mhz_v_k{code}", middle * 1e3)
     print_settling(band_settling(corner))
+    taps, _ = tap_settling(corner)
+    spice.figure("tap_settle_ns", taps * 1e9)
+
+
+# varactor taps from a discharged start: the regulator and bias enabled as in the supply
+# bench; a tap has settled once it stays within TAP_TOLERANCE of its value at TAP_STOP
+TAPS = ("bias1", "bias2", "bias3")
+TAP_TOLERANCE = 3e-3
+TAP_STOP = 10e-6
+
+
+def tap_settling(corner):
+    """Time in s from the enable edge until every varactor tap stays within TAP_TOLERANCE
+    of its final value, and each tap's own time, {tap: s}.
+
+    The varactor cell sits on its coil at vctrl 0.6 V, fed by the regulator that the supply
+    bench starts from zero with its own loads."""
+    circuit = supply_bench.CIRCUIT % {"ramp": supply_bench.RAMP, "en_at": supply_bench.EN_AT,
+                                      "en_rise": supply_bench.EN_AT + 100e-12, "ripple_v": 0.0,
+                                      "ripple_hz": supply_bench.RIPPLE_HZ, "ripple_at": TAP_STOP}
+    inner = [f"v(xvaractor.{tap})=0" for tap in TAPS]
+    body = "\n".join([
+        circuit,
+        control_source(0.6),
+        "xcoil tankp tankn vreg coil",
+        "xvaractor vreg 0 tankp tankn vctrl vco_varactor",
+        supply_bench.cold_start(),
+        ".ic " + " ".join(inner),
+        spice.control(f"tran 0.5n {TAP_STOP:g} uic", ["v(vreg)"] + [f"v(xvaractor.{tap})" for tap in TAPS]),
+    ])
+    folder = corner.run("taps", corner.deck("vco varactor taps from a discharged start", body))
+    data = spice.read_wrdata(folder / "out.txt")
+    times = {}
+    for tap in TAPS:
+        wave = data[f"v(xvaractor.{tap})"]
+        try:
+            times[tap] = supply_bench.settle_time(data["time"], wave, supply_bench.EN_AT,
+                                                  tol=TAP_TOLERANCE / wave[-1])
+        except ValueError as exc:
+            raise spice.BenchError(f"tap {tap}: {exc}") from exc
+    return max(times.values()), times
 
 
 def print_settling(settling):

@@ -80,20 +80,5 @@ xout_sink_degeneration_p out_sink_p vss vss rppd w=1u l=2u
 xout_follower_n vdd33 second_middle_n on vss npn13G2 Nx=1
 xout_sink_n on vb_cml out_sink_n vss npn13G2 Nx=1 ; one unit, drives next clock
 xout_sink_degeneration_n out_sink_n vss vss rppd w=1u l=2u
-cw_first_p first_p vss 2f ; local node
-cw_first_n first_n vss 2f ; local node
-cw_second_p second_p vss 2f ; local node
-cw_second_n second_n vss 2f ; local node
-cw_mop mop vss 2f ; local node
-cw_mon mon vss 2f ; local node
-cw_fourth_p fourth_p vss 2f ; local node
-cw_fourth_n fourth_n vss 2f ; local node
-cw_second_middle_p second_middle_p vss 3f ; feeds three latches
-cw_second_middle_n second_middle_n vss 3f ; feeds three latches
-cw_first_upper first_upper vss 1f ; local node
-cw_third_upper third_upper vss 1f ; local node
-cw_fourth_upper fourth_upper vss 1f ; local node
-cw_first_sense first_sense vss 1f ; local node
-cw_third_sense third_sense vss 1f ; local node
-cw_fourth_sense fourth_sense vss 1f ; local node
+* no wire-load estimates: the cell is drawn, and its extraction carries its wiring
 .ends div23_cml

@@ -28,9 +28,10 @@ xcg g vdd33 cap_cmim w=73u l=73u ; 8 pF, gate follows vdd33; more lowers the out
 xpu g en33 vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off
 * pass device
 xpass vreg g vdd33 vdd33 sg13_hv_pmos w=1500u l=1u ng=150 as=510p ad=510p ps=3000.68u pd=3000.68u ; saturated at 0.6 v and 6 mA, low gds
-* divider 2.5 v from 1.2 v
-xra vreg fb vss rppd w=1u l=430.5u ; 112k, 2.50 v from 1.204 v
-xrb fb vss vss rppd w=1u l=400u ; 104k, 12 uA
+* divider 2.5 v from 1.2 v, low in resistance for its noise
+xra vreg fb vss rppd w=10u l=430.5u ; 11.2k, 2.50 v from 1.204 v
+xcff vreg fb cap_cmim w=90u l=90u ; 12 pF feed-forward, zero at 1.2 MHz
+xrb fb vss vss rppd w=10u l=400u ; 10.4k, 116 uA
 * output capacitor
 xco1 vreg vss cap_cmim w=130u l=130u ; 25 pF
 xco2 vreg vss cap_cmim w=130u l=130u ; 25 pF

@@ -1,14 +1,17 @@
 .subckt vco_varactor vreg vss tankp tankn vctrl
-* linearity ladder from vreg, 20 uA
+* linearity ladder from vreg, 240 uA
 * the gate swing widens each slice's curve, so the taps are spread past the control
 * range and the outer slices are larger: the sum is flat from 0.3 to 0.9 V
-xrtop vreg bias3 vss rppd w=1u l=116.5u ; 30k
-xr32 bias3 bias2 vss rppd w=1u l=106.7u ; 27.5k
-xr21 bias2 bias1 vss rppd w=1u l=106.7u ; 27.5k
-xrbot bias1 vss vss rppd w=1u l=155.4u ; 40k
-xcb1 bias1 vss cap_cmim w=20u l=20u ; 0.6 pF
-xcb2 bias2 vss cap_cmim w=20u l=20u
-xcb3 bias3 vss cap_cmim w=20u l=20u
+* the ladder is low in resistance and its taps are decoupled at 2 to 2.8 MHz, so that
+* its noise stays off the varactors and the taps still follow vreg within about 0.1 us
+* from a discharged start, ahead of the band search's first count, with no precharge
+xrtop vreg bias3 vss rppd w=12u l=116.5u ; 2.5k
+xr32 bias3 bias2 vss rppd w=12u l=106.7u ; 2.29k
+xr21 bias2 bias1 vss rppd w=12u l=106.7u ; 2.29k
+xrbot bias1 vss vss rppd w=12u l=155.4u ; 3.33k
+xcb1 bias1 vss cap_cmim w=142u l=142u ; 30 pF
+xcb2 bias2 vss cap_cmim w=142u l=142u ; 30 pF
+xcb3 bias3 vss cap_cmim w=142u l=142u ; 30 pF
 xslice1 tankp tankn vctrl bias1 vss vco_varactor_slice fingers=12 ; 0.8 V tap
 xslice2 tankp tankn vctrl bias2 vss vco_varactor_slice fingers=10 ; 1.35 V tap
 xslice3 tankp tankn vctrl bias3 vss vco_varactor_slice fingers=12 ; 1.9 V tap

@@ -23,17 +23,17 @@ First review
      - high
      - Counter in the fb_div4 domain, gated from clk80 through a synchroniser, frozen count returned with a
        synchronised done flag, time-out reads a dead VCO as 0.
-     - cocotb search bench (not built yet)
+     - cocotb search bench (`logic`)
    * - R2
      - One count of fvco/256 against a band reach of about 50 MHz leaves about 35% of targets railing the loop.
      - high
      - Count both edges (fvco/512), count the neighbour and keep the nearer band, bands span step + 2 counts + 10 MHz.
-     - vco bench span and step per band; cocotb target sweep (not built yet)
+     - vco bench span and step per band; cocotb target sweep (`logic`)
    * - R3
      - 32-cycle frequency windows cannot see an in-band error, so lock is flagged whatever the phase.
      - high
      - Lock detector cell sampling up and dn on a delayed reference edge.
-     - lockdet bench (not built yet)
+     - lockdet bench; cocotb lock and loss-of-lock cases (`logic`)
    * - R4
      - C1/(C2 + C3) = 10 holds phase margin near 54 degrees, under the row.
      - high
@@ -68,7 +68,7 @@ First review
      - The cold-start sum left out the final count.
      - low
      - Five counts in the budget, 22.8 us.
-     - model cold start (not built yet)
+     - model cold start with the RTL in cocotb (`model`)
 
 Second review
 -------------
@@ -89,7 +89,7 @@ Second review
      - high
      - The lock detector takes fb as well, samples up on the delayed reference edge and dn on an equally delayed
        feedback edge, and sets its sticky bit from either.
-     - lockdet bench at both signs of phase error (not built yet)
+     - lockdet bench at both signs of phase error
    * - S2
      - A divider that meets 9.97 GHz but not the VCO's top frequency misreads the count when the search tries a high
        band, and the search and the loop run away to code 0.
@@ -103,11 +103,11 @@ Second review
      - medium
      - The VCO's drift at a fixed code over -40 to 105 C is added to the minimum band span, with a row that keeps the
        code chosen at one extreme and checks vctrl at the other.
-     - drift row (not built yet)
+     - drift bench, row vco_temp_hold
    * - S4
      - No bench measures the analog start-up time that the cold-start budget assumes, and a bandgap resting in its
        zero state would pass every row.
      - medium
      - Step the enables on transistors from a discharged state at each corner, and take the measured frequency
        settling into the model and the sequencer's waits.
-     - supply start-up bench; model and sequencer (not built yet)
+     - supply start-up bench; model bench (supply start and tap settling from a discharged state) and the sequencer

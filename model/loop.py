@@ -121,12 +121,14 @@ def r4_check(filt=FIRST_CUT, icp=ICP, kvco_range=KVCO_RANGE, divides=DIVIDES, st
     return result
 
 
-def band_loop(kvco, icp_by_count, filt, divides=DIVIDES):
+def band_loop(kvco, icp_by_count, filt, divides=DIVIDES, counts=None):
     """Icp x KVCO spread (R5) and the loop over every band, control point and N.
 
     kvco[code][point]: measured KVCO (Hz/V) of band code b3..b0 (code 0 the
     highest band) at its control points; icp_by_count[k]: measured pump
-    current (A) at count k = 2*b3 + b2, that is code // 4.
+    current (A) at count k = 2*b3 + b2, by default code // 4, else counts[code]
+    (the logic's pump table). filt: one Filter, or one a control point where the
+    varactor's load moves with vctrl.
     """
     k = np.asarray(kvco, dtype=float)
     icp = np.asarray(icp_by_count, dtype=float)
@@ -139,11 +141,24 @@ def band_loop(kvco, icp_by_count, filt, divides=DIVIDES):
     if np.any(k <= 0) or np.any(icp <= 0):
         raise ValueError("kvco and icp must be positive everywhere: the loop has no gain there")
     codes = np.arange(k.shape[0])
-    if codes[-1] // 4 >= icp.size:
-        raise ValueError(f"{k.shape[0]} codes need {codes[-1] // 4 + 1} pump counts, got {icp.size}")
-    product = icp[codes // 4][:, None] * k
-    points = [(icp[c // 4], k[c, p], n) for c in codes for p in range(k.shape[1]) for n in divides]
-    result = sweep(points, filt)
+    count = codes // 4 if counts is None else np.asarray(counts)
+    if count.shape != codes.shape or not np.issubdtype(count.dtype, np.integer) or np.any(count < 0):
+        raise ValueError(f"counts: expected one whole count a code, got {counts!r}")
+    if count.max() >= icp.size:
+        raise ValueError(f"{k.shape[0]} codes need {count.max() + 1} pump counts, got {icp.size}")
+    filters = list(filt) if isinstance(filt, (list, tuple)) else [filt] * k.shape[1]
+    if len(filters) != k.shape[1]:
+        raise ValueError(f"{len(filters)} filters for {k.shape[1]} control points")
+    product = icp[count][:, None] * k
+    rows = []
+    for c in codes:
+        for p in range(k.shape[1]):
+            part = sweep([(icp[count[c]], k[c, p], n) for n in divides], filters[p])
+            for row in part["points"]:
+                row.update(code=int(c), point=p)
+            rows += part["points"]
+    result = {"bw_min": min(r["bw"] for r in rows), "bw_max": max(r["bw"] for r in rows),
+              "pm_min": min(r["pm"] for r in rows), "points": rows}
     result["spread"] = float(product.max() / product.min())
     result["worst_high"] = np.unravel_index(np.argmax(product), product.shape)
     result["worst_low"] = np.unravel_index(np.argmin(product), product.shape)
@@ -176,6 +191,34 @@ def phase_settling(icp, kvco, n, filt, start=100e-12, bound=25e-12, t_stop=20e-6
     if outside[-1] >= t.size - 1:
         raise ValueError(f"the error is still beyond {bound:g} s at {t_stop:g} s")
     return float(t[outside[-1] + 1])
+
+
+def frequency_settling(icp, kvco, n, filt, offset, f_ref, bound=25e-12, t_stop=20e-6, points=200001):
+    """Phase error after loop closure with the VCO `offset` Hz from its target.
+
+    The error at the detector, in seconds of the reference, is the response of
+    E = 1/(1+G) to a frequency step of offset/N at the reference:
+
+        t_err(s) = offset / (N f_ref) * E(s) / s^2
+
+    Returns (time after which |t_err| stays within bound, largest |t_err|).
+    The linear model holds while the largest error stays well inside half a
+    reference period (no cycle slip); beyond a quarter period it raises."""
+    _positive(f_ref=f_ref)
+    num, den = error_response(icp, kvco, n, filt)
+    den = np.polymul(den, [1.0, 0.0])
+    t = np.linspace(0.0, t_stop, points)
+    t, e = signal.step(signal.lti(num, den), T=t)
+    e = offset / (n * f_ref) * e
+    peak = float(np.max(np.abs(e)))
+    if peak > 0.25 / f_ref:
+        raise ValueError(f"peak phase error {peak:g} s is beyond a quarter period: the loop slips cycles")
+    outside = np.nonzero(np.abs(e) > bound)[0]
+    if outside.size == 0:
+        return 0.0, peak
+    if outside[-1] >= t.size - 1:
+        raise ValueError(f"the error is still beyond {bound:g} s at {t_stop:g} s")
+    return float(t[outside[-1] + 1]), peak
 
 
 def _positive(**values):

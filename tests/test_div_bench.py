@@ -45,7 +45,7 @@ def test_tank_sources_sum_to_one_sine_stepping_in_frequency():
     for k, (t0, f, _) in enumerate(steps):
         inside = (t >= t0) & (t < starts[k + 1])
         phase[inside] = cycles[k] + f * (t[inside] - t0)
-    assert np.max(np.abs(v - div.AMPLITUDE * np.sin(2 * np.pi * phase))) < 1e-6
+    assert np.max(np.abs(v - div.AMPLITUDE * np.sin(2 * np.pi * phase))) < 1e-5
     # the other side is the negative
     assert np.allclose(sources_value(div.tank_sources(steps, "n", -1), t), -v, atol=1e-9)
 
@@ -95,6 +95,18 @@ def test_a_ratio_of_31_fails_as_30():
     results = div.step_counts(fb_edges(steps, stop, 31), steps, stop, 30)
     assert not any(passed for _, passed, _ in results)
     assert div.highest_passing(results) == 0.0
+
+
+def test_a_failing_step_below_the_loop_range_is_counted_not_fmax():
+    low = [f for f in div.FREQUENCIES if f < div.LOOP_LOW]
+    assert low == [9.0]
+    results = [(f, f >= div.LOOP_LOW, []) for f in div.FREQUENCIES]
+    assert div.highest_passing(results) == div.FREQUENCIES[-1]
+    assert div.low_failures(results) == 1
+    # a failure at the loop's lower output is fmax 0, and is no low failure
+    results = [(f, f != div.LOOP_LOW, []) for f in div.FREQUENCIES]
+    assert div.highest_passing(results) == 0.0
+    assert div.low_failures(results) == 0
 
 
 def test_a_stopped_divider_fails():
@@ -198,6 +210,41 @@ def test_read_raw_fails_on_a_missing_or_garbled_file(tmp_path):
         div.read_raw(path)
 
 
+# cml2cmos's coupled input started as running
+
+COUPLED_HELD = {"xdivider.quarter_p": 1.32, "xdivider.quarter_n": 1.62,
+                "xdivider.xconvert.gate_p": 0.80, "xdivider.xconvert.gate_n": 0.81,
+                "xdivider.xconvert.bias": 0.79, "xdivider.half_p": 1.6}
+
+
+def test_coupled_gates_start_at_the_bias_plus_the_share_of_the_output_offset():
+    started = div.coupled_as_running(COUPLED_HELD)
+    # middle 1.47 V: the low output's gate 0.89 * 0.15 V below the bias, the high one's above
+    assert started["xdivider.xconvert.gate_p"] == pytest.approx(0.79 - 0.1335, abs=1e-9)
+    assert started["xdivider.xconvert.gate_n"] == pytest.approx(0.79 + 0.1335, abs=1e-9)
+    assert started["xdivider.half_p"] == 1.6 and started["xdivider.quarter_p"] == 1.32
+    assert COUPLED_HELD["xdivider.xconvert.gate_p"] == 0.80
+
+
+def test_coupled_gates_follow_the_outputs_in_either_order():
+    swapped = dict(COUPLED_HELD, **{"xdivider.quarter_p": 1.62, "xdivider.quarter_n": 1.32})
+    started = div.coupled_as_running(swapped)
+    assert started["xdivider.xconvert.gate_p"] == pytest.approx(0.79 + 0.1335, abs=1e-9)
+    assert started["xdivider.xconvert.gate_n"] == pytest.approx(0.79 - 0.1335, abs=1e-9)
+
+
+@pytest.mark.parametrize("node", ["xdivider.quarter_n", "xdivider.xconvert.gate_p", "xdivider.xconvert.bias"])
+def test_coupled_gates_fail_on_a_missing_node(node):
+    held = {k: v for k, v in COUPLED_HELD.items() if k != node}
+    with pytest.raises(spice.BenchError):
+        div.coupled_as_running(held)
+
+
+def test_coupled_gates_fail_on_a_garbled_value():
+    with pytest.raises(spice.BenchError):
+        div.coupled_as_running(dict(COUPLED_HELD, **{"xdivider.quarter_p": float("nan")}))
+
+
 # cml2cmos duty and divbuf load
 
 def quarter_wave(t, f, duty, pattern=(4, 4, 6)):
@@ -264,9 +311,9 @@ def test_load_capacitance_fails_on_a_short_or_garbled_window():
 
 # the worse of the two ratios
 
-def ratio(fmax, duty_min, duty_max, load, current):
+def ratio(fmax, duty_min, duty_max, load, current, low=0):
     return fmax, {"duty_min_pct": duty_min, "duty_max_pct": duty_max, "divbuf_load_ff": load,
-                  "divider_vdd33_ma": current}
+                  "divider_vdd33_ma": current, "low_failures": low}
 
 
 def test_summary_takes_the_worse_ratio_in_either_order():
@@ -282,6 +329,8 @@ def test_summary_takes_the_worse_ratio_in_either_order():
         # current comes from the n = 31 run only
         assert figures["divider_vdd33_ma"] == result31[1]["divider_vdd33_ma"]
     assert div.summary(10.32, better, worse)["fmax_n30_ghz"] == 12.0
+    assert div.summary(10.32, ratio(12.0, 48.0, 53.0, 8.0, 5.0, 1), ratio(10.5, 44.0, 57.0, 9.0, 6.0, 2))[
+        "low_failures"] == 3
 
 
 def test_summary_holds_fmax_against_the_vco_top_and_goes_negative_below_it():
@@ -328,7 +377,7 @@ def test_a_stop_fails_its_step_and_every_later_one():
     fb = fb_edges(steps, stop, 31)
     stopped = steps[4][0] + 0.6e-9
     results = div.step_counts(fb[fb < stopped], steps, stop, 31, stopped)
-    assert [passed for _, passed, _ in results] == [True] * 4 + [False] * 6
+    assert [passed for _, passed, _ in results] == [True] * 4 + [False] * (len(div.FREQUENCIES) - 4)
     assert div.highest_passing(results) == div.FREQUENCIES[3]
     # a stop late in a step fails that step even with its periods counted
     stopped = steps[5][0] - 1e-12

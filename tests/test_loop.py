@@ -171,3 +171,86 @@ def test_phase_step_settling_of_a_critically_damped_loop():
 def test_phase_settling_that_does_not_finish_raises():
     with pytest.raises(ValueError):
         loop.phase_settling(200e-6, 200e6, 31, loop.FIRST_CUT, t_stop=50e-9)
+
+
+def test_type_two_third_order_phase_margin_by_hand():
+    # R1 C1 with C2 across, no R3: G = K (1 + s tz) / (s^2 (C1 + C2) (1 + s tp)),
+    # tz = R1 C1, tp = R1 C1 C2 / (C1 + C2). With the crossover at 1 / sqrt(tz tp)
+    # the margin is the peak asin((b - 1) / (b + 1)), b = 1 + C1 / C2 = 11: 56.44 degrees
+    filt = loop.Filter(r1=5e3, c1=100e-12, c2=10e-12, r3=0.0, c3=0.0)
+    tz = 5e3 * 100e-12
+    tp = 5e3 * 100e-12 * 10e-12 / 110e-12
+    wc = 1 / np.sqrt(tz * tp)
+    k = wc ** 2 * 110e-12 / np.sqrt(11.0)
+    icp, n = 200e-6, 30
+    kvco = k * n / icp
+    assert loop.crossover(icp, kvco, n, filt) == pytest.approx(wc / (2 * np.pi), rel=1e-6)
+    assert loop.phase_margin(icp, kvco, n, filt) == pytest.approx(56.443, abs=1e-3)
+    assert loop.phase_margin(icp, kvco, n, filt) == pytest.approx(np.degrees(np.arcsin(10 / 12)), abs=1e-6)
+    # away from the optimum the margin is lower on both sides
+    assert loop.phase_margin(icp, 4 * kvco, n, filt) < 56.0
+    assert loop.phase_margin(icp, kvco / 4, n, filt) < 56.0
+
+
+def test_first_order_loop_bandwidth():
+    # a resistor alone (C1 so large that its zero is far below the band): G = Icp R KVCO / (N s),
+    # H = K / (s + K), -3 dB at K / (2 pi)
+    filt = loop.Filter(r1=2e3, c1=1.0, c2=0.0, r3=0.0, c3=0.0)
+    icp, kvco, n = 100e-6, 300e6, 30
+    expected = icp * 2e3 * kvco / (2 * np.pi * n)
+    assert loop.bandwidth(icp, kvco, n, filt) == pytest.approx(expected, rel=1e-5)
+    assert loop.phase_margin(icp, kvco, n, filt) == pytest.approx(90.0, abs=1e-3)
+
+
+def test_frequency_settling_of_a_critically_damped_loop():
+    # zeta = 1: E = s^2 / (s + wn)^2, so the error after a frequency offset is
+    # offset / (N f_ref) * t exp(-wn t), largest at t = 1 / wn
+    icp, kvco, n, c1, f_ref = 100e-6, 250e6, 30, 100e-12, 320e6
+    wn = np.sqrt(icp * kvco / (n * c1))
+    filt = loop.Filter(r1=2 / (c1 * wn), c1=c1, c2=0.0, r3=0.0, c3=0.0)
+    offset = 20e6
+    scale = offset / (n * f_ref)
+    bound = 25e-12
+    from scipy.optimize import brentq
+    t_end = brentq(lambda t: scale * t * np.exp(-wn * t) - bound, 1 / wn, 50 / wn)
+    settle, peak = loop.frequency_settling(icp, kvco, n, filt, offset, f_ref, bound=bound)
+    assert peak == pytest.approx(scale / (np.e * wn), rel=1e-3)
+    assert settle == pytest.approx(t_end, rel=1e-3)
+    # a negative offset mirrors the error
+    settle_neg, peak_neg = loop.frequency_settling(icp, kvco, n, filt, -offset, f_ref, bound=bound)
+    assert settle_neg == pytest.approx(settle, rel=1e-6)
+    assert peak_neg == pytest.approx(peak, rel=1e-6)
+
+
+def test_frequency_settling_refuses_a_cycle_slip():
+    with pytest.raises(ValueError):
+        loop.frequency_settling(200e-6, 250e6, 30, loop.FIRST_CUT, 2e9, 320e6)
+
+
+def test_band_loop_takes_one_filter_a_control_point():
+    kvco = np.full((16, 7), 250e6)
+    icp = [200e-6] * 4
+    heavy = dataclasses.replace(loop.FIRST_CUT, cvar=2e-12)
+    filters = [loop.FIRST_CUT] * 6 + [heavy]
+    result = loop.band_loop(kvco, icp, filters, divides=(30,))
+    worst = min(result["points"], key=lambda row: row["pm"])
+    assert worst["point"] == 6
+    assert result["pm_min"] == pytest.approx(loop.phase_margin(200e-6, 250e6, 30, heavy))
+    reverse = loop.band_loop(kvco, icp, [heavy] + [loop.FIRST_CUT] * 6, divides=(30,))
+    assert min(reverse["points"], key=lambda row: row["pm"])["point"] == 0
+    with pytest.raises(ValueError):
+        loop.band_loop(kvco, icp, filters[:5])
+
+
+def test_band_loop_follows_a_pump_table():
+    kvco = np.full((16, 7), 250e6)
+    kvco[0] = 340e6
+    icp = np.array([200e-6, 224e-6, 250e-6, 280e-6])
+    # code 0 at the largest count: the spread grows to 340 x 280 / (250 x 200)
+    counts = [3] + [0] * 15
+    result = loop.band_loop(kvco, icp, loop.FIRST_CUT, divides=(30,), counts=counts)
+    assert result["spread"] == pytest.approx(340 * 280 / (250 * 200))
+    assert result["bw_max"] == pytest.approx(loop.bandwidth(280e-6, 340e6, 30, loop.FIRST_CUT))
+    for bad in ([0] * 15, [4] * 16, [-1] + [0] * 15, [0.5] * 16):
+        with pytest.raises(ValueError):
+            loop.band_loop(kvco, icp, loop.FIRST_CUT, counts=bad)

@@ -227,3 +227,21 @@ def test_the_worst_change_is_printed_in_either_order(capsys):
         vco.print_settling(settling)
         out = capsys.readouterr().out
         assert "band_settle_ns = 44\n" in out
+
+
+def test_nearest_band_picks_the_nearer_neighbour():
+    # band k at 10.3 GHz - 70 MHz * k: 9.92 GHz lies between code 5 (9.95) and 6 (9.88)
+    import vco
+    table = {k: 10.3e9 - 70e6 * k for k in range(16)}
+    code, found = vco.nearest_band(table.get, 9.92e9)
+    assert code == 5
+    code, _ = vco.nearest_band(table.get, 9.90e9)
+    assert code == 6
+    assert set(found) <= set(range(16)) and len(found) <= 5
+
+
+def test_nearest_band_rails_at_the_ends():
+    import vco
+    table = {k: 10.3e9 - 70e6 * k for k in range(16)}
+    assert vco.nearest_band(table.get, 11e9)[0] == 0
+    assert vco.nearest_band(table.get, 9e9)[0] == 15

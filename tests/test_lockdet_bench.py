@@ -1,0 +1,207 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import lockdet  # noqa: E402
+import spice  # noqa: E402
+
+VDD = 1.2
+STEP = 5e-12
+SLOPE = 40e-12
+
+
+def square(t, rises, width):
+    """0 to VDD pulses with linear edges of SLOPE rising at `rises`, each `width` long."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        up = np.clip((t - rise) / SLOPE + 0.5, 0.0, 1.0)
+        down = np.clip((t - rise - width) / SLOPE + 0.5, 0.0, 1.0)
+        v += VDD * (up - down)
+    return v
+
+
+def levels(t, changes, values):
+    """Piecewise-constant 0/1 level, values[k] from changes[k] on, linear edges of SLOPE."""
+    v = np.full_like(t, VDD * values[0])
+    for at, before, after in zip(changes[1:], values[:-1], values[1:]):
+        v += VDD * (after - before) * np.clip((t - at) / SLOPE + 0.5, 0.0, 1.0)
+    return v
+
+
+def detector_run(late, early, phase=1, delay=150e-12, clock_delay=120e-12, output_delay=900e-12):
+    """Waveforms of an ideal detector: a cycle is flagged when its error exceeds `late` or is below
+    -`early`; the flags of a clk80 period appear on pherr output_delay after the next clk80 edge."""
+    errors, spans = lockdet.offsets()
+    errors = np.asarray(errors)
+    cycles = errors.size + 2
+    t = np.arange(0.0, lockdet.FIRST_EDGE + (cycles + 1) * lockdet.PERIOD, STEP)
+    source = lockdet.FIRST_EDGE + lockdet.EDGE / 2 + lockdet.PERIOD * np.arange(cycles)
+    ref = source + delay
+    fb = ref[:errors.size] + errors
+    clock_edges = np.arange(phase, cycles, lockdet.CYCLE_EDGES)
+    flagged = (errors > late) | (errors < -early)
+    changes, values = [0.0], [0]
+    for first in clock_edges:
+        if first + lockdet.CYCLE_EDGES < cycles:
+            period = flagged[first:first + lockdet.CYCLE_EDGES]
+            changes.append(ref[first + lockdet.CYCLE_EDGES] + output_delay)
+            values.append(int(period.any()))
+    w = {
+        "time": t,
+        "v(ref)": square(t, ref, lockdet.PERIOD / 2),
+        "v(fb)": square(t, fb, lockdet.PERIOD / 2),
+        "v(clk80)": square(t, ref[clock_edges] + clock_delay, 2 * lockdet.PERIOD),
+        "v(pherr)": levels(t, changes, values),
+        "i(vsupply_lockdet)": np.full_like(t, -50e-6),
+    }
+    return w, errors, spans
+
+
+# the whole reading on an ideal detector of known threshold
+
+@pytest.mark.parametrize("phase", [0, 1, 2, 3])
+def test_ideal_detector_reads_quiet_and_detect_at_every_clk80_phase(phase):
+    w, errors, spans = detector_run(250e-12, 250e-12, phase=phase)
+    figures = dict(lockdet.analyse(w, VDD, errors, spans))
+    assert figures["false_flags"] == 0
+    assert figures["missed_flags"] == 0
+    assert figures["pherr_zero_1"] == 0 and figures["pherr_p400_2"] == 1 and figures["pherr_m400_1"] == 1
+    assert figures["pherr_p200_1"] == 0 and figures["pherr_m200_2"] == 0
+    resolution = 0.5 * lockdet.CYCLE_EDGES * lockdet.RAMP_STEP * 1e12
+    assert figures["threshold_late_ps"] == pytest.approx(250, abs=resolution)
+    assert figures["threshold_early_ps"] == pytest.approx(250, abs=resolution)
+    assert figures["idd_lockdet_ua"] == pytest.approx(50, rel=1e-6)
+    assert figures["error_skew_ps"] < 1
+
+
+def test_unequal_thresholds_land_on_their_own_side():
+    w, errors, spans = detector_run(150e-12, 320e-12)
+    figures = dict(lockdet.analyse(w, VDD, errors, spans))
+    resolution = 0.5 * lockdet.CYCLE_EDGES * lockdet.RAMP_STEP * 1e12
+    assert figures["threshold_late_ps"] == pytest.approx(150, abs=resolution)
+    assert figures["threshold_early_ps"] == pytest.approx(320, abs=resolution)
+    assert figures["pherr_p200_1"] == 1 and figures["pherr_m200_1"] == 0
+    w, errors, spans = detector_run(320e-12, 150e-12)
+    figures = dict(lockdet.analyse(w, VDD, errors, spans))
+    assert figures["threshold_late_ps"] == pytest.approx(320, abs=resolution)
+    assert figures["threshold_early_ps"] == pytest.approx(150, abs=resolution)
+
+
+def test_a_detector_blind_to_an_early_feedback_misses():
+    # only up sampled: a leading feedback edge is never seen
+    w, errors, spans = detector_run(250e-12, 1.0)
+    with pytest.raises(ValueError, match="threshold not bracketed"):
+        dict(lockdet.analyse(w, VDD, errors, spans))
+    results = {-400e-12: [0, 0], 400e-12: [1, 1], 0.0: [0, 0], 100e-12: [0, 0], -100e-12: [0, 0]}
+    assert lockdet.case_counts(results) == (0, 2)
+
+
+def test_a_detector_flagging_a_locked_loop_is_counted_before_its_threshold_fails():
+    # a threshold under the ramps' first readings cannot be bracketed, but the rows come first
+    w, errors, spans = detector_run(40e-12, 40e-12)
+    figures = {}
+    with pytest.raises(ValueError, match="not bracketed"):
+        for key, value in lockdet.analyse(w, VDD, errors, spans):
+            figures[key] = value
+    assert figures["false_flags"] == 4 and figures["missed_flags"] == 0
+    assert figures["pherr_zero_1"] == 0 and figures["pherr_p100_1"] == 1 and figures["pherr_m100_2"] == 1
+    results = {0.0: [0, 0], 100e-12: [1, 1], -100e-12: [1, 0], 400e-12: [1, 1], -400e-12: [1, 1]}
+    assert lockdet.case_counts(results) == (3, 0)
+
+
+def test_a_missing_vector_fails():
+    w, errors, spans = detector_run(250e-12, 250e-12)
+    del w["v(pherr)"]
+    with pytest.raises(spice.BenchError, match="pherr"):
+        dict(lockdet.analyse(w, VDD, errors, spans))
+
+
+def test_a_missing_reference_edge_fails():
+    w, errors, spans = detector_run(250e-12, 250e-12)
+    w["v(ref)"][w["time"] > 200e-9] = 0.0
+    with pytest.raises(spice.BenchError, match="edges missing"):
+        dict(lockdet.analyse(w, VDD, errors, spans))
+
+
+# the pieces
+
+def test_levels_are_read_before_the_edge():
+    t = np.arange(0, 10e-9, STEP)
+    v = levels(t, [0.0, 3e-9, 6e-9], [0, 1, 0])
+    assert list(lockdet.read_levels(t, v, [2e-9, 3.05e-9, 5e-9, 6.05e-9, 9e-9], VDD)) == [0, 0, 1, 1, 0]
+
+
+def test_a_level_between_rails_fails():
+    t = np.arange(0, 10e-9, STEP)
+    v = np.full_like(t, 0.6)
+    with pytest.raises(ValueError, match="not a logic level"):
+        lockdet.read_levels(t, v, [5e-9], VDD)
+    with pytest.raises(ValueError, match="outside"):
+        lockdet.read_levels(t, np.zeros_like(t), [20e-9], VDD)
+    with pytest.raises(ValueError):
+        lockdet.read_levels(t, v[:-1], [5e-9], VDD)
+
+
+def test_periods_start_at_the_edge_that_raised_clk80():
+    ref = np.arange(20) * 3.125e-9
+    clock = ref[2::4] + 150e-12
+    assert list(lockdet.period_starts(ref, clock)) == [2, 6, 10, 14, 18]
+    with pytest.raises(ValueError, match="apart"):
+        lockdet.period_starts(ref, ref[2::3] + 150e-12)
+    with pytest.raises(ValueError):
+        lockdet.period_starts(ref, clock[:2])
+
+
+def test_a_reading_belongs_to_the_period_two_edges_back():
+    readings = lockdet.period_readings([2, 6, 10, 14], [0, 0, 1, 0])
+    assert readings == {2: 1, 6: 0}
+    with pytest.raises(ValueError):
+        lockdet.period_readings([2, 6, 10], [0, 1])
+
+
+def test_inside_keeps_whole_periods_and_the_sign_of_the_largest_error():
+    errors = [0, 0, -300, 100, 0, 0, 300, -100, 0, 0, 0, 0]
+    readings = {0: 1, 4: 0, 8: 1}
+    assert lockdet.inside(readings, (0, 12), errors) == [(-300, 1), (300, 0), (0, 1)]
+    assert lockdet.inside(readings, (1, 12), errors) == [(300, 0), (0, 1)]
+    assert lockdet.inside(readings, (0, 11), errors) == [(-300, 1), (300, 0)]
+
+
+def test_threshold_is_halfway_whichever_sign_and_order():
+    late = [(100e-12, 0), (140e-12, 0), (180e-12, 1), (220e-12, 1)]
+    assert lockdet.threshold(late) == pytest.approx(160e-12)
+    assert lockdet.threshold(late[::-1]) == pytest.approx(160e-12)
+    early = [(-error, level) for error, level in late]
+    assert lockdet.threshold(early) == pytest.approx(160e-12)
+
+
+def test_threshold_refuses_a_crossed_or_open_bracket():
+    with pytest.raises(ValueError, match="quiet at"):
+        lockdet.threshold([(100e-12, 1), (200e-12, 0)])
+    with pytest.raises(ValueError, match="not bracketed"):
+        lockdet.threshold([(100e-12, 0), (200e-12, 0)])
+
+
+def test_case_counts_need_every_case():
+    results = {0.0: [0, 0], 100e-12: [0, 0], -100e-12: [0, 0], 400e-12: [1, 1]}
+    with pytest.raises(ValueError, match="-400"):
+        lockdet.case_counts(results)
+    results[-400e-12] = [1]
+    with pytest.raises(ValueError, match="-400"):
+        lockdet.case_counts(results)
+
+
+def test_feedback_late_is_positive():
+    points = [float(word[:-1]) * 1e-12 for word in lockdet.square_pwl([100e-12], 1.2).split()[0::2]]
+    assert points[1] == pytest.approx(lockdet.FIRST_EDGE + 100e-12)
+    errors, spans = lockdet.offsets()
+    first, end = spans["p400"]
+    assert all(error == pytest.approx(400e-12) for error in errors[first:end])
+    first, end = spans["early"]
+    assert max(errors[first:end]) <= 0 and min(errors[first:end]) < 0

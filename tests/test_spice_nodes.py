@@ -1,0 +1,122 @@
+"""Held nodes: the kit devices' own inner nodes are left out, the circuit's nodes kept."""
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import spice  # noqa: E402
+
+CELLS = """
+.subckt core vdd vss t out
+xq1 out t e vss npn13G2 Nx=1
+xr1 e vss vss rppd w=1u l=2u
+xinner vdd vss out t stage
+.ends core
+.subckt stage vdd vss a t
+xm1 a t vss vss sg13_lv_nmos w=1u l=0.13u
+xc1 a vss cap_cmim w=5u l=5u
+.ends stage
+"""
+
+
+def test_kit_instances_are_the_devices_not_our_cells():
+    found = spice.kit_instances([CELLS])
+    assert found == {"xq1", "xr1", "xm1", "xc1"}
+
+
+def test_inner_nodes_of_devices_are_dropped_and_circuit_nodes_kept():
+    values = {"xcore.t": 0.5, "xcore.xq1.t": 0.16, "xcore.xq1.s1": 0.0, "xcore.xr1.dt": 0.0,
+              "xcore.xinner.xc1.1": 0.3, "xcore.xinner.t": 0.7, "out": 1.0, "xcore.e": 0.2}
+    kept = spice.circuit_nodes(values, [CELLS])
+    assert kept == {"xcore.t": 0.5, "xcore.xinner.t": 0.7, "out": 1.0, "xcore.e": 0.2}
+
+
+def test_a_cell_defined_elsewhere_counts_as_a_device():
+    # without the text that defines stage, its instance is taken for a kit device
+    assert "xinner" in spice.kit_instances([CELLS.split(".subckt stage")[0]])
+
+
+def test_garbled_netlist_gives_no_instances():
+    assert spice.kit_instances(["this is not a netlist"]) == set()
+    with pytest.raises(AttributeError):
+        spice.circuit_nodes({1: 0.0}, [CELLS])
+
+
+class FakeCorner:
+    """Runs nothing: fails the decks whose text names a failing start."""
+
+    def __init__(self, failing):
+        self.failing = failing
+        self.names = []
+
+    def run(self, name, text):
+        self.names.append(name)
+        if text in self.failing:
+            raise spice.BenchError(f"{name}: Error: Transient op failed, timestep too small\nmore")
+        return name
+
+
+def test_start_holds_order_and_contents():
+    values = {"xcore.xq1.t": 0.16, "out": 1.0}
+    holds = spice.start_holds(values, [CELLS])
+    assert [label for label, _ in holds] == ["held", "circuit", "free", "shunted"]
+    assert holds[0][1] == values and holds[1][1] == {"out": 1.0} and holds[2][1] == {}
+    assert holds[3][1] is None
+
+
+def test_run_started_takes_the_first_start_that_runs():
+    holds = [("held", {"a": 1}), ("circuit", {"b": 2}), ("free", {})]
+    corner = FakeCorner(failing={"{'a': 1}"})
+    assert spice.run_started(corner, "deck", str, holds) == "deck_circuit"
+    assert corner.names == ["deck", "deck_circuit"]
+    corner = FakeCorner(failing=set())
+    assert spice.run_started(corner, "deck", str, holds) == "deck"
+
+
+def test_run_started_raises_every_failure_when_none_runs():
+    holds = [("held", {"a": 1}), ("free", {})]
+    corner = FakeCorner(failing={"{'a': 1}", "{}"})
+    with pytest.raises(spice.BenchError, match="held: .*free: "):
+        spice.run_started(corner, "deck", str, holds)
+
+
+class ShuntCorner:
+    """Fails every deck without a held out node; answers a shunted operating point with out at 0.7 V."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.texts = []
+
+    def run(self, name, text):
+        self.texts.append(text)
+        if "rshunt=1e9" in text:
+            folder = self.folder / name
+            folder.mkdir()
+            (folder / "state.raw").write_text("Title: op\nVariables:\n\t0\tv(out)\tvoltage\n"
+                                              "\t1\tv(xcore.xq1.t)\tvoltage\nValues:\n0\t0.7\t0.2\n")
+            return folder
+        if "out=0.7" not in text:
+            raise spice.BenchError(f"{name}: Error: Transient op failed, timestep too small")
+        return name
+
+
+def build(start):
+    ics = " ".join(f"{node}={value}" for node, value in start.items())
+    return f"title\nr1 out 0 1k\n.ic {ics}\n.control\ntran 1p 1n\n.endc\n.end\n"
+
+
+def test_the_shunted_start_solves_the_previous_deck_and_holds_its_answer(tmp_path):
+    corner = ShuntCorner(tmp_path)
+    holds = [("held", {"out": 0.1}), ("free", {}), ("shunted", None)]
+    assert spice.run_started(corner, "deck", build, holds) == "deck_shunted"
+    op = corner.texts[2]
+    assert ".option rshunt=1e9" in op and "\nop\n" in op and "tran" not in op
+    assert "out=0.7" in corner.texts[3] and ".option rshunt=1e+12" in corner.texts[3]
+    assert corner.texts[3].index("rshunt") < corner.texts[3].index(".control")
+
+
+def test_a_shunted_start_first_has_no_deck_to_solve(tmp_path):
+    with pytest.raises(spice.BenchError, match="needs a deck before it"):
+        spice.run_started(ShuntCorner(tmp_path), "deck", build, [("shunted", None)])

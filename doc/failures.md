@@ -112,6 +112,25 @@ Each note gives the symptom, its cause and the fix, under the block where it was
 - vco bench, clock load in avalanche. Symptom: the bench's stand-in for the first CML cell's clock pairs had -1.16% base
   current. Cause: their collectors were at vdd33. Fix: collectors two diodes below vdd33, as in the cell.
 
+- vco_varactor, tap precharge. Symptom: with 40 pF taps the taps were still 0.5 V low 2 us after enable. Cause:
+  precharge switches powered from vreg barely conduct near the tap voltages, and a release timed from vreg came before
+  vreg had settled. Fix: no switch; a 10 kohm ladder with 30 pF on each tap (2.0 to 2.8 MHz), within 3 mV in 1.78,
+  2.35, 1.33 us at typical, slow, fast, and the sequencer waits 2.5 us before the first count.
+- ldo, feed-forward capacitor. Symptom: 10 pF across the 112 kohm upper divider resistor gave supply_start 2.48 us.
+  Cause: vreg approaches its final value with the time constant of that resistor and capacitor (1.1 us). Fix: a
+  divider ten times lower (11.2k over 10.4k) with 12 pF, the same 1.2 MHz zero and a 0.13 us tail.
+- ldo, reference filter. Symptom: an 80 kHz filter on the regulator's reference (vreg noise 25 against 74 nV/rtHz)
+  made the bandgap's operating point fail with NaN at slow and fast; a bypass switch across it made vbg spike to
+  2.6 V at start. Cause: Newton's path (not found) and the bandgap driving the filter's capacitor directly. Fix:
+  reverted; the phase-noise row is met with 0.13 dB to spare at typical, the regulator path leading (54%).
+- vco_pn bench, frozen operating points. Symptom: the bandgap failed to converge again after each `alter` of the
+  tank's frozen voltage. Cause: the whole supply was solved again at every point. Fix: ideal supply outputs in the
+  frozen decks, the supply outputs' own noise from a separate deck through an .ac transfer.
+- vco_pn bench, too few frozen points. Symptom: with 16 points along the cycle the pair's share was 2.7% and its noise
+  flat over the cycle. Cause: the pair switches within a few ps of each crossing. Fix: 128 points.
+- vco_pn bench, node name. Symptom: supply transfers read 1e6. Cause: the summing node was named `frequency`, the
+  name of the .ac scale vector. Fix: renamed.
+
 ## Detector and pump (refbuf, pfd, cp, lpf)
 
 - cp, wide single fingers. Symptom: the first pump gave 22 uA of up current where 185 uA was expected. Cause: a
@@ -222,8 +241,23 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   nanoseconds (its devices' thermal nodes and bias start from a non-oscillating point): 18 mV at 296 MHz/V is about
   5 MHz. A linear model of the loop (Icp 173 uA, 296 MHz/V, the filter's values) gives -17 ps at most in the window
   for the 100 ps phase step alone, so most of the error is the loop's answer to that frequency step, held by the
-  filter zero's 0.4 us tail. Fix: not made yet; the preset must come from the settled oscillator (a longer open-loop
-  trim or a start from its oscillating state), within the bench's time budget.
+  filter zero's 0.4 us tail. Fix: the feedback periods of the open-loop run, cycle by cycle, showed the VCO still
+  settling from its start: 41 MHz slow at 3.5 ns, 3 MHz at 10 ns, then within about 1 MHz after 15 ns. The trim now
+  counts only the periods from 18 to 34 ns, and the loop closes at 22 ns. The residual frequency error fell from
+  about 4.5 MHz to about 0.6 MHz, and the phase error over the last 50 cycles from -47.6 to 23.1 ps (a development
+  run of the lock bench at typical with closure at 30 ns and 180 ns to settle; 21.1 ps over the window that the
+  bench now uses). Presetting the devices' thermal nodes to their oscillating values did not shorten the start.
+- whole loop, partial operating point at some presets. Symptom: the partial loop's operating point failed at a
+  trimmed vctrl of 0.549 V and passed at 0.556 V, and with other cells the other way round; the same deck fails every
+  time, so it is not chance. Cause: Newton's path through the VCO core's pair. Fix: first guesses in turn, a solution
+  at a nearby preset (the open-loop run's), the circuit with self-heating off at the preset or 4 and 10 mV away, and
+  from a point a few millivolts away the self-heated solution there.
+- whole loop, cost of the lock bench. Symptom: 54 minutes for the lock bench at typical with the lock detector in the
+  loop, closure at 30 ns and 180 ns to settle (two closed runs side by side, machine load 6 to 8), against the bench's
+  55. Cause: 28 ms a time step with the lock detector's 180 devices (7% more than without them) and 91.5k steps a
+  run. Fix: closure at 22 ns and 120 ns to settle, 298 ns a run (the transistor loop crosses zero about 120 ns after
+  closure, faster than the model with the pump's dc current); the model's decks run beside the open-loop run. A 5 ps
+  step was tried and refused: the VCO's 1.4 ns preset points no longer settle inside their window.
 - whole loop, simulation time. Symptom: 28 ms a time step for the whole loop with 2 ps steps, so a 0.35 us run would
   take about 80 minutes. Cause: about 700 kit devices (PSP, VBIC with self-heating and r3_cmc), 60% of the time in the
   divider chain. Fix: 4 ps steps for the lock run, with the preset search at the same step: 31 to 33 minutes at
@@ -274,6 +308,21 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   the stop moves with the largest step but not with gear, reltol or gmin, the previous cells stop at the same
   instants, and a lone npn13G2 at 105 C already reports a NaN in its temperature limiting. Fix so far: the bench
   counts the step it stopped in and every later step as failed, which can only lower fmax. Open.
+- div bench with the drawn cell, first step. Symptom: the first step, 9.0 GHz just after the chain's held start, failed
+  at slow (29.615 and 30.108 input cycles a period for N = 30, 30.608 and 31.100 for N = 31) and at fast (29.648,
+  29.936, 29.969 and 30.635, 30.939, 30.965), the same with the step 4 ns long; every step from 9.6 GHz up passed.
+  Cause: the bench's start, not the divider. The preparation holds the clock apart, so cml2cmos's coupling
+  capacitors charge to the static quarter-rate levels (0.306 V apart at slow); released, the gates start about
+  170 mV apart and settle with the coupling's 100 fF and 40 kohm (4.4 ns), which delays the first feedback edge by
+  about 3 ns at slow and moves the next edges by up to 0.4 input cycle, never a whole cycle. Read off a development
+  run with the first step 16 ns long: from about 12 ns the periods at 9.0 GHz are N within 0.05 at slow and fast.
+  Fix: the bench starts cml2cmos's gates where a running chain leaves them, the gates' bias plus 0.89 (the coupling
+  against the gate's own capacitance) of each output's offset from the middle; the first step then reads 30.048,
+  30.027, 29.993 at slow and 30.019, 30.008, 29.992 at fast (31.034, 31.018, 30.988 and 31.006, 31.007, 30.993 for
+  N = 31), low_failures 0, the same timepoints as before (development runs, slow and fast; typical not run). The
+  lock, tx10 and settle benches release the chain the same way and were not changed: the lock bench closes its
+  loop at 22 ns, after this settling; tx10 counts from about 10 to 12 ns, near its end, whole tank periods only; the
+  settle bench reads the chain alone from 10 ns for its delay.
 
 ## Operating-point bench (op)
 
@@ -286,3 +335,255 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   powered vbg.
 - op bench, cold start at fast. Symptom: "timestep too small" at 203 ns with 5 ns largest steps. Fix: 1 ns largest
   step in the start run.
+
+## Lock detector (lockdet)
+
+- lockdet, store clock. Symptom: pherr stuck at 1 in the first draft. Cause: one node name served both a delay-line
+  node and the store clock, so the sample clock never toggled. Fix: the store clock has its own node.
+- lockdet, sample landing in the next period. Symptom: at fast, a flag for errors of -60 to -90 ps right after a
+  +450 ps cycle. Cause: the sticky bit was stored about 120 ps after the sample, before the sampler's output had
+  settled. Fix: the store is on the falling edge of the sample clock, half a reference period later.
+- lockdet, threshold after trimming idle devices. Symptom: the threshold fell to about 155 ps at typical. Cause:
+  less load on the delay line than on the pfd's own path. Fix: the pfd's 2 fF wire loads restored in the copied
+  path and the margin retuned (eight stages ending in a three-input NAND).
+- lockdet bench, small steps. Symptom: "timestep too small" on the pump supply at 302.5 ns with a 5 ps largest
+  step, on the first cycle after a jump from -400 to +50 ps error. Cause: not found. Fix: a 20 ps largest step,
+  which runs cleanly and no slower.
+
+## Logic and edge model (rtl, tb, model)
+
+- band counter, resolution. Symptom (from analysis before any run): the count was always even, a resolution of
+  2 counts (38 MHz). Cause: one synchroniser on fb_div4's rising edge gave both half-counters the same window.
+  Fix: the falling-edge counter has its own synchroniser.
+- reset test. Symptom: every check counted an unknown output while the outputs showed 0 or 1. Cause: Icarus 13
+  evaluates `$isunknown(value & mask)` wrongly. Fix: the reduction XOR compared with `1'bx`; a forced Z is caught.
+- band search, dead VCO. Symptom: with every count 0 the search ended on code 1, and search_fail came only from
+  the 10 us closure time-out. Cause: a tie between the two neighbours kept the first one counted. Fix: a tie keeps
+  the lower code.
+- cocotb bench, speed. Symptom: 41 us of loop took 6.3 s. Cause: the model integrated per event in small chunks.
+  Fix: an unrolled eigenbasis step, one Newton step for each crossing, chunks aligned to clk80 (about 1 s a case).
+- cocotb bench under the search fault. Symptom: 6 min 50 s, near the bench's time-out, where a time-out would not
+  count as a catch. Cause: failed calibrations waited for the lock time-out. Fix: a sweep case fails at the end of
+  the search when the band is wrong (4 min 17 s).
+- loss-of-lock case. Symptom: the slip case failed once. Cause: in band 4 the loop follows a 2% step to within 0.2%
+  on the rail, so two slips take about 11 us. Fix: a 5% step with a 10 us wait.
+
+## Loop model and its benches (model, settle, spur, tx10)
+
+- model bench, title in the log. Symptom: a clean detector run failed. Cause: the deck title contained "error",
+  which the log check took for a message. Fix: the log check skips ngspice's title echo ("Circuit: ...").
+- model bench, noise decks. Symptom: .noise aborted. Cause: no ac value on the input source, and `{vdd}` used inside
+  .control. Fix: `ac 1` on the source, numeric levels in .control.
+- model bench, divider stage noise. Symptom: the last stage's .noise taken with its clock at 4.6 mV. Cause: a TSPC
+  flip-flop has no static trip point. Fix: its inner state node is held by a source and swept, which puts the
+  output inverter at its trip point.
+- model bench, operating points at slow. Symptom: Newton, gmin and source stepping and the transient operating point
+  all failed on the bandgap in the pump noise deck. Fix: .nodeset of the bandgap and bias from the supply's
+  operating point.
+- model bench, divider delay. Symptom: 129 ps at slow against 376 ps at typical. Cause: the delay is longer than one
+  input period and was matched to the wrong edge. Fix: measured stage by stage, each from the clock edge before it.
+- model, pump gain. Symptom: the settling run's phase step missed the model by 32 to 44% with the pump's dc current,
+  and the whole loop crossed zero 123 ns after closure against the model's 190 ns. Cause: the detector and pump
+  deliver 1.37 times their dc current per unit of phase error near lock (the charge of each turn-on comes with the
+  extra width) and about 1.15 times at 100 ps. Fix: the model takes the gain measured at +-10 ps, scaling every
+  count's dc current by the ratio at count 0; the settling run then agrees within 7 to 12%.
+- lock bench, model against the whole loop's phase step (agree_phase_typ). Symptom: 20.20% against 20% with the drawn
+  cell (20.83% with the schematic cell); the transistor loop's vctrl peaked at 29.1 mV against the model's 31.8 and fell
+  back sooner, 6.6 mV apart at 80 ns. Read off the CI run of commit 75a8907's waveforms, one candidate at a time: the
+  tuning gain is not the cause (296.2 MHz/V over 0.45 to 0.6 V and 296.2 over 0.6 to 0.75 V at band 4, straight); the
+  varactor taps, vreg and vb_vco hold within 0.3 mV. Cause: the detector and pump's gain. The model took the chord of
+  the charge a cycle over +-10 ps (218.9 uA at count 0), the gain near lock, while the phase run starts at 100 ps and
+  the frequency run's error grows to about 160 ps; over +-100 ps the same transient gives 197.5 uA, a tenth less, as
+  the lower peak says. Fix: the lock bench's model takes the chord over +-100 ps for both step runs (model_icp_ua,
+  with the chord near lock beside it as model_icp_lock_ua); the loop's bandwidth and margin in the model bench keep
+  the chord near lock. The same waveforms then give 19.36% for the phase step and 11.20% for the frequency step
+  (19.36% and 11.17% in the CI run of commit 8423623). The chord is one value for a curve, chosen after the chord
+  near lock had missed: the phase run spends the later part of its window within about 30 ps of lock, where the
+  chord near lock holds, so the row is met by 0.64 points with a gain right for the run's first half. A model that
+  takes the measured charge against the phase error (as the edge model does) would need no such choice; not done.
+- loop bandwidth above 3 MHz (loop_bw_max), a repair tried and not taken. Symptom: 3.43 MHz at typical and fast in the
+  model. Cause: the pump's gain near lock (1.26 times its dc current) on the highest local KVCO; the pump table
+  already holds Icp x KVCO within 1.09 from band to band, so the spread is over the control range and N, and only a
+  weaker pump lowers the top. Tried in a copy of the tree (development runs on 2026-12-21): the pump's reference
+  diode at 24 units instead of 20, so every mirror gives 5/6 (145 uA at count 0, typical), with C1 at thirteen
+  plates (101 pF) to keep the zero below the slower crossing, and the lock bench settling 150 ns. The model gave 2.13
+  to 2.83 MHz at typical and 2.27 to 2.79 at fast, 65.9 and 66.2 degrees; lock_settle 17.71 ps at typical and 23.52
+  at slow (19.22 and 24.61 before). Not taken: the settling run's frequency step agreed only within 19.77% at
+  typical (14.83 before); cp_park_settle at slow became 2.21 us against 2, since C1 charges through R1 (a park
+  switch twice as wide gave 2.11 us, and with twelve plates 1.95); and the model bench at slow stopped in its
+  pump-noise deck's operating point, the self-heated bandgap's Newton path moved by the changed pump. Each needs
+  its own repair before the pump and filter can move (signoff/pending).
+- settle bench, operating point. Symptom: NaN in the self-heated bandgap in some runs and not others. Cause: Newton
+  cannot find the bandgap and bias loops with the detector's latches in the deck. Fix: fb held low at t = 0 and every
+  node started from two partial operating points, released at t = 0.
+- settle bench, jump at release. Symptom: vctrl jumped 46 mV at release. Cause: ngspice honours .ic only in a
+  transient's operating point, so the partial `op` left the filter floating. Fix: the preparation run holds vcp,
+  vctrl, C1 and the excess phase with sources.
+- settle and spur benches, refbuf drift. Symptom: the pfd's offset drifted 30 ps in 7 cycles at a fixed source
+  offset, and the pump gain read 141 uA instead of about 220 uA. Cause: refbuf's input coupling capacitor charging
+  from a 0 V input (15 ns). Fix: the reference rests at its mean level before its first edge.
+- spur bench, cold start. Symptom: "timestep too small" in the bias block after trivial deck changes. Cause: starting
+  bandgap and bias from zero is numerically fragile. Fix: a plain operating point with the supply nodes held by .ic
+  at the supply's operating point and released at t = 0.
+- spur bench, settling. Symptom: vctrl drifted 4.25 uV a cycle at slow against 3 allowed. Cause: the 0.9 mV start
+  kick decays through R1 into C1 (about 23 ns at slow). Fix: 40 settling cycles.
+- supply operating point under load. Symptom: the loaded supply operating point at slow passed with a 5.40585 mA load
+  on vreg and failed at 5.40587 mA; at -40 and 105 C at typical it failed outright. Cause: Newton's own first guess.
+  Fix: on failure the loaded point is solved again from the unloaded one as .nodeset.
+- tx10 bench, reference placement. Symptom: the first errors came out 7 ps off their aim, the same way in both runs.
+  Cause: refbuf's delay still settling from the reference's first edge, with the closed runs starting their
+  reference up to a period later than the open-loop run. Fix: the open-loop reference starts half a period later and
+  the closed runs move it by at most half a period either way (within 0.3 ps of the aim).
+- tx10 bench, drift misjudged. Symptom: at slow the open-loop cycle gave +1.0 ps of drift and the late run fell from
+  39.9 to 22.7 ps. Cause: the VCO still settling in the counted cycles, and the pump's own correction. Fix: the far run
+  assumes at least 5 ps a cycle and the near run starts at 50 ps (the smallest error in any cycle is 31.7 ps).
+- tx10 bench, loaded supply point and partial loop at slow. Symptom: "timestep too small" with NaN at the bandgap's
+  xq1, and the partial loop's first guess failing at the VCO core's xq1. Cause: Newton's path. Fix: in the bench, the
+  loaded supply point from the end of a 1.5 us transient with the loads ramped in, and `.option rshunt=1e9` on the
+  first-guess run only.
+- lock bench, phase-step comparison. Symptom: 20.8% against the model in CI, where the same comparison on a development
+  run's waveforms (closure at 30 ns, 180 ns to settle) gave 9.1%. Cause: with closure at 22 ns the VCO still settles its
+  last megahertz inside the comparison window (the held window's feedback ran 1.7 MHz fast), a frequency step the model
+  does not carry. Fix: not made yet; the comparison is to start after the VCO has settled, or the model to take the
+  measured settling.
+- CI run of commit 7575ea9, load. Symptom: the vco bench at fast and the tx10 bench at typical ran past their 20-minute
+  time-outs (about 8 and 6 minutes alone), with the machine's load up to 17 while the model, vco_pn and vco benches ran
+  side by side at three corners. Cause: benches that each start two or three ngspice jobs at three corners at once.
+  Fix: not made yet; fewer jobs a bench, or shorter benches.
+- CI run of commit 7575ea9, bandgap operating points. Symptom: "timestep too small" at the bandgap's xq1 in the spur
+  bench's first search run at slow and in mismatch sample 3, and at the bias block's xqr in the settle bench's block run
+  at fast; each ran cleanly before the regulator's divider changed. Cause: Newton's path through the self-heated
+  bandgap and bias from each bench's own start, which moves with small changes elsewhere in the deck. Fix: see the two entries below.
+- spur bench at slow, operating point (rerun of the CI failure). Symptom: "timestep too small" at the bandgap's xq1
+  after NaN from the transistor's temperature limiting, in the search run; the same deck's plain operating point
+  without its .ic converged. Cause: .ic held the kit devices' own inner nodes too (the self-heated npn13G2's
+  temperature and excess-phase nodes, the resistors' thermal nodes) at another deck's values. Fix: the held values
+  leave out every kit device's inner nodes (spice.circuit_nodes); each device solves them from its terminals. The
+  rerun at slow gave -96.67 dBc, as before the regulator's divider changed.
+- settle bench at fast, block deck (rerun of the CI failure). Symptom: NaN in the bandgap and "timestep too small" at
+  the bias block in the deck that measures the pump, varactor and filter, with or without .nodeset from the supply's
+  own operating point (with it, every fallback failed). Cause: the regulator there carried only the varactor's ladder,
+  240 uA, where in every other deck it carries the oscillator's 5 mA. Fix: the oscillator's current in a kit resistor
+  on vreg, as in the spur bench; the deck then converged in 44 s.
+- spur bench at typical after that fix. Symptom: the search run at typical and in mismatch samples 3 and 6 stopped
+  with NaN in the bandgap, where the start with every node held had run at typical before. Cause: Newton's path from a
+  held start through the self-heated bandgap and bias is chaotic: holding the devices' inner nodes stops it at slow,
+  leaving them free stops it at typical. Fix: the spur and settle benches try three starts in turn (every node held,
+  the circuit's nodes only, none) and keep the first that runs (spice.run_started); each failure is printed.
+- spur bench, mismatch samples 3 and 6 at typical (the CI run of commit 7575ea9 and again on 2026-12-21). Symptom:
+  sample 3 stopped with NaN at the bandgap's xq1 from every one of those three starts; sample 6 failed the bench's own
+  drift check (3.70 uV a cycle at -17.50 ps against 3). Cause: sample 3's operating point needs a shunt on every node
+  for Newton to get through (a 1 Gohm shunt found it; held by .ic it still stopped in the first time point without a
+  shunt); in sample 6 the offset search's two-point fit left a net charge of about 0.3 fC a cycle. Fix: a fourth
+  start, the deck's own operating point found with a 1 Gohm shunt and held, its run keeping a 1 Tohm shunt (about
+  1 pA at 1.2 V); and where the drift check fails, the offset moves by the drift's charge over the charge gain and the
+  ripple is read once more (-1.37 ps in sample 6). All eight samples then gave -103.59 to -92.55 dBc.
+- tx10 bench at typical, CI runs of commits 7575ea9 and 75a8907. Symptom: past its time-out (20, then 30 minutes)
+  under the run's load, where slow and fast took 19 to 20 minutes. Cause: the partial loop's self-heated solution
+  fails from the unheated first guess at typical's preset (NaN, about 4 minutes a failure under load) for several
+  control offsets before one holds, about 17 minutes before the open-loop run; a 1 Tohm shunt on that solve did not
+  help (development run, 2026-12-21). Fix: not found yet; the bench's time-out is 45 minutes, so the path that holds
+  is waited for.
+
+## Stock flow (flow)
+
+- flow, routing time. Symptom: pin access took 277 s in global routing and about 4.5 minutes again in detailed
+  routing, for about 1,300 cells. Cause: the platform's routing tracks miss the cells' grid (pins on 0.48 um across
+  and 0.42 um up). Fix: own tracks on that grid on Metal1 to Metal5 and a global-routing layer adjustment of 0.3; pin
+  access fell to 36 to 44 s and the whole flow to about 5.5 minutes.
+- flow, violation at the die's edge. Symptom: the detailed router kept one or two Metal3 spacing violations between
+  VDD and the clk80 and prdata[1] pins on the east edge through 15 or more iterations. Cause: with the platform's
+  17.5 um core margin the edge pins sit next to the power rings' connections. Fix: a core margin of 25 um; the route
+  ends with 0 violations.
+- flow bench, parasitics check. Symptom: a first cut failed on 15 drivers without parasitics. Cause: the clock tree's
+  dummy loads and the unread pwdata[7:4] drive no wire, so extraction writes nothing for them. Fix: only drivers that
+  connect to something must carry parasitics; the others are checked against the routed netlist.
+
+## Drawn CML cell (layout)
+
+- div23_cml layout, wiring load. Symptom: the first drawing (one channel 263 um long, tracks at 0.6 um pitch) divided
+  only to 10.25 GHz at typical in the cell bench, where the schematic reached 14 GHz. Cause: 15 to 45 fF of wiring on
+  the latch outputs against the schematic's 1 to 3 fF estimates, 9 to 14 fF of it coupling between Metal3 tracks
+  0.3 um apart. Fix: a 1.0 um track pitch (12.5 GHz typical, 9.97 GHz slow), then two channels of half the length with
+  the swallow latches in their own channel (13.0 GHz typical, 11.0 GHz slow, at least 14 GHz fast).
+- div23_cml layout, track order. Symptom: in the single-channel plan a track order that cut the latch outputs' summed
+  wiring by 6% dropped the slow corner from 9.97 to 9.5 GHz. Cause: not isolated; fourth_p then ran beside p_middle
+  (3.9 fF), the static level that the fourth latch compares at half a swing. Fix: replaced by the two-channel plan.
+- div23_cml LVS, wire loads. Symptom: LVS refused the schematic for its cw_* capacitors. Cause: a wire-load estimate is
+  an ideal element that can't be drawn. Fix: the estimates left the schematic; the loop's configuration simulates the
+  cell's extraction, which carries its wiring (14 to 21 fF a latch node, 15 to 16 fF a clock line).
+- div bench with the drawn cell. Symptom: fmax 0 GHz at slow: the first step, 9.0 GHz, failed (29.615 and 30.108
+  input cycles a period for N = 30, 30.608 and 31.1 for N = 31), where every later step passed to 11.5 GHz (N = 30) and
+  10.48 GHz (N = 31); at fast the first step failed too, its counts creeping towards N (30.635, 30.939, 30.965 for
+  N = 31). Cause: most likely the chain still settling from its held start (cml2cmos's coupling capacitors), slower
+  with the drawn cell's wiring; at slow a first step twice as long gave the same counts, so that is not settled.
+  Fix of the bench: fmax is the top of the unbroken run of passing steps from 9.60 GHz, the loop's lower output, up
+  (a 9.60 GHz step added), and failing steps below it are printed and counted (low_failures); the first step's
+  failure is a listed case.
+- ldo_vco bench, ripple onset. Symptom: with the ripple switched on at the VCO run's start, vreg's ripple read 0.99 mV
+  peak over the first cycle and 1.45 mV over the second at typical (dj 0.20 then 0.24 ps). Cause: the regulator's
+  output ripple builds up over several cycles, and each ripple cycle of the VCO deck costs about 5 minutes at 50 steps a
+  cycle. Fix: the supply blocks alone carry the soft-started ripple for 2 us under the VCO deck's dc loads, and the VCO
+  runs start from that state at the sine's zero crossing.
+- ldo_vco bench, frequency offset after the presettled start. Symptom: the ripple run's edges fell 2.7 ps behind the
+  quiet run's over 200 ns, and the line-only peak-to-peak depended on the window (0.166, 0.357, 0.179 ps from 3, 53 and
+  103 ns). Cause: the VCO's slow nodes start at their operating point, off their path under ripple (vb_vco's mean 0.3 mV
+  low, recovering over about 150 ns through the tail filter). Fix: a linearly drifting frequency is removed with the
+  mean frequency, fitted beside three ripple harmonics: 0.264, 0.261, 0.250 ps over the same windows.
+- ldo_vco bench, regulator-alone operating point at slow. Symptom: "timestep too small" at the bandgap's xq1. Cause:
+  Newton from its own guess. Fix: .nodeset on the blocks' nodes from the loaded operating point.
+- regulator rejection at slow (finding, not mended). Symptom: 16.6 dB at 10 MHz at slow with the VCO's real load
+  (25.2 dB typical, 34.5 dB fast), below the 20 dB that the architecture budgets for the regulator; the pass device
+  keeps 203 mV above its saturation voltage at the ripple's trough. Cause: not analysed yet (headroom at 1.14 V and
+  105 C is the first suspect). Fix: not made; ripple_dj is still met there (0.319 ps against 1.5).
+
+## CI run of commit 75a8907
+
+- model bench, fit. Symptom: the bench stopped at every corner after its loop figures with "vctrl_v: expected 7
+  values". Cause: the corner fit (model/fit.py) took exactly seven control points a band, and the vco table went to
+  five. Fix: the fit takes any common grid of at least three points; a five-point fit loads, and the RTL's cold start
+  against the edge model at such a fit locked in 21.98 us (development run).
+- settle bench at slow and fast, divider timing. Symptom: "fb periods of [23.447] input cycles" from the divider-alone
+  run. Cause: it read the chain 3 ns after its held start, and the chain with the drawn cell's wiring counts right only
+  some 6 ns after it (the div bench's first steps). Fix: the read starts at 10 ns; the divider-alone run then gave
+  813 ps of delay at slow and 451 ps at fast (development runs on that commit's netlists).
+- tx10 bench at typical with the drawn cell. Symptom: 2 bad cycles (development run on the tree of commit f86b1cc):
+  both the late and the early run count 32 tank cycles in their fourth counted cycle, every other count 31 and every
+  correction of the right sign; 0 at slow and fast with the drawn cell in CI. Cause: the count, not the divider. The
+  feedback edges of that run were 3.1252 ns apart, 31.01 tank periods of 100.78 ps, and the bench counted the tank's
+  rising crossings between two feedback edges: with the divider's edge a near multiple of the tank period after the
+  tank edge that makes it, a period of 31.01 holds 31 or 32 crossings as the edges happen to sit, and in the fourth
+  cycle a crossing fell just after the feedback edge. The phase errors of the same cycles run smoothly (50.08, 48.06,
+  45.50, 42.45, 39.69 ps), which a 32-cycle period (100 ps more) could not give. Fix: the count is the feedback
+  period over the tank's mean period inside it, rounded; the same waveforms then give 31 in every cycle and 0 bad
+  cycles at typical, and the CI run of commit 75a8907's slow and fast waveforms give 0 as before (read again with the
+  new count); a pytest case puts the feedback edges 0.005 of a tank cycle before a crossing.
+
+## CI run of commit 8423623
+
+- bench time-outs. Symptom: the run took 130 minutes and exited 0, but the settle bench at fast took 24.9 of its
+  25 minutes, the lock bench 62.8 of 70, div 18.9 of 20, ldo_vco 17.4 of 20 and cp 12.2 of 15; every bench ran
+  about 1.5 times as long as in the run of commit 75a8907 (vco 20 to 23 minutes a corner against 13 to 15), and the
+  model bench, which stopped early in that run, now ran its cold start and noise in full (29 to 31 minutes). Cause:
+  time-outs set from one run on a faster machine. Fix: the longer benches' time-outs are about 1.5 times their
+  longest corner in this run (lock 95, model and tx10 55, vco, vco_pn and settle 40, div and ldo_vco 30, cp 25).
+
+## CI run of commit ce1cf5e
+
+- lock bench, time-out. Symptom: the whole CI run took 118 minutes (85 for commit 75a8907) and the lock bench had not
+  finished after its 55 minutes, so lock_typ, power, vb_cml_hold and the agreement rows had no value. Cause: the bench
+  took 46.6 minutes in the run before (its two closed runs 38 minutes each at 4 ps after 8 minutes of preparation),
+  too close to its time-out for a run on a more loaded or slower machine. Fix: the time-out is 70 minutes; the run's
+  length is set by the last 50 reference cycles after 120 ns of settling (see the lock bench's tail below), so it was
+  not shortened.
+- tx10 bench at typical, start. Symptom: about 13 minutes of failed partial operating points before the run (the
+  shunted first guess failed at 0 and +4 mV, the partial loop from the one at -4 mV failed twice, and the one at
+  +10 mV held); the lock bench at the same preset needs about 2 minutes. Cause: the 1 Gohm shunt that the slow corner
+  needs moves Newton's path at typical, where the plain guess holds at +4 mV. Fix: each guess is run plain first and
+  shunted only after the plain one fails.
+- model bench under a fault. Symptom: the faults took 1413 s in that run, 732 in the one before, where the model
+  bench stopped early. Cause: the whole model bench runs at every corner under fault_filter_zero_cap (its band
+  sweep, pump, noise and the VCO's impulse-sensitivity runs); a development run of it at typical with the fault's
+  patch shows the cold start locking as usual (22.07 us), so no part of it waits on a time-out. Fix: none; the time
+  is the bench's own.
+

@@ -5,30 +5,30 @@ Each finding of the design review, with the test or run that shows it and where 
 
 | finding | shown by | status |
 |---|---|---|
-| R1 feedback count aliases | cocotb search bench against the model | open: the logic and its bench are not built yet |
-| R2 count too coarse, one-sided band | `vco` bench prints each band's span and step; cocotb target sweep | span and step printed at every corner (the table below); the search side is open with the logic |
-| R3 lock detector blind | lockdet bench at 0, 100, 200, 400 ps; cocotb lock cases | open: lockdet is not built yet |
-| R4 filter ratio and phase margin | `tests/test_loop.py` (linear check of the lpf values); `model.loop.band_loop` on measured KVCO and Icp | C1/(C2 + C3 + varactor) = 20.5; first cut at 200 uA: PM 61.6 to 63.9 degrees, BW 1.58 to 2.73 MHz; with the slow corner's KVCO table from the `vco` bench and its pump currents per count from the `cp` bench (154, 172, 189, 205 uA): PM 61.9 degrees or more, BW 1.62 to 2.23 MHz (linear model run by hand on those two runs' figures, not the model bench) |
-| R5 Icp x KVCO spread | `vco` bench KVCO per band and point, `cp` bench Icp per count | 1.35 at slow from the same two runs (linear model); typical and fast are not yet combined |
+| R1 feedback count aliases | `logic` bench (cocotb against the edge model at each corner's fit) | met: 78 targets a fifth of a band apart at each corner, COUNT within 0.96 counts of the model's exact count, the stopped VCO reads 0 and sets search_fail (`signoff sim ... logic`) |
+| R2 count too coarse, one-sided band | `vco` bench prints each band's span and step; `logic` target sweep | met: every one of the 234 targets locked in one of the two bands around it (`logic`), span and step printed at every corner |
+| R3 lock detector blind | `lockdet` bench at 0, +-100, +-200, +-400 ps; cocotb lock, loss-of-lock and n31 cases | met: no flag at 0 and +-100 ps, a flag at +-400 ps at typical, slow, fast and the four crossings; lock, loss of lock (2% step, stopped VCO, slip) and an n31 write that recalibrates pass in `logic` |
+| R4 filter ratio and phase margin | `model` bench: pm_min and the lpf's impedance against its formula at every corner | pm_min 62.73, 62.03, 63.22 degrees at typical, slow, fast (model with the detector-pump gain near lock, CI run of commit 8423623); lpf fitted within 0.07 to 0.09% of its formula; C1/(C2 + C3 + varactor) 19.96 with the measured varactor load, against the plan's 20 |
+| R5 Icp x KVCO spread | `model` bench prints icp_kvco_spread | 1.33, 1.38, 1.21 at typical, slow, fast (model bench runs with the pump's dc current; the gain near lock scales every count alike) |
 | R6 overlap at slow | `vco` bench, `band_overlap` row | met at every corner (see README) |
 | R7 pump headroom and mismatch | `cp` bench, row `cp_mismatch` (at most 5%), at every corner; slow is vdd 1.14 V and 105 C | met (see README) |
 | R8 bias in every deck | instance lists of the `vco`, `outbuf`, `cp`, `supply`, `div`, `op` and `lock` decks | bandgap and bias are in each |
 | R9 output swing | `outbuf` bench, row `outbuf_swing` (at least 200 mV at 9.97 GHz) | met (see README) |
-| R10 cold-start sum | model cold start with the RTL | open: the model and the logic are not built yet |
-| R11 whole loop has no start | `lock` bench at typical: a plain operating point with .ic on every node from three partial solutions | the loop starts, acquires and draws 55.2 mW; lock_typ still pending at 47.6 ps: a frequency error hidden from the preset's short open-loop trim (failure notes, whole loop) |
+| R10 cold-start sum | `model` bench: the RTL in cocotb against the edge model at the corner's measured fit | met: 21.8, 21.6 and 21.64 us at typical, slow and fast (CI run of commit 8423623) |
+| R11 whole loop has no start | `lock` bench at typical: a plain operating point with .ic on every node from three partial solutions; `tx10` at every corner | met: the loop starts at typical, slow and fast (tx10, 0 bad cycles at each), and at typical holds 22.84 ps over the last 50 cycles and draws 56.54 mW with the drawn cell's extraction (CI run of commit 8423623) |
 | R12 pump starts lopsided | `cp` bench, rows `cp_enable_charge` and `cp_closure_charge` (at most 3.5 fC) at every corner | met: 0.23, 0.23, 0.18 fC and 0.10, 0.43, 0.15 fC at typical, slow, fast (the first-cut pump gave -887 fC at typical) |
 | R13 search parks vcp at ground | `cp` bench, row `cp_park_error` (0.6 V within 30 mV, en 0 and en 1) and `cp_park_settle` (at most 2 us) | met: 7.6, 11.3, 6.1 mV; 1.23, 1.69, 0.93 us from the worse start at typical, slow, fast |
 | R14 vb_cml rises in the whole loop | `lock` bench, row `vb_cml_hold` (at most 10 mV) | met at 2.1 mV with a class-AB vb_cml buffer; the causes were the forced start and bias devices simulated without self-heating beside self-heated ones (failure notes, whole loop) |
 | R15 HBTs in avalanche | `op` bench, row `hbt_avalanche` (`hbt_reversed` at most 0) at every corner | met: 0 at typical, slow, fast; vco_core's pair keeps Vce 2.0 V behind a 1.5 kohm feed with -0.3% base current |
-| R16 cml2cmos stops at slow and cold | `div` bench at every corner; crossing runs outside CI | met at the three corners (N = 31 at fast and hot is listed); slow-cold divides to 12.0 GHz with duty 49.5 to 54.4% (the earlier cell gave no output there) |
-| R17 modulus return | `div` bench, rows `div_fmax` and `div_vco_top` at N = 30 and 31 | met: fmax 12.5, 12.0, 12.5 GHz against VCO tops of 10.32, 10.16, 10.48 GHz at typical, slow, fast |
-| R18 phase-noise row without margin | `vco_pn` bench | open: the bench is not built yet |
-| R19 bank settles slower than the wait | `vco` bench prints `band_settle_ns` at every corner | 23.7, 32.9, 18.0 ns at typical, slow, fast against the sequencer's 200 ns wait |
-| R20 CI time budget | wall times printed by the `lock` bench | 1825 to 2292 s at typical (five runs), inside the bench's 55 minutes |
-| R21 varactor taps settle slower than the search | model cold start with measured tap settling | open: the model is not built yet |
+| R16 cml2cmos stops at slow and cold | `div` bench at every corner; crossing runs outside CI | met at the three corners (N = 31 at fast and hot is listed); slow-cold divides to 12.0 GHz with duty 49.5 to 54.4% on the schematic cell (crossing runs); with the drawn first cell's extraction the div bench divides from its first step, 9.0 GHz, to 12.5, 10.48 and 12.5 GHz at typical, slow and fast, duty 48.75 to 54.82% (CI run of commit 8423623) |
+| R17 modulus return | `div` bench, rows `div_fmax` and `div_vco_top` at N = 30 and 31 | met: with the drawn first cell, fmax 12.5, 10.48, 12.5 GHz against the VCO's tops, 2.13, 0.28 and 1.95 GHz over them at typical, slow, fast (CI run of commit 8423623) |
+| R18 phase-noise row without margin | `vco_pn` bench prints each source's share | met with little margin: -102.13, -102.70, -103.67 dBc/Hz at 1 MHz at typical, slow, fast (estimates from the ISF and .noise); 30 pF taps on a 10 kohm ladder and a feed-forward capacitor across the regulator's upper divider resistor; the regulator path (54% at typical) and the tail's bias (23%) come first |
+| R19 bank settles slower than the wait | `vco` bench prints `band_settle_ns` at every corner (the change 8 to 7, which flips every bit and clears b3) | met: 24.8, 35.0, 18.0 ns at typical, slow, fast (CI run of commit 8423623) against the sequencer's 250 ns wait (20 clk80 cycles, rtl/pll_ctrl.sv) |
+| R20 CI time budget | wall times printed by the `lock` bench and every bench's `# run NAME: s` lines | open: the CI run of commit 8423623 took 130 minutes against 75 (100 for the synthesizer's benches, 30 for its faults, the drawn cell's run beside them), on a machine about 1.5 times slower than that of commit 75a8907 (85 minutes). The lock bench (62.8 minutes, two 0.30 us closed runs at 4 ps) is the long pole and the 27th simulation that signoff starts, 37 minutes in, after the vco, model, vco_pn, spur and ldo_vco benches; the model bench (29 to 31 minutes a corner) repeats the vco bench's sweep and the vco_pn bench's impulse-sensitivity runs and runs again under fault_filter_zero_cap. Not yet reduced |
+| R21 varactor taps settle slower than the search | `vco` bench prints tap_settle_ns; `model` cold start with the measured tap settling | taps within 3 mV in 1.78, 2.35, 1.33 us at typical, slow, fast with a 10 kohm ladder (no precharge switch); the sequencer now waits 2.5 us before the first count |
 | R22 op row could never read 0 | `op` bench counts only devices over 1 uA below -1% | met: 0 at every corner; cmos2cml's pair is cascoded and sits at Vce 1.1 to 1.6 V |
 | R23 park at half of vdd | `cp` bench park rows | met: vpark is vbg/2 from the bias block, and vcp parks within 7.6, 11.3, 6.1 mV of 0.6 V at typical, slow, fast |
-| S1 lock detector blind to an early fb | lockdet bench at both signs | open: lockdet is not built yet |
+| S1 lock detector blind to an early fb | `lockdet` bench at both signs | met: dn sampled on an equally delayed feedback edge; -400 ps flagged at every corner |
 | S2 divider slower than the VCO's top | `div` bench, row `div_vco_top` | met at every corner (R17) |
-| S3 temperature drift after calibration | drift row | open: not built yet (`case_temperature_drift`) |
-| S4 analog start-up not measured | `supply` bench, row `supply_start` | regulator and bias start in 1.02, 1.44, 0.72 us; the VCO's settling and the model are open (`case_cold_start_analog`) |
+| S3 temperature drift after calibration | `drift` bench, row `vco_temp_hold` | met: band chosen at one end of -40 to 105 C, the control voltage at the other stays 142, 80, 147 mV inside 0.3 to 0.9 V at typical, slow, fast |
+| S4 analog start-up not measured | `supply` bench, row `supply_start`; `model` bench start and tap settling | regulator and bias start in 1.32, 1.79, 0.96 us; taps as R21; the VCO's own settling is not yet in the edge model (`case_cold_start_analog`) |
