@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/mbato_synth.toml
 CORNER ?= typ
 
-.PHONY: setup test lock logic flow layout vco cp outbuf supply div op signoff crossings clean
+.PHONY: setup test lock lock-corners logic flow layout vco cp outbuf supply div op signoff crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -12,6 +12,12 @@ test: setup
 
 lock: setup
 	signoff sim $(CONFIG) lock --corner typ
+
+# once, outside CI: the whole transistor loop at slow and fast, both modes, side by side
+lock-corners: setup
+	mkdir -p build
+	signoff sim $(CONFIG) lock --corner slow,fast --out build/lock_corners > build/lock_corners.log 2>&1; \
+	  status=$$?; cat build/lock_corners.log; exit $$status
 
 logic: setup
 	signoff sim $(CONFIG) logic --corner typ

@@ -1,9 +1,15 @@
-"""Whole synthesizer loop on transistors at one corner.
+"""Whole synthesizer loop on transistors at one corner, at N = 30 and N = 31.
 
-The band and the control voltage for the target come from a VCO sweep in this
-same run. A short open-loop run then finds where the feedback edges fall, so
-that the main run can place the reference 100 ps ahead of them and close the
-loop from there.
+Each mode takes its band and control voltage from a VCO sweep in this same run.
+An open-loop run of the whole loop (pump never enabled) then counts the tank's
+differential zero crossings and averages vctrl over the last TRIM_WINDOW before
+T_CLOSE, and the preset is moved by the frequency error that it read, through the
+band's KVCO. The closed runs start from the trimmed preset, count the tank over
+the same window (preset_error_mhz, the trim's residual) and close the loop at its
+end: the feedback 100 ps off its reference in the two phase-step runs (N = 30 and
+31), and on time in the frequency-step run (N = 31), whose reference period
+shortens by FREQ_STEP a few cycles after closure. The three closed runs go side by
+side.
 
 Start: Newton does not find the whole loop's operating point (the divider's
 latch loops have only their metastable middle at dc), so every run starts from a
@@ -14,13 +20,18 @@ current from ideal sources), the divider alone powered up with its clock held
 apart, and the supply blocks carrying the currents that the two others draw.
 Ideal sources appear only in those preparation runs.
 
-Figures: phase_err_ps (largest |t_fb - t_ref| at the pfd inputs over the last 50
-reference cycles), power_mw (both supplies over the same cycles), vb_cml_dev_mv
-(largest deviation of vb_cml over the closed-loop run from the unloaded supply
-operating point), start_err_ps (phase error at the first reference edge after
-closure), phase_step_err_pct and freq_step_err_pct (the linear model against the two
-runs' vctrl, its detector gain taken over +-100 ps: model_icp_ua, beside the gain near lock,
-model_icp_lock_ua) and wall_s.
+Figures: phase_err_ps (the worse mode's largest |t_fb - t_ref| at the pfd inputs over
+the last 50 reference cycles), each mode's phase_err, preset_error and power beside it;
+preset_error_mhz (largest |residual| of the trim, tank count over the window before
+closure); power_mw (both supplies over the last 50 cycles, the larger mode);
+vb_cml_dev_mv (largest deviation of vb_cml from the unloaded supply operating point,
+every run); the lock detector's flag read as the logic reads it (pherr_held_high over
+the phase runs' last 50 cycles, pherr_closure_high just after closure and pherr_step_high
+after the frequency step, each beside the largest error of those periods);
+freq_vctrl_step_mv and freq_settle_ns (the frequency run's vctrl step and its settling
+to 10%); phase_step_err_pct and freq_step_err_pct (the linear model against the N = 31
+runs' vctrl, its detector gain taken over +-100 ps: model_icp_ua, beside the gain near
+lock, model_icp_lock_ua) and wall_s.
 """
 
 import concurrent.futures
@@ -34,6 +45,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import cp as cp_bench  # noqa: E402
+import lockdet as lockdet_bench  # noqa: E402
 import spice  # noqa: E402
 import vco as vco_bench  # noqa: E402
 from measure import edges, level, phase, power  # noqa: E402
@@ -42,25 +54,26 @@ from model import loop, response  # noqa: E402
 F_REF = 320e6
 T_REF = 1 / F_REF
 N_DIV = 31
+MODES = (31, 30)
 PHASE_STEP = 100e-12
 FREQ_STEP = 0.002
-# the loaded VCO takes about 15 ns to settle from its start (41 MHz slow at 3.5 ns, within
-# 3 MHz by 13 ns) and then drifts about 1 MHz more over the next 200 ns: the open-loop trim
-# counts the feedback periods from 18 to 34 ns; the loop closes at 22 ns, when what is left
-# of the start moves the phase by about a picosecond
-T_CLOSE = 22e-9
-TRIM_FROM = 18e-9
-TRIM_TO = 34e-9
-T_FREQ_STEP = T_CLOSE + 8 * 3.125e-9
+# the loaded VCO is within 3 MHz of its settled frequency about 15 ns after its start and
+# its varactor taps settle in 20 to 30 ns; the trim reads the tank over the last 12 ns
+# before closure, and the loop closes at the end of that window
+T_CLOSE = 36e-9
+TRIM_WINDOW = 12e-9
+T_FREQ_STEP = T_CLOSE + 8 * T_REF
 # the model's detector gain for the two step runs: the chord over +-100 ps, where both runs
 # work (the phase run starts at 100 ps, the frequency run's error grows to about 160 ps); it
 # is about a tenth under the chord over +-10 ps near lock (the cp bench's charges at +-10
 # and +-100 ps), which the loop's bandwidth uses
 STEP_GAIN_AT = 100e-12
 LOCK_GAIN_AT = 10e-12
-T_SETTLE = float(os.environ.get("LOCK_SETTLE_NS", "120")) * 1e-9
+T_SETTLE = 120e-9
 REF_DELAY = 0.5e-9
 HELD_CYCLES = 50
+# lock detector readings just after closure and after the frequency step, in clk80 periods
+FLAG_PERIODS = 6
 EDGE = 100e-12
 # 25 steps a cycle at 10 GHz: the whole loop costs about 30 ms a step, so 2 ps steps
 # would take over 80 minutes; the preset search runs the vco at the same step, so
@@ -75,6 +88,7 @@ SUPPLY_BLOCKS = ("xbandgap", "xbias", "xldo")
 SUPPLY_OUTPUTS = ("vbg", "vreg", "vb_cml", "vb_vco", "vpark")
 # nodes driven by the fixture's sources: never given an initial value
 DRIVEN = {"vdd33", "vdd", "refsrc", "ldo_en", "bias_en", "n31", "b0", "b1", "b2", "b3", "hold", "cp_en"}
+TANK = ("v(xtop.tankp)", "v(xtop.tankn)")
 
 
 def reference_source(ref_delay, step_at=None, step=0.0, t_stop=1e-6):
@@ -97,7 +111,7 @@ def reference_source(ref_delay, step_at=None, step=0.0, t_stop=1e-6):
     return f"vrefsrc refsrc 0 pwl({text})"
 
 
-def fixture(corner, code, reference, t_close):
+def fixture(corner, code, reference, t_close, n=N_DIV):
     """Supplies, the 50 ohm reference with a pad, static controls and 100 fF loads."""
     bits = [(code >> k) & 1 for k in range(4)]
     level = {1: "{vdd}", 0: "0"}
@@ -113,7 +127,7 @@ cpad ref_in 0 0.5p
 * static controls
 vldo_en ldo_en 0 {{vdd}}
 vbias_en bias_en 0 {{vdd}}
-vn31 n31 0 {level[N_DIV - 30]}
+vn31 n31 0 {level[n - 30]}
 vb0 b0 0 {level[bits[0]]}
 vb1 b1 0 {level[bits[1]]}
 vb2 b2 0 {level[bits[2]]}
@@ -155,7 +169,7 @@ def without_self_heating(text):
     return "\n".join(lines) + "\n"
 
 
-def loop_state(corner, code, vctrl, supply, icp, fb, hint=None):
+def loop_state(corner, code, vctrl, supply, icp, fb, hint=None, n=N_DIV):
     """Operating point of the loop without its supply blocks and divider (instance names as
     in the whole loop), and the current that it draws from each supply output.
 
@@ -167,7 +181,7 @@ def loop_state(corner, code, vctrl, supply, icp, fb, hint=None):
 
     def head(control):
         return "\n".join([
-            fixture(corner, code, reference_source(REF_DELAY), 1.0),
+            fixture(corner, code, reference_source(REF_DELAY), 1.0, n),
             loop_without(SUPPLY_BLOCKS + DIVIDER_PARTS),
             "xtop vdd33 vdd 0 ref_in ldo_en bias_en n31 b0 b1 b2 b3 hold cp_en outp outn fb_div4 clk80 pherr pll_open",
             "rfbdiv4 fb_div4 0 1meg",
@@ -182,18 +196,18 @@ def loop_state(corner, code, vctrl, supply, icp, fb, hint=None):
     def solve(guess, control=vctrl):
         items = [f"v({name})={value:.6f}" for name, value in guess.items()]
         hints = "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
-        folder = corner.run("lock_start_loop", corner.deck(title, "\n".join([head(control), hints, tail]),
+        folder = corner.run(f"lock_start_loop_n{n}", corner.deck(title, "\n".join([head(control), hints, tail]),
                                                            parents=["vco"]))
         raw = folder / "state.raw"
         loads = {name: -spice.read_raw_current(raw, f"vpin_{name}") for name in SUPPLY_OUTPUTS}
         return spice.read_raw_point(raw), loads
 
     def unheated(control):
-        cells = corner.dir / "cells_without_self_heating.spice"
+        cells = corner.dir / f"cells_without_self_heating_n{n}.spice"
         cells.write_text(without_self_heating(corner.netlist.read_text()))
         text = corner.deck(title, head(control) + "\n" + tail, parents=["vco"])
         text = text.replace(f".include {corner.netlist}\n", f".include {cells}\n", 1)
-        return spice.read_raw_point(corner.run("lock_start_loop_guess", text) / "state.raw")
+        return spice.read_raw_point(corner.run(f"lock_start_loop_guess_n{n}", text) / "state.raw")
 
     # Newton misses this point from its own first guess at some presets and not at others a
     # few millivolts away (the vco core's pair, divbuf's level diodes). First guesses in turn:
@@ -228,12 +242,12 @@ def loop_state(corner, code, vctrl, supply, icp, fb, hint=None):
 GUESS_OFFSETS = (0.0, 4e-3, -4e-3, 10e-3, -10e-3)
 
 
-def divider_state(corner, vb_cml, clock):
+def divider_state(corner, vb_cml, clock, n=N_DIV):
     """The divider and its quarter-rate copy powered up from ideal sources with the clock
     held apart, static after DIVIDER_STATE_TIME (instance names as in the whole loop).
     Returns its node voltages and the current that it draws from vb_cml."""
     ramp = "1n"
-    level = corner.vdd if N_DIV == 31 else 0.0
+    level = corner.vdd if n == 31 else 0.0
     body = "\n".join([
         f"vsupply33 vdd33 0 pwl(0 0 {ramp} {corner.vdd33:g})",
         f"vsupply vdd 0 pwl(0 0 {ramp} {corner.vdd:g})",
@@ -250,11 +264,11 @@ def divider_state(corner, vb_cml, clock):
         ".control", "set filetype=ascii",
         f"tran 10p {DIVIDER_STATE_TIME:.3e} {DIVIDER_STATE_TIME - 0.1e-9:.3e} 10p",
         "write state.raw", ".endc"])
-    folder = corner.run("lock_start_divider", corner.deck("lock start: divider alone", body, parents=["divider"]))
+    folder = corner.run(f"lock_start_divider_n{n}", corner.deck("lock start: divider alone", body, parents=["divider"]))
     return spice.read_raw_point(folder / "state.raw"), -spice.read_raw_current(folder / "state.raw", "vpin_vb")
 
 
-def prepare(corner, code, vctrl, supply, icp, hint=None):
+def prepare(corner, code, vctrl, supply, icp, hint=None, n=N_DIV):
     """Initial values of every node of the whole loop at this preset, from three partial
     solutions: the loop without its supply blocks and divider, the divider alone, and the
     supply blocks carrying the currents that the other two draw from them. hint: the values
@@ -262,13 +276,13 @@ def prepare(corner, code, vctrl, supply, icp, hint=None):
     if hint:
         hint = {name: value for name, value in hint.items()
                 if not name.startswith(tuple(f"xtop.{part}." for part in SUPPLY_BLOCKS + DIVIDER_PARTS))}
-    loop, loads = loop_state(corner, code, vctrl, supply, icp, 0.0, hint)
+    loop, loads = loop_state(corner, code, vctrl, supply, icp, 0.0, hint, n)
     clock = 0.5 * (loop["xtop.ckp"] + loop["xtop.ckn"])
-    divider, divider_load = divider_state(corner, supply["vb_cml"], clock)
+    divider, divider_load = divider_state(corner, supply["vb_cml"], clock, n)
     if abs(divider["xtop.fb"]) > 0.05:
-        loop, loads = loop_state(corner, code, vctrl, supply, icp, divider["xtop.fb"], loop)
+        loop, loads = loop_state(corner, code, vctrl, supply, icp, divider["xtop.fb"], loop, n)
     loads["vb_cml"] += divider_load
-    loaded, _ = spice.supply_state(corner, loads)
+    loaded, _ = spice.supply_state(corner, loads, tag=f"_n{n}")
     values = {k: v for k, v in loop.items() if k not in DRIVEN}
     for name, value in divider.items():
         if name.startswith(("xtop.xdivider.", "xtop.xfbdiv4.")) or name in ("xtop.fb", "fb_div4"):
@@ -282,7 +296,7 @@ def prepare(corner, code, vctrl, supply, icp, hint=None):
     return values
 
 
-def top_deck(corner, preset, start, reference, t_close, t_stop, out, vectors):
+def top_deck(corner, preset, start, reference, t_close, t_stop, out, vectors, n=N_DIV):
     """The whole loop with its fixture, every node given its prepared value for the
     operating point (released at the first time point)."""
     code, _ = preset
@@ -293,7 +307,7 @@ def top_deck(corner, preset, start, reference, t_close, t_stop, out, vectors):
     for k in range(0, len(items), 6):
         lines.append(".ic " + " ".join(items[k:k + 6]))
     body = "\n".join([
-        fixture(corner, code, reference, t_close),
+        fixture(corner, code, reference, t_close, n),
         "xtop vdd33 vdd 0 ref_in ldo_en bias_en n31 b0 b1 b2 b3 hold cp_en outp outn fb_div4 clk80 pherr pll_top",
         "* start-up kick of the tank, open after 50 ps",
         "ikick xtop.tankp xtop.tankn pwl(0 0 5p 1m 45p 1m 50p 0)",
@@ -305,14 +319,17 @@ def top_deck(corner, preset, start, reference, t_close, t_stop, out, vectors):
                        parents=["vco", "divider", "pll_top"])
 
 
-def preset_for(corner, target):
+def preset_for(corner, target, point=None):
     """Band and control voltage for the target from this corner's loaded VCO.
 
     A binary search over the codes at 0.6 V (frequency falls with the code), the nearer
-    of the two codes around the target, then two control points in that band."""
-    code, _ = vco_bench.nearest_band(lambda k: vco_bench.vco_point(corner, k, 0.6)[0], target)
-    points = [vco_bench.vco_point(corner, code, v) for v in (0.45, 0.75)]
-    (f1, v1), (f2, v2) = points
+    of the two codes around the target, then two control points in that band. point(code,
+    vctrl) gives (frequency, mean vctrl) of one vco bench point; by default it runs one."""
+    if point is None:
+        def point(code, vctrl):
+            return vco_bench.vco_point(corner, code, vctrl)
+    code, _ = vco_bench.nearest_band(lambda k: point(k, 0.6)[0], target)
+    (f1, v1), (f2, v2) = [point(code, v) for v in (0.45, 0.75)]
     kvco = (f2 - f1) / (v2 - v1)
     if kvco <= 0:
         raise spice.BenchError(f"band {code}: tuning gain {kvco / 1e6:.1f} MHz/V is not positive")
@@ -320,41 +337,74 @@ def preset_for(corner, target):
     return code, float(np.clip(vctrl, 0.3, 0.9)), kvco
 
 
-def open_loop(corner, code, vctrl, supply, icp, name):
-    """Feedback edges of the loop held open: the frequency over whole feedback periods from
-    TRIM_FROM to TRIM_TO, the phase of the last feedback edge before closure against the
-    last reference edge, and that edge's time."""
-    stop = TRIM_TO + T_REF / 2
-    start = prepare(corner, code, vctrl, supply, icp)
-    vectors = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.vb_cml)"]
-    folder = corner.run(name, top_deck(corner, (code, vctrl), start, reference_source(REF_DELAY), 1.0, stop,
-                                       "out.txt", vectors))
+def tank_window(wave, t_stop=T_CLOSE, window=TRIM_WINDOW):
+    """Frequency of the differential tank voltage over whole periods in the window that ends
+    at t_stop, and the mean vctrl over the same periods."""
+    t = wave["time"]
+    tank = wave[TANK[0]] - wave[TANK[1]]
+    up = edges.crossings(t, tank, 0.0)
+    up = up[(up >= t_stop - window) & (up <= t_stop)]
+    if up.size < 10:
+        raise ValueError(f"{up.size} tank edges in the trim window, the oscillator is not running")
+    f = (up.size - 1) / (up[-1] - up[0])
+    return f, cp_bench.window_mean(t, wave["v(xtop.vctrl)"], up[0], up[-1])
+
+
+def trim_run(corner, n, code, vctrl, supply, icp):
+    """The loop held open (pump never enabled) until T_CLOSE: the tank's frequency and the
+    mean vctrl over the trim window, the last feedback edge before T_CLOSE and its phase
+    against the last reference edge, and the prepared start."""
+    start = prepare(corner, code, vctrl, supply, icp, n=n)
+    vectors = ["v(xtop.ref)", "v(xtop.fb)", *TANK, "v(xtop.vctrl)", "v(xtop.xlpf.zero)", "v(xtop.vb_cml)"]
+    name = f"lock_trim_n{n}"
+    folder = corner.run(name, top_deck(corner, (code, vctrl), start, reference_source(REF_DELAY), 1.0,
+                                       T_CLOSE + EDGE, "out.txt", vectors, n))
     wave = spice.read_wrdata(folder / "out.txt")
+    try:
+        f_tank, v_mean = tank_window(wave)
+    except ValueError as exc:
+        raise spice.BenchError(f"{name}: {exc}") from exc
     half = corner.vdd / 2
     t_ref = edges.crossings(wave["time"], wave["v(xtop.ref)"], half)
     t_fb = edges.crossings(wave["time"], wave["v(xtop.fb)"], half)
-    late = t_fb[(t_fb >= TRIM_FROM) & (t_fb <= TRIM_TO)]
     t_ref = t_ref[t_ref < T_CLOSE]
     t_fb = t_fb[t_fb < T_CLOSE]
     if len(t_ref) < 3 or len(t_fb) < 3:
         raise spice.BenchError(f"{name}: too few reference or feedback edges before closure")
-    # an even count of periods: the two halves of a divide-by-31 cycle differ a little
-    if (len(late) - 1) % 2:
-        late = late[1:]
-    if len(late) < 3:
-        raise spice.BenchError(f"{name}: too few feedback edges after {TRIM_FROM * 1e9:.0f} ns")
-    f_fb = (len(late) - 1) / (late[-1] - late[0])
     offset = (t_fb[-1] - t_ref[-1]) % T_REF
-    return f_fb * N_DIV, offset, t_fb[-1], start
+    return {"f_tank": f_tank, "vctrl_mean": v_mean, "offset": offset, "last_edge": t_fb[-1], "start": start}
 
 
-def closed_run(corner, name, preset, start, reference, t_stop):
-    """One closed-loop run; returns its waveforms."""
-    vectors = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(xtop.vb_cml)", "v(xtop.vb_vco)",
-               "i(vsupply33)", "i(vsupply)"]
-    text = top_deck(corner, preset, start, reference, T_CLOSE, t_stop, "out.txt", vectors)
+CLOSED_VECTORS = ["v(xtop.ref)", "v(xtop.fb)", *TANK, "v(xtop.vctrl)", "v(xtop.xlpf.zero)", "v(xtop.vb_cml)",
+                  "v(xtop.vb_vco)", "v(clk80)", "v(pherr)", "i(vsupply33)", "i(vsupply)"]
+
+
+def closed_run(corner, name, preset, start, reference, t_stop, n=N_DIV):
+    """One closed-loop run, closed at T_CLOSE; returns its folder and waveforms."""
+    text = top_deck(corner, preset, start, reference, T_CLOSE, t_stop, "out.txt", CLOSED_VECTORS, n)
     folder = corner.run(name, text, timeout=4 * 3600)
     return folder, spice.read_wrdata(folder / "out.txt")
+
+
+def flag_readings(wave, t_ref, vdd):
+    """The lock detector's flag as the logic reads it: {first reference cycle of a clk80
+    period: reading}, each reference cycle numbered by its index in t_ref."""
+    t = wave["time"]
+    clock = edges.crossings(t, wave["v(clk80)"], vdd / 2)
+    clock = clock[(clock > t_ref[0]) & (clock < t_ref[-1])]
+    starts = lockdet_bench.period_starts(t_ref, clock)
+    return lockdet_bench.period_readings(starts, lockdet_bench.read_levels(t, wave["v(pherr)"], clock, vdd))
+
+
+def flags_between(readings, errors, first, end):
+    """(count of readings at 1, largest |error| in s) of the clk80 periods whose four reference
+    cycles lie in [first, end); raises when no period does."""
+    chosen = [(start, value) for start, value in readings.items()
+              if start >= first and start + lockdet_bench.CYCLE_EDGES <= end]
+    if not chosen:
+        raise ValueError(f"no clk80 period inside reference cycles {first} to {end}")
+    largest = max(float(np.max(np.abs(errors[start:start + lockdet_bench.CYCLE_EDGES]))) for start, _ in chosen)
+    return sum(value for _, value in chosen), largest
 
 
 def cycle_average(t, v, t_ref):
@@ -424,101 +474,177 @@ def step_errors(runs, start_errors, icp, kvco, filt):
     return phase_pct, freq_pct
 
 
-def main():
-    corner = spice.Corner()
-    started = time.time()
-    target = N_DIV * F_REF
-
-    supply, icp = spice.supply_state(corner)
-    vco_bench.PINS.update(vco_bench.start_pins(corner))
-
-    # band and control voltage from this corner's vco sweep, at the loop's time step
-    vco_bench.STEP = STEP
-    code, vctrl, kvco = preset_for(corner, target)
-
-    # the loaded loop runs a little apart from the vco bench: trim vctrl once, open loop,
-    # and move the feedback edges by the phase that the trimmed frequency error would have
-    # grown by the last edge before closure
-    # the model's blocks are measured beside the open-loop run
-    with concurrent.futures.ThreadPoolExecutor(min(corner.jobs, 2)) as pool:
-        model_job = pool.submit(loop_parameters, corner, supply, code)
-        f_loop, offset, last_edge, first = open_loop(corner, code, vctrl, supply, icp, "lock_open")
-        icp_point, icp_lock, filter_at = model_job.result()
-    trimmed = float(np.clip(vctrl - (f_loop - target) / kvco, 0.25, 0.95))
-    offset = (offset + (f_loop - target) / f_loop * last_edge) % T_REF
-    vctrl = trimmed
-    start = prepare(corner, code, vctrl, supply, icp, hint=first)
-
-    # phase-step run: the start error that the open-loop error would grow (fast vco, early
-    # feedback); frequency-step run: no start error, the reference period shortened by
-    # FREQ_STEP a few cycles after closure
-    step = -PHASE_STEP if f_loop > target else PHASE_STEP
-    t_stop = T_CLOSE + T_SETTLE + HELD_CYCLES * T_REF
-    jobs = [("lock_closed", reference_source(REF_DELAY + (offset - step) % T_REF)),
-            ("lock_freq", reference_source(REF_DELAY + offset % T_REF, T_FREQ_STEP, FREQ_STEP, t_stop))]
-    with concurrent.futures.ThreadPoolExecutor(min(corner.jobs, len(jobs))) as pool:
-        runs = list(pool.map(lambda job: closed_run(corner, job[0], (code, vctrl), start, job[1], t_stop), jobs))
-    wave = runs[0][1]
-
+def run_figures(corner, folder, wave, n, supply, t_stop):
+    """What one closed run shows: its errors and vctrl by reference cycle (also written to
+    cycles.csv in its folder), the trim's residual, power, bias deviations and flags."""
     t = wave["time"]
     half = corner.vdd / 2
     t_ref = edges.crossings(t, wave["v(xtop.ref)"], half)
     t_fb = edges.crossings(t, wave["v(xtop.fb)"], half)
     errors = phase.phase_error(t_ref, t_fb)
-    paired = t_ref[:errors.size]
-    closed = errors[paired > T_CLOSE]
-    if closed.size == 0:
-        raise spice.BenchError("no reference edge after closure")
-    start_error = closed[0]
-    err = phase.max_abs_error(t_ref, t_fb, last=HELD_CYCLES)
-    window = t >= t_stop - HELD_CYCLES * T_REF
-    supplies = {
-        "vdd33": (corner.vdd33, -wave["i(vsupply33)"][window]),
-        "vdd": (corner.vdd, -wave["i(vsupply)"][window]),
+    t_ref = t_ref[:errors.size]
+    after = np.nonzero(t_ref > T_CLOSE)[0]
+    if after.size < HELD_CYCLES + FLAG_PERIODS * lockdet_bench.CYCLE_EDGES:
+        raise spice.BenchError(f"{folder.name}: {after.size} reference cycles after closure")
+    f_window, v_window = tank_window(wave)
+    vctrl = cycle_average(t, wave["v(xtop.vctrl)"], t_ref)
+    c1 = cycle_average(t, wave["v(xtop.xlpf.zero)"], t_ref)
+    np.savetxt(folder / "cycles.csv", np.column_stack([t_ref[:-1], errors[:-1], vctrl, c1]), delimiter=",",
+               header="t_ref,t_fb_minus_t_ref,vctrl_cycle_mean,c1_cycle_mean", comments="")
+    held = t >= t_stop - HELD_CYCLES * T_REF
+    supplies = {"vdd33": (corner.vdd33, -wave["i(vsupply33)"][held]), "vdd": (corner.vdd, -wave["i(vsupply)"][held])}
+    return {
+        "t_ref": t_ref, "errors": errors, "first": int(after[0]),
+        "middles": 0.5 * (t_ref[:-1] + t_ref[1:]), "vctrl": vctrl,
+        "err": float(np.max(np.abs(errors[-HELD_CYCLES:]))),
+        "preset_error": f_window - n * F_REF, "vctrl_window": v_window,
+        "watts": power.average_power(t[held], supplies),
+        "vb_cml_dev": level.largest_deviation(t, wave["v(xtop.vb_cml)"], supply["vb_cml"]),
+        "vb_vco_dev": level.largest_deviation(t, wave["v(xtop.vb_vco)"], supply["vb_vco"]),
+        "flags": flag_readings(wave, t_ref, corner.vdd),
     }
-    watts = power.average_power(t[window], supplies)
-    vb_cml_dev = level.largest_deviation(t, wave["v(xtop.vb_cml)"], supply["vb_cml"])
-    vb_vco_dev = level.largest_deviation(t, wave["v(xtop.vb_vco)"], supply["vb_vco"])
 
-    # residual preset error: the feedback's frequency over whole periods of the held window
-    # less the reference's, with the loop's own correction in it
-    held = t_fb[t_fb >= t_stop - HELD_CYCLES * T_REF]
-    if (len(held) - 1) % 2:
-        held = held[1:]
-    if len(held) < 3:
-        raise spice.BenchError("too few feedback edges in the held window")
-    held_error = (len(held) - 1) / (held[-1] - held[0]) * N_DIV - target
 
-    means, starts = [], []
-    for run_folder, data in runs:
-        r = edges.crossings(data["time"], data["v(xtop.ref)"], half)
-        f = edges.crossings(data["time"], data["v(xtop.fb)"], half)
-        e = phase.phase_error(r, f)
-        v = cycle_average(data["time"], data["v(xtop.vctrl)"], r)
-        n = min(e.size, v.size)
-        np.savetxt(run_folder / "cycles.csv", np.column_stack([r[:n], e[:n], v[:n]]), delimiter=",",
-                   header="t_ref,t_fb_minus_t_ref,vctrl_cycle_mean", comments="")
-        means.append((0.5 * (r[:n] + r[1:n + 1]), v[:n]))
-        starts.append(e[:n][r[:n] > T_CLOSE][0])
+def frequency_run_figures(run):
+    """vctrl step of the frequency run (V, final cycle means less the cycle before the step) and
+    its settling time to 10% of the step from T_FREQ_STEP (s), None when it is still outside."""
+    middles, vctrl = run["middles"], run["vctrl"]
+    before = middles < T_FREQ_STEP
+    if before.sum() < 2 or (~before).sum() < HELD_CYCLES:
+        raise spice.BenchError("frequency run: too few reference cycles around the step")
+    final = float(np.mean(vctrl[-HELD_CYCLES:]))
+    step = final - float(vctrl[before][-1])
+    try:
+        settle = cp_bench.settling_time(middles, vctrl, T_FREQ_STEP, final, 0.1 * abs(step))
+    except ValueError:
+        settle = None
+    return step, settle
 
-    # the model beside both runs
-    phase_pct, freq_pct = step_errors(means, starts, icp_point, kvco, filter_at(vctrl))
 
-    spice.figure("phase_err_ps", err * 1e12)
-    spice.figure("power_mw", watts * 1e3)
-    spice.figure("vb_cml_dev_mv", vb_cml_dev * 1e3)
-    spice.figure("vb_vco_dev_mv", vb_vco_dev * 1e3)
-    spice.figure("start_err_ps", start_error * 1e12)
-    spice.figure("preset_code", code)
-    spice.figure("preset_vctrl_v", vctrl)
-    spice.figure("open_loop_error_mhz", (f_loop - target) / 1e6)
-    spice.figure("held_freq_error_mhz", held_error / 1e6)
-    spice.figure("kvco_mhz_v", kvco / 1e6)
+def main():
+    corner = spice.Corner()
+    started = time.time()
+
+    supply, icp = spice.supply_state(corner)
+    vco_bench.PINS.update(vco_bench.start_pins(corner))
+
+    # band and control voltage for each mode from this corner's vco, at the loop's time step;
+    # the two searches share the points they both count
+    vco_bench.STEP = STEP
+    counted = {}
+
+    def point(code, vctrl):
+        key = (code, round(vctrl, 4))
+        if key not in counted:
+            counted[key] = vco_bench.vco_point(corner, code, vctrl)
+        return counted[key]
+
+    presets = {n: preset_for(corner, n * F_REF, point) for n in MODES}
+
+    # open-loop trim of each mode on the tank, the model's blocks measured beside them
+    with concurrent.futures.ThreadPoolExecutor(len(MODES) + 1) as pool:
+        model_job = pool.submit(loop_parameters, corner, supply, presets[N_DIV][0])
+        trim_jobs = {n: pool.submit(trim_run, corner, n, presets[n][0], presets[n][1], supply, icp) for n in MODES}
+        trims = {n: job.result() for n, job in trim_jobs.items()}
+        icp_point, icp_lock, filter_at = model_job.result()
+
+    # the preset moved by the trim's frequency error through the band's KVCO; the feedback
+    # edges move by the phase that error would have grown by the last edge before closure.
+    # The start error takes the sign that the trim's error would grow (a fast vco, an early
+    # feedback)
+    modes = {}
+    for n in MODES:
+        code, vctrl, kvco = presets[n]
+        trim, target = trims[n], n * F_REF
+        modes[n] = {
+            "code": code, "kvco": kvco, "preset": vctrl,
+            "vctrl": float(np.clip(vctrl + (target - trim["f_tank"]) / kvco, 0.25, 0.95)),
+            "offset": (trim["offset"] + (trim["f_tank"] - target) / trim["f_tank"] * trim["last_edge"]) % T_REF,
+            "step": -PHASE_STEP if trim["f_tank"] > target else PHASE_STEP,
+        }
+    with concurrent.futures.ThreadPoolExecutor(len(MODES)) as pool:
+        jobs = {n: pool.submit(prepare, corner, modes[n]["code"], modes[n]["vctrl"], supply, icp,
+                               trims[n]["start"], n) for n in MODES}
+        starts = {n: job.result() for n, job in jobs.items()}
+
+    # three closed runs side by side: a phase step in each mode, and a frequency step at
+    # N = 31 from no start error
+    t_stop = T_CLOSE + T_SETTLE + HELD_CYCLES * T_REF
+    m31 = modes[N_DIV]
+    runs = [(f"lock_closed_n{n}", n, reference_source(REF_DELAY + (modes[n]["offset"] - modes[n]["step"]) % T_REF))
+            for n in MODES]
+    runs.append((f"lock_freq_n{N_DIV}", N_DIV,
+                 reference_source(REF_DELAY + m31["offset"] % T_REF, T_FREQ_STEP, FREQ_STEP, t_stop)))
+
+    def closed(job):
+        name, n, reference = job
+        folder, wave = closed_run(corner, name, (modes[n]["code"], modes[n]["vctrl"]), starts[n], reference, t_stop, n)
+        try:
+            return run_figures(corner, folder, wave, n, supply, t_stop)
+        except ValueError as exc:
+            raise spice.BenchError(f"{name}: {exc}") from exc
+
+    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+        results = dict(zip([name for name, _, _ in runs], pool.map(closed, runs)))
+    phase_runs = {n: results[f"lock_closed_n{n}"] for n in MODES}
+    freq_run = results[f"lock_freq_n{N_DIV}"]
+
+    # the model beside the N = 31 runs
+    means = [(run["middles"], run["vctrl"]) for run in (phase_runs[N_DIV], freq_run)]
+    start_errors = [run["errors"][run["first"]] for run in (phase_runs[N_DIV], freq_run)]
+    phase_pct, freq_pct = step_errors(means, start_errors, icp_point, m31["kvco"], filter_at(m31["vctrl"]))
+    freq_step, freq_settle = frequency_run_figures(freq_run)
+
+    spice.figure("phase_err_ps", max(run["err"] for run in phase_runs.values()) * 1e12)
+    spice.figure("preset_error_mhz", max(abs(run["preset_error"]) for run in results.values()) / 1e6)
+    spice.figure("power_mw", max(run["watts"] for run in phase_runs.values()) * 1e3)
+    spice.figure("vb_cml_dev_mv", max(run["vb_cml_dev"] for run in results.values()) * 1e3)
+    spice.figure("vb_vco_dev_mv", max(run["vb_vco_dev"] for run in results.values()) * 1e3)
+    for n in MODES:
+        run, mode, trim = phase_runs[n], modes[n], trims[n]
+        spice.figure(f"phase_err_n{n}_ps", run["err"] * 1e12)
+        spice.figure(f"preset_error_n{n}_mhz", run["preset_error"] / 1e6)
+        spice.figure(f"power_n{n}_mw", run["watts"] * 1e3)
+        spice.figure(f"start_err_n{n}_ps", run["errors"][run["first"]] * 1e12)
+        spice.figure(f"preset_code_n{n}", mode["code"])
+        spice.figure(f"preset_vctrl_n{n}_v", mode["vctrl"])
+        spice.figure(f"kvco_n{n}_mhz_v", mode["kvco"] / 1e6)
+        spice.figure(f"trim_error_n{n}_mhz", (trim["f_tank"] - n * F_REF) / 1e6)
+        spice.figure(f"trim_vctrl_n{n}_v", trim["vctrl_mean"])
+        spice.figure(f"trim_move_n{n}_mv", (mode["vctrl"] - mode["preset"]) * 1e3)
+    spice.figure(f"preset_error_freq_n{N_DIV}_mhz", freq_run["preset_error"] / 1e6)
+    spice.figure("freq_start_err_ps", freq_run["errors"][freq_run["first"]] * 1e12)
+    spice.figure("freq_vctrl_step_mv", freq_step * 1e3)
+    if freq_settle is None:
+        print("# frequency run: vctrl not within 10% of its step by the end of the run", flush=True)
+    else:
+        spice.figure("freq_settle_ns", freq_settle * 1e9)
+
+    # the lock detector as the logic reads it: each phase run's held cycles (expected low) and
+    # its first periods after closure, and the frequency run after its step, each reading
+    # count beside the largest error of its periods
+    cycles = lockdet_bench.CYCLE_EDGES * FLAG_PERIODS
+    held_high = 0
+    for n, run in phase_runs.items():
+        errors, first = run["errors"], run["first"]
+        high, largest = flags_between(run["flags"], errors, errors.size - HELD_CYCLES, errors.size)
+        held_high += high
+        spice.figure(f"pherr_held_high_n{n}", high)
+        spice.figure(f"pherr_held_err_n{n}_ps", largest * 1e12)
+        high, largest = flags_between(run["flags"], errors, first, first + cycles)
+        spice.figure(f"pherr_closure_high_n{n}", high)
+        spice.figure(f"pherr_closure_err_n{n}_ps", largest * 1e12)
+    spice.figure("pherr_held_high", held_high)
+    errors, t_ref = freq_run["errors"], freq_run["t_ref"]
+    stepped = int(np.nonzero(t_ref >= T_FREQ_STEP)[0][0])
+    high, largest = flags_between(freq_run["flags"], errors, stepped, errors.size)
+    spice.figure("pherr_step_high", high)
+    spice.figure("pherr_step_err_ps", largest * 1e12)
+
     spice.figure("phase_step_err_pct", phase_pct)
     spice.figure("freq_step_err_pct", freq_pct)
     spice.figure("model_icp_ua", icp_point * 1e6)
     spice.figure("model_icp_lock_ua", icp_lock * 1e6)
-    spice.figure("freq_start_err_ps", starts[1] * 1e12)
     spice.figure("wall_s", time.time() - started)
 
 

@@ -253,16 +253,17 @@ xpumpref icp_diode icp_diode vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p 
 {sources}"""
 
 
-def supply_state(corner, loads=None):
+def supply_state(corner, loads=None, tag=""):
     """Every node of the supply operating point of spice.supply_point, by name, and the
     current that the bias block sinks from the pump's reference diode.
 
-    loads: node -> current drawn from it (A), for the bias outputs loaded as in a deck."""
+    loads: node -> current drawn from it (A), for the bias outputs loaded as in a deck.
+    tag: added to the run folder's name, for runs side by side."""
     body = supply_cards(loads)
     if not loads:
         body += "xload vreg 0 0 rppd w=1u l=1.8u\n"
     control = "\n".join([".control", "set filetype=ascii", "op", "write state.raw", ".endc"])
-    name = "supply_state_loaded" if loads else "supply_state"
+    name = ("supply_state_loaded" if loads else "supply_state") + tag
     try:
         folder = corner.run(name, corner.deck("supply operating point, every node", body + control))
     except BenchError:
@@ -270,7 +271,7 @@ def supply_state(corner, loads=None):
             raise
         # Newton from its own guess misses the loaded point at some temperatures (the
         # bandgap's core at -40 C); the unloaded point is the guess then
-        unloaded, _ = supply_state(corner)
+        unloaded, _ = supply_state(corner, tag=tag)
         items = [f"v({node})={value:.6f}" for node, value in unloaded.items() if node not in ("vdd33", "vdd")]
         hints = "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
         folder = corner.run(name + "_guessed",

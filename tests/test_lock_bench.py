@@ -1,6 +1,7 @@
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -98,3 +99,73 @@ def test_self_heating_goes_off_on_npn13g2_only():
     assert lines[1] == "xr a b vss rppd w=1u l=2u"
     assert lines[2] == "xq2 c b e vss npn13G2 Nx=8 selft=0"
     assert lines[3] == "* xq3 c b e vss npn13G2"
+
+
+def tank_wave(f, t_stop=40e-9, step=2e-12, vctrl=None):
+    t = np.arange(0.0, t_stop, step)
+    wave = {"time": t, "v(xtop.tankp)": 0.3 * np.sin(2 * np.pi * f * t) + 1.2,
+            "v(xtop.tankn)": -0.3 * np.sin(2 * np.pi * f * t) + 1.2,
+            "v(xtop.vctrl)": np.full(t.size, 0.6) if vctrl is None else vctrl(t)}
+    return wave
+
+
+def test_tank_window_counts_the_differential_tank():
+    f, v = lock.tank_window(tank_wave(9.92e9))
+    assert f == pytest.approx(9.92e9, rel=1e-5)
+    assert v == pytest.approx(0.6)
+    f, _ = lock.tank_window(tank_wave(4.96e9))
+    assert f == pytest.approx(4.96e9, rel=1e-5)
+
+
+def test_tank_window_reads_only_the_late_window():
+    # vctrl and frequency move before the window: only the last TRIM_WINDOW before T_CLOSE counts
+    early = lock.T_CLOSE - lock.TRIM_WINDOW
+    wave = tank_wave(9.6e9, vctrl=lambda t: np.where(t < early - 1e-9, 0.3, 0.7))
+    f, v = lock.tank_window(wave)
+    assert v == pytest.approx(0.7, abs=1e-3)
+
+
+def test_tank_window_needs_a_running_tank():
+    wave = tank_wave(9.6e9)
+    wave["v(xtop.tankp)"] = wave["v(xtop.tankn)"].copy()
+    with pytest.raises(ValueError):
+        lock.tank_window(wave)
+    with pytest.raises(ValueError):
+        lock.tank_window(tank_wave(9.6e9, t_stop=20e-9))
+
+
+def test_flags_between_counts_whole_periods_and_the_largest_error():
+    errors = np.array([0, 0, 0, 0, 200, -300, 10, 0, 0, 0, 0, 0], dtype=float) * 1e-12
+    readings = {0: 0, 4: 1, 8: 0}
+    assert lock.flags_between(readings, errors, 0, 12) == (1, pytest.approx(300e-12))
+    assert lock.flags_between(readings, errors, 8, 12) == (0, pytest.approx(0.0))
+    # a period that reaches past the end is left out
+    assert lock.flags_between(readings, errors, 0, 7) == (0, pytest.approx(0.0))
+    with pytest.raises(ValueError):
+        lock.flags_between(readings, errors, 9, 12)
+
+
+def frequency_run(before, after, tail):
+    middles = lock.T_FREQ_STEP + lock.T_REF * (np.arange(-5, lock.HELD_CYCLES + tail) + 0.5)
+    vctrl = np.where(middles < lock.T_FREQ_STEP, before, after)
+    return {"middles": middles, "vctrl": vctrl}
+
+
+def test_frequency_run_figures_give_the_step_with_its_sign():
+    run = frequency_run(0.60, 0.66, 20)
+    run["vctrl"][5:9] = 0.70
+    step, settle = lock.frequency_run_figures(run)
+    assert step == pytest.approx(0.06)
+    # the first cycle mean back inside the band is the fifth after the step
+    assert settle == pytest.approx(4.5 * lock.T_REF, rel=0.01)
+    step, _ = lock.frequency_run_figures(frequency_run(0.66, 0.60, 20))
+    assert step == pytest.approx(-0.06)
+
+
+def test_frequency_run_figures_say_when_not_settled():
+    run = frequency_run(0.60, 0.66, 20)
+    run["vctrl"][-1] = 0.70
+    step, settle = lock.frequency_run_figures(run)
+    assert settle is None
+    with pytest.raises(spice.BenchError):
+        lock.frequency_run_figures(frequency_run(0.60, 0.66, -10))

@@ -237,16 +237,16 @@ Each note gives the symptom, its cause and the fix, under the block where it was
 - whole loop, hidden frequency error at closure. Symptom: with the bias steady (vb_vco within 0.12 mV over the run),
   the phase error still fell from 114 ps to 0 at 100 ns, undershot to -47.6 ps and returned only to -45 ps by 344 ns;
   vctrl rose to 0.587 V at 70 ns and then relaxed to about 0.549 V, 18 mV below the preset of 0.565 V. Cause: the
-  preset is trimmed from a 22 ns open-loop run, but the VCO settles faster than that over the following hundreds of
-  nanoseconds (its devices' thermal nodes and bias start from a non-oscillating point): 18 mV at 296 MHz/V is about
-  5 MHz. A linear model of the loop (Icp 173 uA, 296 MHz/V, the filter's values) gives -17 ps at most in the window
-  for the 100 ps phase step alone, so most of the error is the loop's answer to that frequency step, held by the
-  filter zero's 0.4 us tail. Fix: the feedback periods of the open-loop run, cycle by cycle, showed the VCO still
-  settling from its start: 41 MHz slow at 3.5 ns, 3 MHz at 10 ns, then within about 1 MHz after 15 ns. The trim now
-  counts only the periods from 18 to 34 ns, and the loop closes at 22 ns. The residual frequency error fell from
-  about 4.5 MHz to about 0.6 MHz, and the phase error over the last 50 cycles from -47.6 to 23.1 ps (a development
-  run of the lock bench at typical with closure at 30 ns and 180 ns to settle; 21.1 ps over the window that the
-  bench now uses). Presetting the devices' thermal nodes to their oscillating values did not shorten the start.
+  preset was trimmed from the divider's first feedback periods, which the divider's own start stretches (3137.9,
+  3130.1, 3125.9 ps against a settled 3123.6 ps): four feedback edges read the VCO 0.5 MHz slow where its tank's zero
+  crossings in the same window read it 5.0 MHz fast, so the loop closed about 4 MHz fast with the start error's sign
+  chosen for a slow VCO and answered that hidden step through the filter zero's 0.4 us tail. This note first gave the
+  cause as an oscillator that keeps settling for hundreds of nanoseconds; that does not hold: saved over a whole run
+  with the pump never enabled, the tail filter's base, the fixed capacitor's bias, the varactor taps and vreg each
+  moved under 1 mV (design review, second landing). A later trim on the feedback periods from 18 to 34 ns brought the
+  error to 22.84 ps, still with the feedback's own start in it. Fix: the trim counts the tank's differential zero
+  crossings and averages vctrl over the last 12 ns of a 36 ns open-loop run, takes the start error's sign from that
+  figure, and the closed run closes at the end of that window and counts the tank over it (preset_error_mhz).
 - whole loop, partial operating point at some presets. Symptom: the partial loop's operating point failed at a
   trimmed vctrl of 0.549 V and passed at 0.556 V, and with other cells the other way round; the same deck fails every
   time, so it is not chance. Cause: Newton's path through the VCO core's pair. Fix: first guesses in turn, a solution
