@@ -1,20 +1,26 @@
 """Lock detector bench: refbuf, pfd, div4 and lockdet.
 
 The reference comes as the chip sees it (0 to 1.2 V, 100 ps edges, 50 ohm, 0.5 pF pad)
-through refbuf, which drives the pfd, lockdet and a div4 that makes clk80 as in pll_top.
-The feedback comes the same way from a second source through a second refbuf, so both
-pfd inputs have the same edges; its edge n is offset by the phase error of cycle n
-(positive: feedback late). up, upb, dn and dnb carry the pump's switch gates, clk80 and
+through refbuf, which drives the pfd and a div4 that makes clk80 as in pll_top. The
+feedback comes the same way from a second source through a second refbuf, so both pfd
+inputs have the same edges; its edge n is offset by the phase error of cycle n (positive:
+feedback late). up, upb, dn and dnb carry the pump's switch gates and lockdet, clk80 and
 pherr a logic input each. One transient runs the cases, each CASE_CYCLES reference cycles
 so that two whole clk80 periods fall inside it whatever div4's phase, then two ramps that
-move the error by RAMP_STEP a cycle, one late and one early, for the thresholds.
+move the error by RAMP_STEP every RAMP_HOLD cycles, one late and one early, for the thresholds.
 
-pherr is read as the logic reads it, just before each clk80 rising edge. The reading at
-edge m + 2 belongs to the clk80 period from edge m to m + 1, whose four reference cycles
-start with the edge that raised clk80 at m. A period counts for a case when all four of
-its cycles lie inside the case. A ramp's period holds four errors and its reading answers
-for the largest, so a threshold is known to within two RAMP_STEP either way: it lies
-between the largest error read quiet and the smallest read flagged.
+pherr is read as the logic reads it, just before each clk80 rising edge. The cell stores
+its sticky bit on clk80 delayed past the samples of the reference cycle that raised
+clk80, so the reading at edge m + 1 belongs to the four reference cycles that end with
+the edge that raised clk80 at m. A period counts for a case when all four of its cycles
+lie inside the case. A ramp's period holds at most two adjacent errors and its reading
+answers for the larger; every period read quiet lies below every period read flagged, and
+the bench prints the largest error read quiet (never flagged) and the smallest read flagged
+(always flagged) at each sign, one RAMP_STEP apart, and the threshold halfway between.
+
+At zero error the bench also prints the cell's sample delay (up's rising edge to the
+rising edge of its delayed copy, the larger side) against the pfd's reset pulse (the
+narrower of up and dn): the delayed copy must rise while up and dn are still high.
 """
 
 import pathlib
@@ -41,13 +47,15 @@ CASES = (0.0, 100e-12, -100e-12, 200e-12, -200e-12, 400e-12, -400e-12)
 QUIET = (0.0, 100e-12, -100e-12)
 DETECT = (400e-12, -400e-12)
 RAMP_FROM = 60e-12
-RAMP_TO = 375e-12
-RAMP_STEP = 15e-12
+RAMP_TO = 380e-12
+RAMP_STEP = 20e-12
+RAMP_HOLD = 4            # cycles at each ramp error: a clk80 period sees at most two
 CYCLE_EDGES = 4          # reference cycles in a clk80 period
 SETUP = 100e-12          # pherr read this long before the clk80 edge
 LOW, HIGH = 0.2, 0.8     # clean logic levels, fractions of vdd
-VECTORS = ("time", "v(ref)", "v(fb)", "v(clk80)", "v(pherr)", "i(vsupply_lockdet)")
-MAX_STEP = 20e-12        # 50 ps moves the sample clocks by about 30 ps
+VECTORS = ("time", "v(ref)", "v(fb)", "v(clk80)", "v(pherr)", "i(vsupply_lockdet)", "v(up)", "v(dn)",
+           "v(xlockdet.up_late)", "v(xlockdet.dn_late)")
+MAX_STEP = 20e-12        # largest step; 5 ps stopped once in ngspice (failure notes)
 
 
 def name(error):
@@ -58,7 +66,7 @@ def name(error):
 
 def ramp(sign):
     count = int(round((RAMP_TO - RAMP_FROM) / RAMP_STEP)) + 1
-    return [sign * (RAMP_FROM + k * RAMP_STEP) for k in range(count)]
+    return [sign * (RAMP_FROM + k * RAMP_STEP) for k in range(count) for _ in range(RAMP_HOLD)]
 
 
 def segments():
@@ -99,7 +107,7 @@ def deck(vdd, errors):
         "cpad_fb pad_fb 0 0.5p",
         "xfbdriver vdd 0 pad_fb fb refbuf",
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
-        "xlockdet vdd_lockdet 0 ref fb up dn clk80 pherr lockdet",
+        "xlockdet vdd_lockdet 0 up dn clk80 pherr lockdet",
         "* pump switch gates as in the cp cell, channels at vcp 0.6 V",
         "vpump pump 0 0.6",
         "xpump_up pump up pump vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u",
@@ -113,8 +121,8 @@ def deck(vdd, errors):
         "xlogic_pherr_p logic_pherr pherr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
         "cw_clk80 clk80 0 10f ; to the logic's clock tree, about 150 um",
         "cw_pherr pherr 0 5f ; to the logic, about 80 um",
-        "cw_ref ref 0 5f ; refbuf to pfd, div4 and lockdet",
-        "cw_fb fb 0 5f ; to pfd and lockdet",
+        "cw_ref ref 0 5f ; refbuf to pfd and div4",
+        "cw_fb fb 0 5f ; to the pfd",
         spice.control(f"tran 1p {stop:g} 0 {MAX_STEP:g} uic", VECTORS[1:]),
     ])
 
@@ -167,12 +175,12 @@ def period_starts(ref, clock):
 
 
 def period_readings(starts, levels):
-    """{first cycle of period m: level read at edge m + 2} for every period that has its reading."""
+    """{first cycle of the period that ends with cycle starts[m]: level read at edge m + 1}."""
     starts = np.asarray(starts, dtype=int)
     levels = np.asarray(levels, dtype=int)
     if starts.size != levels.size:
         raise ValueError("one level a clk80 edge")
-    return {int(starts[m]): int(levels[m + 2]) for m in range(starts.size - 2)}
+    return {int(starts[m]) - (CYCLE_EDGES - 1): int(levels[m + 1]) for m in range(starts.size - 1)}
 
 
 def inside(readings, span, errors):
@@ -186,16 +194,51 @@ def inside(readings, span, errors):
     return out
 
 
-def threshold(pairs):
-    """Magnitude halfway between the largest error read quiet and the smallest read flagged;
-    raises unless every quiet error is below every flagged one."""
+def bracket(pairs):
+    """(largest magnitude read quiet, smallest read flagged); raises unless every quiet error
+    is below every flagged one."""
     quiet = [abs(error) for error, level in pairs if level == 0]
     flagged = [abs(error) for error, level in pairs if level == 1]
     if not quiet or not flagged:
         raise ValueError(f"{len(quiet)} quiet and {len(flagged)} flagged periods: threshold not bracketed")
     if max(quiet) >= min(flagged):
         raise ValueError(f"quiet at {max(quiet) * 1e12:.0f} ps but flagged at {min(flagged) * 1e12:.0f} ps")
-    return 0.5 * (max(quiet) + min(flagged))
+    return max(quiet), min(flagged)
+
+
+def threshold(pairs):
+    """Magnitude halfway between the largest error read quiet and the smallest read flagged."""
+    return 0.5 * sum(bracket(pairs))
+
+
+def pulses(t, v, level, first, end):
+    """(rising edge, width) of every whole pulse of v that rises inside [first, end)."""
+    rises = edges.crossings(t, v, level, rising=True)
+    falls = edges.crossings(t, v, level, rising=False)
+    out = []
+    for rise in rises[(rises >= first) & (rises < end)]:
+        later = falls[falls > rise]
+        if later.size:
+            out.append((rise, later[0] - rise))
+    return out
+
+
+def sample_timing(t, w, level, first, end):
+    """(largest sample delay, narrowest reset pulse) over the zero-error cycles in [first, end):
+    each side's rising edge to its delayed copy's, and the width of up and dn."""
+    delays, widths = [], []
+    for side in ("up", "dn"):
+        found = pulses(t, w[f"v({side})"], level, first, end)
+        if not found:
+            raise ValueError(f"no {side} pulse at zero error")
+        copies = edges.crossings(t, w[f"v(xlockdet.{side}_late)"], level, rising=True)
+        for rise, width in found:
+            later = copies[copies > rise]
+            if not later.size or later[0] - rise > width + PERIOD / 4:
+                raise ValueError(f"{side}'s delayed copy missing after {rise:.6g} s")
+            delays.append(later[0] - rise)
+            widths.append(width)
+    return max(delays), min(widths)
 
 
 def case_counts(results):
@@ -249,8 +292,16 @@ def analyse(w, vdd, errors, spans):
     keep = (t >= first) & (t <= end)
     drawn = power.average_power(t[keep], {"lockdet": (vdd, -w["i(vsupply_lockdet)"][keep])})
     yield "idd_lockdet_ua", drawn / vdd * 1e6
-    yield "threshold_late_ps", threshold(inside(readings, spans["late"], errors)) * 1e12
-    yield "threshold_early_ps", threshold(inside(readings, spans["early"], errors)) * 1e12
+    first, end = ref[spans["zero"][0]], ref[spans["zero"][1] - 1]
+    delay, pulse = sample_timing(t, w, level, first, end)
+    yield "sample_delay_ps", delay * 1e12
+    yield "reset_pulse_ps", pulse * 1e12
+    yield "sample_margin_ps", (pulse - delay) * 1e12
+    for side in ("late", "early"):
+        quiet, flagged = bracket(inside(readings, spans[side], errors))
+        yield f"quiet_{side}_ps", quiet * 1e12
+        yield f"flagged_{side}_ps", flagged * 1e12
+        yield f"threshold_{side}_ps", 0.5 * (quiet + flagged) * 1e12
 
 
 def main():

@@ -155,6 +155,57 @@ def tone_amplitude(t, v, frequency, t_start, t_stop):
     return float(np.hypot(coef[2], coef[3]))
 
 
+NAMES = {"vbg": "v(vbg)", "vreg": "v(vreg)", "vb_cml": "v(vb_cml)", "vb_vco": "v(vb_vco)", "icp": "i(vicp)"}
+
+
+def figures(w):
+    """(name, value) of each figure of the cold start w (time and VECTORS). The levels are
+    read as they are, so a bandgap latched in its false state reads its own level; the start
+    times are taken against each output's own steady value."""
+    missing = [key for key in ["time"] + VECTORS if key not in w]
+    if missing:
+        raise spice.BenchError(f"vectors missing: {missing}")
+    t = w["time"]
+    if t.size < 2 or t[-1] < STOP * 0.999:
+        raise spice.BenchError(f"the run ends at {t[-1]:g} s, before {STOP:g} s")
+
+    # steady values just before the ripple starts
+    steady = (t > RIPPLE_AT - 200e-9) & (t < RIPPLE_AT)
+    if steady.sum() < 10:
+        raise spice.BenchError("too few samples before the ripple")
+    mean = {name: float(np.mean(w[name][steady])) for name in VECTORS}
+    yield "vbg_v", mean["v(vbg)"]
+    yield "vreg_v", mean["v(vreg)"]
+    yield "vb_cml_v", mean["v(vb_cml)"]
+    yield "vb_vco_v", mean["v(vb_vco)"]
+    yield "icp_ref_ua", mean["i(vicp)"] * 1e6
+    yield "i_unit_cml_ua", -mean["i(vunc)"] * 1e6
+    yield "i_unit_vco_ua", -mean["i(vunv)"] * 1e6
+    load = mean["i(vload)"]
+    yield "i_load_ma", load * 1e3
+    yield "iq_ua", (mean["i(vlds)"] - load) * 1e6
+    yield "i_bandgap_ua", mean["i(vbgs)"] * 1e6
+    yield "i_bias_ua", mean["i(vbis)"] * 1e6
+
+    # cold start from the enable edge, against the steady values
+    window = t < RIPPLE_AT
+    worst = 0.0
+    for label in SETTLED:
+        key = NAMES[label]
+        value = settle_time(t[window], w[key][window], EN_AT, final=mean[key])
+        worst = max(worst, value)
+        yield f"start_{label}_us", value * 1e6
+    yield "start_us", worst * 1e6
+
+    # supply rejection: the last 0.7 us of the 10 MHz ripple
+    begin, end = STOP - 700e-9, STOP
+    ripple_in = tone_amplitude(t, w["v(vdd33)"], RIPPLE_HZ, begin, end)
+    for name, key in (("psrr_10mhz_db", "v(vreg)"), ("vb_vco_rejection_10mhz_db", "v(vb_vco)"),
+                      ("vbg_rejection_10mhz_db", "v(vbg)")):
+        ripple_out = tone_amplitude(t, w[key], RIPPLE_HZ, begin, end)
+        yield name, 20 * np.log10(ripple_in / ripple_out)
+
+
 def main():
     corner = spice.Corner()
     circuit = CIRCUIT % {"ramp": RAMP, "en_at": EN_AT, "en_rise": EN_AT + 100e-12, "ripple_v": RIPPLE_V,
@@ -163,45 +214,11 @@ def main():
         f"tran 0.5n {STOP:g} uic", VECTORS, out="tran.txt"))
     folder = corner.run("start", deck)
     w = spice.read_wrdata(folder / "tran.txt")
-    t = w["time"]
-
-    # steady values just before the ripple starts
-    steady = (t > RIPPLE_AT - 200e-9) & (t < RIPPLE_AT)
-    if steady.sum() < 10:
-        raise spice.BenchError("too few samples before the ripple")
-    mean = {name: float(np.mean(values[steady])) for name, values in w.items()}
-    spice.figure("vbg_v", mean["v(vbg)"])
-    spice.figure("vreg_v", mean["v(vreg)"])
-    spice.figure("vb_cml_v", mean["v(vb_cml)"])
-    spice.figure("vb_vco_v", mean["v(vb_vco)"])
-    spice.figure("icp_ref_ua", mean["i(vicp)"] * 1e6)
-    spice.figure("i_unit_cml_ua", -mean["i(vunc)"] * 1e6)
-    spice.figure("i_unit_vco_ua", -mean["i(vunv)"] * 1e6)
-    load = mean["i(vload)"]
-    spice.figure("i_load_ma", load * 1e3)
-    spice.figure("iq_ua", (mean["i(vlds)"] - load) * 1e6)
-    spice.figure("i_bandgap_ua", mean["i(vbgs)"] * 1e6)
-    spice.figure("i_bias_ua", mean["i(vbis)"] * 1e6)
-
-    # cold start from the enable edge, against the steady values
-    window = t < RIPPLE_AT
-    names = {"vbg": "v(vbg)", "vreg": "v(vreg)", "vb_cml": "v(vb_cml)", "vb_vco": "v(vb_vco)",
-             "icp": "i(vicp)"}
-    worst = 0.0
-    for label in SETTLED:
-        key = names[label]
-        value = settle_time(t[window], w[key][window], EN_AT, final=mean[key])
-        worst = max(worst, value)
-        spice.figure(f"start_{label}_us", value * 1e6)
-    spice.figure("start_us", worst * 1e6)
-
-    # supply rejection: the last 0.7 us of the 10 MHz ripple
-    begin, end = STOP - 700e-9, STOP
-    ripple_in = tone_amplitude(t, w["v(vdd33)"], RIPPLE_HZ, begin, end)
-    for name, key in (("psrr_10mhz_db", "v(vreg)"), ("vb_vco_rejection_10mhz_db", "v(vb_vco)"),
-                      ("vbg_rejection_10mhz_db", "v(vbg)")):
-        ripple_out = tone_amplitude(t, w[key], RIPPLE_HZ, begin, end)
-        spice.figure(name, 20 * np.log10(ripple_in / ripple_out))
+    try:
+        for key, value in figures(w):
+            spice.figure(key, value)
+    except ValueError as exc:
+        raise spice.BenchError(str(exc)) from exc
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ xrefbuf vdd vss ref_in ref refbuf
 xrefdiv4 vdd vss ref clk80 div4
 xpfd vdd vss ref fb up upb dn dnb pfd
 xcp vdd vss up upb dn dnb icp_ref vpark hold cp_en b2 b3 vcp cp
-xlockdet vdd vss ref fb up dn clk80 pherr lockdet
+xlockdet vdd vss up dn clk80 pherr lockdet
 xlpf vcp vctrl vss lpf
 
 * wire loads

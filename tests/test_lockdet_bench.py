@@ -34,9 +34,17 @@ def levels(t, changes, values):
     return v
 
 
-def detector_run(late, early, phase=1, delay=150e-12, clock_delay=120e-12, output_delay=900e-12):
+PFD_DELAY = 260e-12
+RESET = 280e-12
+SAMPLE = 130e-12
+
+
+def detector_run(late, early, phase=1, delay=150e-12, clock_delay=120e-12, output_delay=1.0e-9,
+                 sample=(SAMPLE, SAMPLE), reset=(RESET, RESET)):
     """Waveforms of an ideal detector: a cycle is flagged when its error exceeds `late` or is below
-    -`early`; the flags of a clk80 period appear on pherr output_delay after the next clk80 edge."""
+    -`early`; the flags of the four cycles that end with the one raising a clk80 edge appear on
+    pherr output_delay after that cycle's reference edge. up and dn come as a three-state pfd's,
+    each delayed copy `sample` (up, dn) after its own rising edge, each pulse at least `reset` wide."""
     errors, spans = lockdet.offsets()
     errors = np.asarray(errors)
     cycles = errors.size + 2
@@ -47,11 +55,15 @@ def detector_run(late, early, phase=1, delay=150e-12, clock_delay=120e-12, outpu
     clock_edges = np.arange(phase, cycles, lockdet.CYCLE_EDGES)
     flagged = (errors > late) | (errors < -early)
     changes, values = [0.0], [0]
-    for first in clock_edges:
-        if first + lockdet.CYCLE_EDGES < cycles:
-            period = flagged[first:first + lockdet.CYCLE_EDGES]
-            changes.append(ref[first + lockdet.CYCLE_EDGES] + output_delay)
+    for last in clock_edges:
+        if lockdet.CYCLE_EDGES - 1 <= last < errors.size:
+            period = flagged[last - lockdet.CYCLE_EDGES + 1:last + 1]
+            changes.append(ref[last] + output_delay)
             values.append(int(period.any()))
+    up_rise = ref[:errors.size] + PFD_DELAY
+    dn_rise = fb + PFD_DELAY
+    up_fall = np.maximum(up_rise, dn_rise) + reset[0]
+    dn_fall = np.maximum(up_rise, dn_rise) + reset[1]
     w = {
         "time": t,
         "v(ref)": square(t, ref, lockdet.PERIOD / 2),
@@ -59,8 +71,22 @@ def detector_run(late, early, phase=1, delay=150e-12, clock_delay=120e-12, outpu
         "v(clk80)": square(t, ref[clock_edges] + clock_delay, 2 * lockdet.PERIOD),
         "v(pherr)": levels(t, changes, values),
         "i(vsupply_lockdet)": np.full_like(t, -50e-6),
+        "v(up)": pulses(t, up_rise, up_fall),
+        "v(dn)": pulses(t, dn_rise, dn_fall),
+        "v(xlockdet.up_late)": pulses(t, up_rise + sample[0], up_fall + sample[0]),
+        "v(xlockdet.dn_late)": pulses(t, dn_rise + sample[1], dn_fall + sample[1]),
     }
     return w, errors, spans
+
+
+def pulses(t, rises, falls):
+    """0 to VDD pulses with linear edges of SLOPE from each rise to its fall."""
+    v = np.zeros_like(t)
+    for rise, fall in zip(rises, falls):
+        up = np.clip((t - rise) / SLOPE + 0.5, 0.0, 1.0)
+        down = np.clip((t - fall) / SLOPE + 0.5, 0.0, 1.0)
+        v += VDD * (up - down)
+    return v
 
 
 # the whole reading on an ideal detector of known threshold
@@ -73,24 +99,29 @@ def test_ideal_detector_reads_quiet_and_detect_at_every_clk80_phase(phase):
     assert figures["missed_flags"] == 0
     assert figures["pherr_zero_1"] == 0 and figures["pherr_p400_2"] == 1 and figures["pherr_m400_1"] == 1
     assert figures["pherr_p200_1"] == 0 and figures["pherr_m200_2"] == 0
-    resolution = 0.5 * lockdet.CYCLE_EDGES * lockdet.RAMP_STEP * 1e12
-    assert figures["threshold_late_ps"] == pytest.approx(250, abs=resolution)
-    assert figures["threshold_early_ps"] == pytest.approx(250, abs=resolution)
+    assert figures["quiet_late_ps"] == pytest.approx(240) and figures["flagged_late_ps"] == pytest.approx(260)
+    assert figures["quiet_early_ps"] == pytest.approx(240) and figures["flagged_early_ps"] == pytest.approx(260)
+    assert figures["threshold_late_ps"] == pytest.approx(250)
+    assert figures["threshold_early_ps"] == pytest.approx(250)
     assert figures["idd_lockdet_ua"] == pytest.approx(50, rel=1e-6)
     assert figures["error_skew_ps"] < 1
+    assert figures["sample_delay_ps"] == pytest.approx(SAMPLE * 1e12, abs=1)
+    assert figures["reset_pulse_ps"] == pytest.approx(RESET * 1e12, abs=1)
+    assert figures["sample_margin_ps"] == pytest.approx((RESET - SAMPLE) * 1e12, abs=2)
 
 
 def test_unequal_thresholds_land_on_their_own_side():
     w, errors, spans = detector_run(150e-12, 320e-12)
     figures = dict(lockdet.analyse(w, VDD, errors, spans))
-    resolution = 0.5 * lockdet.CYCLE_EDGES * lockdet.RAMP_STEP * 1e12
-    assert figures["threshold_late_ps"] == pytest.approx(150, abs=resolution)
-    assert figures["threshold_early_ps"] == pytest.approx(320, abs=resolution)
+    assert (figures["quiet_late_ps"], figures["flagged_late_ps"]) == pytest.approx((140, 160))
+    assert (figures["quiet_early_ps"], figures["flagged_early_ps"]) == pytest.approx((320, 340))
+    assert figures["threshold_late_ps"] == pytest.approx(150)
+    assert figures["threshold_early_ps"] == pytest.approx(330)
     assert figures["pherr_p200_1"] == 1 and figures["pherr_m200_1"] == 0
     w, errors, spans = detector_run(320e-12, 150e-12)
     figures = dict(lockdet.analyse(w, VDD, errors, spans))
-    assert figures["threshold_late_ps"] == pytest.approx(320, abs=resolution)
-    assert figures["threshold_early_ps"] == pytest.approx(150, abs=resolution)
+    assert (figures["quiet_late_ps"], figures["flagged_late_ps"]) == pytest.approx((320, 340))
+    assert (figures["quiet_early_ps"], figures["flagged_early_ps"]) == pytest.approx((140, 160))
 
 
 def test_a_detector_blind_to_an_early_feedback_misses():
@@ -158,11 +189,37 @@ def test_periods_start_at_the_edge_that_raised_clk80():
         lockdet.period_starts(ref, clock[:2])
 
 
-def test_a_reading_belongs_to_the_period_two_edges_back():
+def test_a_reading_belongs_to_the_four_cycles_ending_with_the_previous_edge():
     readings = lockdet.period_readings([2, 6, 10, 14], [0, 0, 1, 0])
-    assert readings == {2: 1, 6: 0}
+    assert readings == {-1: 0, 3: 1, 7: 0}
     with pytest.raises(ValueError):
         lockdet.period_readings([2, 6, 10], [0, 1])
+
+
+def test_a_reading_one_period_late_breaks_the_ramps():
+    # a register one clk80 period slower: the late ramp's first period carries the -400 ps case
+    w, errors, spans = detector_run(250e-12, 250e-12, output_delay=1.0e-9 + lockdet.CYCLE_EDGES * lockdet.PERIOD)
+    with pytest.raises(ValueError, match="quiet at 260 ps but flagged at 80 ps"):
+        dict(lockdet.analyse(w, VDD, errors, spans))
+
+
+def test_sample_timing_takes_the_later_copy_and_the_narrower_pulse_either_side():
+    for sample, reset in (((130e-12, 170e-12), (280e-12, 240e-12)), ((170e-12, 130e-12), (240e-12, 280e-12))):
+        w, errors, spans = detector_run(250e-12, 250e-12, sample=sample, reset=reset)
+        figures = dict(lockdet.analyse(w, VDD, errors, spans))
+        assert figures["sample_delay_ps"] == pytest.approx(170, abs=1)
+        assert figures["reset_pulse_ps"] == pytest.approx(240, abs=1)
+        assert figures["sample_margin_ps"] == pytest.approx(70, abs=2)
+
+
+def test_a_missing_delayed_copy_fails():
+    w, errors, spans = detector_run(250e-12, 250e-12)
+    w["v(xlockdet.dn_late)"] = np.zeros_like(w["time"])
+    with pytest.raises(ValueError, match="delayed copy"):
+        dict(lockdet.analyse(w, VDD, errors, spans))
+    del w["v(xlockdet.dn_late)"]
+    with pytest.raises(spice.BenchError, match="dn_late"):
+        dict(lockdet.analyse(w, VDD, errors, spans))
 
 
 def test_inside_keeps_whole_periods_and_the_sign_of_the_largest_error():
@@ -171,6 +228,13 @@ def test_inside_keeps_whole_periods_and_the_sign_of_the_largest_error():
     assert lockdet.inside(readings, (0, 12), errors) == [(-300, 1), (300, 0), (0, 1)]
     assert lockdet.inside(readings, (1, 12), errors) == [(300, 0), (0, 1)]
     assert lockdet.inside(readings, (0, 11), errors) == [(-300, 1), (300, 0)]
+
+
+def test_bracket_gives_the_largest_quiet_and_the_smallest_flagged_in_either_order():
+    pairs = [(120e-12, 0), (180e-12, 1), (100e-12, 0), (140e-12, 0), (200e-12, 1), (160e-12, 1)]
+    assert lockdet.bracket(pairs) == pytest.approx((140e-12, 160e-12))
+    assert lockdet.bracket(pairs[::-1]) == pytest.approx((140e-12, 160e-12))
+    assert lockdet.bracket([(-e, level) for e, level in pairs]) == pytest.approx((140e-12, 160e-12))
 
 
 def test_threshold_is_halfway_whichever_sign_and_order():

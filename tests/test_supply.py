@@ -6,6 +6,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
+import spice  # noqa: E402
+import supply  # noqa: E402
 from supply import settle_time, tone_amplitude  # noqa: E402
 
 
@@ -107,3 +109,74 @@ def test_tone_amplitude_ratio_in_both_orders():
 def test_tone_amplitude_garbled_input_fails(t, v, f, start, stop):
     with pytest.raises(ValueError):
         tone_amplitude(t, v, f, start, stop)
+
+
+# the whole reading of a cold start
+
+LEVELS = {"v(vbg)": 1.2, "v(vreg)": 2.5, "v(vb_cml)": 0.95, "v(vb_vco)": 0.9, "i(vicp)": 20e-6,
+          "i(vunc)": -254e-6, "i(vunv)": -254e-6, "i(vbgs)": 40e-6, "i(vbis)": 300e-6, "i(vlds)": 6.0e-3,
+          "i(vload)": 5.6e-3}
+REJECTION_DB = {"v(vreg)": 25.0, "v(vb_vco)": 30.0, "v(vbg)": 40.0}
+
+
+def cold_start(levels=None, taus=None, tau=150e-9, step=1e-9):
+    """Waveforms of a start from the enable edge: each vector rises to its level with its time
+    constant (taus, else tau), then carries the 10 MHz ripple at its rejection."""
+    levels = dict(LEVELS, **(levels or {}))
+    taus = taus or {}
+    t = np.arange(0.0, supply.STOP + step / 2, step)
+    on = np.clip(t - supply.EN_AT, 0.0, None)
+    tone = np.where(t >= supply.RIPPLE_AT, np.sin(2 * np.pi * supply.RIPPLE_HZ * (t - supply.RIPPLE_AT)), 0.0)
+    w = {"time": t, "v(vdd33)": 3.3 + supply.RIPPLE_V * tone}
+    for key, level in levels.items():
+        w[key] = level * (1.0 - np.exp(-on / taus.get(key, tau)))
+        if key in REJECTION_DB:
+            w[key] = w[key] + supply.RIPPLE_V * 10 ** (-REJECTION_DB[key] / 20) * tone
+    return w
+
+
+def test_a_clean_start_reads_its_levels_times_and_rejection():
+    figures = dict(supply.figures(cold_start()))
+    assert figures["vbg_v"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["vreg_v"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["start_us"] == pytest.approx(0.15 * np.log(100), rel=0.01)
+    assert figures["psrr_10mhz_db"] == pytest.approx(25.0, abs=0.1)
+    assert figures["vbg_rejection_10mhz_db"] == pytest.approx(40.0, abs=0.1)
+    assert figures["icp_ref_ua"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_a_latched_bandgap_reads_its_own_level_though_it_starts_fast():
+    # the false state: vbg settles at 2.10 V within 50 ns and drags vreg to the rail
+    w = cold_start(levels={"v(vbg)": 2.10, "v(vreg)": 3.05}, taus={"v(vbg)": 50e-9, "v(vreg)": 50e-9})
+    figures = dict(supply.figures(w))
+    assert figures["vbg_v"] == pytest.approx(2.10, abs=5e-3)
+    assert figures["vreg_v"] == pytest.approx(3.05, abs=5e-3)
+    assert figures["start_vbg_us"] == pytest.approx(0.05 * np.log(100), rel=0.02)
+    assert figures["start_us"] == pytest.approx(0.15 * np.log(100), rel=0.01)
+
+
+def test_the_start_time_is_the_slowest_output_in_either_order():
+    slow_vbg = dict(supply.figures(cold_start(taus={"v(vbg)": 300e-9, "v(vreg)": 100e-9})))
+    slow_vreg = dict(supply.figures(cold_start(taus={"v(vbg)": 100e-9, "v(vreg)": 300e-9})))
+    for figures in (slow_vbg, slow_vreg):
+        assert figures["start_us"] == pytest.approx(0.3 * np.log(100), rel=0.01)
+    assert slow_vbg["start_vbg_us"] > slow_vbg["start_vreg_us"]
+    assert slow_vreg["start_vreg_us"] > slow_vreg["start_vbg_us"]
+
+
+def test_a_missing_vector_or_a_short_run_fails():
+    w = cold_start()
+    del w["v(vbg)"]
+    with pytest.raises(spice.BenchError, match="vbg"):
+        dict(supply.figures(w))
+    w = cold_start()
+    keep = w["time"] < 3.5e-6
+    with pytest.raises(spice.BenchError, match="before"):
+        dict(supply.figures({key: value[keep] for key, value in w.items()}))
+
+
+def test_an_output_that_never_settles_fails():
+    w = cold_start()
+    w["v(vreg)"] = w["v(vreg)"] + np.where(w["time"] > 2.9e-6, 0.2, 0.0) * (w["time"] < 3.0e-6)
+    with pytest.raises(ValueError, match="outside the band"):
+        dict(supply.figures(w))

@@ -82,6 +82,16 @@ three faults, each caught). Status is signoff's; the one specification row not m
 
 Stretch rows gate nothing; div_fmax_margin (10% over the range's top) is missed at slow, 10.48 against 10.97 GHz.
 
+Since that run (development runs in a clone on 2026-12-22, not CI): the lock detector is a second cell of 45
+devices (180 before, design review R28) that samples dn on up's rising edge delayed 93 to 179 ps over the corners
+and up on dn's, from the same gates, so the pfd's delay and reset pulse (199 to 385 ps, above the sample delay by
+107 ps or more) drop out; lockdet_quiet and lockdet_detect read 0 at typ, slow and fast, a late error is never
+flagged up to 140 to 260 ps and always from 160 to 280 ps, an early one never up to 120 to 220 ps and always from
+140 to 240 ps (fast to slow), and the bench takes about 100 CPU seconds a corner (139 at typ before). The supply
+bench's levels are rows (design review R29): supply_vbg 1.204, 1.214, 1.199 V (1.16 to 1.24) and supply_vreg
+2.502, 2.523, 2.489 V (2.45 to 2.55) at typ, slow, fast. The whole loop (lock, tx10) has not been run with the new
+detector, so the power and lock figures above are still those of the first one.
+
 The drawn first CML 2/3 cell (`signoff/div23_cml.toml`, the same CI run: zero DRC errors, an LVS match, cell_fmax
 13, 11 and at least 14 GHz at typical, slow and fast, the layout fault caught) is 132.1 x 119.1 um
 (div23_cml.area_um2 = 15723). Its extraction carries 14 to 21 fF on each latch node and 15 to 16 fF on each clock

@@ -21,7 +21,7 @@ watches lock.
                           ^                                   | tank          | tank
                           | fb (1.2 V CMOS, 320 MHz)         divbuf          outbuf -> outp/outn
   div23_tspc x2 <- cml2cmos <- div23_cml x2 <-----------------+
-  fb -> div4 -> fb_div4            refbuf -> div4 -> clk80             ref, up, dn -> lockdet -> pherr
+  fb -> div4 -> fb_div4            refbuf -> div4 -> clk80             up, dn, clk80 -> lockdet -> pherr
   vdd33 -> bandgap -> ldo -> vreg 2.5 V (VCO only)      bias: icp_ref, vb_cml, vb_vco, vpark
 ```
 
@@ -38,7 +38,7 @@ watches lock.
 | pfd | NAND three-state phase-frequency detector with a reset pulse of at least 150 ps (no dead zone) |
 | cp | cascoded current-steering pump, about 173 uA at count 0, four current steps, park switch to 0.6 V |
 | lpf | third-order passive filter (rppd and cap_cmim) |
-| lockdet | samples up and dn about 300 ps after the reference edge and flags a phase error beyond about 150 ps |
+| lockdet | samples dn on up's rising edge delayed about 130 ps and up on dn's, so the pfd's delay and reset pulse drop out; flags a phase error of either sign beyond 130 to 280 ps over the corners, held for one clk80 cycle (45 devices) |
 | div4 | two TSPC divide-by-2 stages: fb to fb_div4, reference to clk80 |
 
 ## Pins of the analog macro
@@ -62,7 +62,7 @@ drive ldo_en and bias_en together from the start.
 | outp, outn | output | vdd33 | CML, 240 to 294 mV peak per side into 100 fF at 9.97 GHz over the corners | differential carrier, 9.60 or 9.92 GHz |
 | fb_div4 | output | vdd | 1.2 V CMOS, 77 to 86 MHz | feedback divided by 4, to the controller's band counter |
 | clk80 | output | vdd | 1.2 V CMOS, 80 MHz | reference divided by 4, the controller's clock |
-| pherr | output | vdd | 1.2 V CMOS | phase error beyond about 150 ps, held for one clk80 cycle |
+| pherr | output | vdd | 1.2 V CMOS | 1: a phase error beyond about 200 ps (130 to 280 ps over the corners) in the four reference cycles that end with the one raising the previous clk80 edge; changes 0.4 to 0.9 ns after clk80 rises and holds for one clk80 cycle |
 
 The regulator output (vreg), the control voltage (vctrl) and the bias nets are internal.
 
@@ -225,6 +225,13 @@ Rows that the project holds beside the specification, from its design review. Al
 | lockdet_quiet: flags at 0 and +-100 ps | at most 0 | 0 | 0 | 0 | met | lockdet |
 | lockdet_detect: missed flags at +-400 ps | at most 0 | 0 | 0 | 0 | met | lockdet |
 
+Rows added after that run, from development runs in a clone on 2026-12-22 (not CI):
+
+| row | limit | typ | slow | fast | worst margin | bench |
+|---|---|---|---|---|---|---|
+| supply_vbg: bandgap output after the cold start | 1.16 to 1.24 V | 1.204 | 1.214 | 1.199 | 0.026 V at slow | supply |
+| supply_vreg: regulator output after the cold start | 2.45 to 2.55 V | 2.502 | 2.523 | 2.489 | 0.027 V at slow | supply |
+
 ### Drawn cell
 
 The first CML 2/3 cell (div23_cml) is drawn from the kit's cells and PCells by layout/div23_cml.py and judged alone
@@ -253,6 +260,26 @@ capacitors, the same tap voltages), and the extremes of these tables equal the 7
 f_high at typ and slow, and the earlier fast figures. KVCO is 216 to 348 MHz/V over the bands and points at typ
 (202 to 351 at slow, 258 to 375 at fast), and a band settles within 23.7 ns of a code change at typ (32.9 at
 slow, 18.0 at fast), against the sequencer's 250 ns.
+
+## Lock detector
+
+lockdet samples dn on up's rising edge delayed by one inverter and a long pmos, and up on dn's rising edge through
+the same gates, each as a stack of three nmos (the input itself, its delayed copy, the other side's inverse) on a
+weakly held sticky bit; so the pfd's own delay and reset pulse drop out and both signs are seen. A TSPC register
+takes the bit on clk80 delayed past every sample of the reference cycle that raised clk80, a clear follows, and a
+static output holds pherr for the clk80 cycle. 45 devices, about 3 fF on up and on dn.
+
+| figure | typ | slow | fast | run |
+|---|---|---|---|---|
+| sample delay, up to its delayed copy at zero error (larger side) | 128 ps | 179 ps | 93 ps | lockdet |
+| pfd reset pulse at zero error (narrower of up and dn) | 279 ps | 385 ps | 199 ps | lockdet |
+| feedback late: never flagged up to / always flagged from | 200 / 220 ps | 260 / 280 ps | 140 / 160 ps | lockdet |
+| feedback early: never flagged up to / always flagged from | 180 / 200 ps | 220 / 240 ps | 120 / 140 ps | lockdet |
+| supply current in the bench | 13.1 uA | 12.2 uA | 14.3 uA | lockdet |
+
+From development runs of the lockdet bench in a clone on 2026-12-22 (not CI). The late side reads 20 to 40 ps above
+the early one: in this bench up rises 7 to 13 ps after dn at zero error, and its feedback edge reaches the pfd up to 7 to 8 ps
+off the reference's (error_skew_ps).
 
 ## Lock transient
 
@@ -321,6 +348,7 @@ noiseless; no figure with a stated reference profile has been computed yet.
 | regulator rejection at 10 MHz, vdd33 to vreg | 25.3 dB | | | CI 7575ea9, supply |
 | start-up: bandgap, bias and vreg within 1% of final after enable, from a discharged state | 1.32 us | 1.79 us | 0.96 us | CI 7575ea9, supply |
 | unit tail current; icp_ref sink | 254.4 uA; 20.0 uA | | | CI 7575ea9, supply |
+| vbg; vreg after the cold start (rows supply_vbg, supply_vreg) | 1.204 V; 2.502 V | 1.214 V; 2.523 V | 1.199 V; 2.489 V | development runs in a clone, 2026-12-22, supply |
 
 The crossing runs outside CI (`make crossings`, doc/crossings.md, not a sign-off) ran the supply bench at four
 more corners: vreg 2.480 to 2.536 V under 5.0 to 6.1 mA of load, regulator quiescent current 195 to 255 uA and
@@ -369,7 +397,7 @@ holds), from the schematics in cells/ (`python3 doc/areas.py`):
 | div4 | 2 | 2 | 0 | 0 | 0 | 2 |
 | divbuf | 1 | 0 | 742 | 1314 | 1 | 2057 |
 | ldo | 1 | 1650 | 9207 | 164493 | 0 | 175350 |
-| lockdet | 1 | 37 | 0 | 0 | 0 | 37 |
+| lockdet | 1 | 5 | 0 | 0 | 0 | 5 |
 | lpf | 1 | 0 | 35 | 54241 | 0 | 54277 |
 | outbuf | 1 | 0 | 204 | 1340 | 2 | 1547 |
 | pfd | 1 | 13 | 0 | 0 | 0 | 13 |
@@ -378,7 +406,7 @@ holds), from the schematics in cells/ (`python3 doc/areas.py`):
 | vco_core | 1 | 12900 | 214 | 1028 | 3 | 14145 |
 | vco_varactor | 1 | 48 | 5944 | 60920 | 0 | 66912 |
 | divider, own devices | 1 | 0 | 4 | 0 | 0 | 4 |
-| pll_top, every instance | | 17630 | 20810 | 300717 | 21 | 339179 |
+| pll_top, every instance | | 17599 | 20810 | 300717 | 21 | 339148 |
 
 The macro's device areas add up to about 0.34 mm2. About half of that is the regulator, whose 200 pF output
 capacitor (eight 130 by 130 um MIM plates) alone is 0.135 mm2, and the filter's 78 pF C1 is 0.052 mm2. The

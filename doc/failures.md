@@ -57,6 +57,11 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   1 um length. Cause: drain-induced barrier lowering against its replica at a different Vds, and about 3 kohm out of a
   strongly inverted follower. Fix: a 320 um by 4 um hv nmos follower in weak inversion with a fifth-size replica and
   a 100 uA sink.
+- supply bench, levels unbounded (design review R29). Symptom: a bandgap latched at 2.10 V (the saturated-core
+  latch above) settles fast and would pass supply_start, which times each output to 1% of its own final value.
+  Cause: vbg and vreg were printed with no row. Fix: rows supply_vbg (1.16 to 1.24 V) and supply_vreg (2.45 to
+  2.55 V) on the bench's steady levels, and a test in which a latched waveform reads 2.10 V while its start time
+  stays short.
 
 ## Oscillator (vco_core, vco_bank, vco_varactor, outbuf, divbuf)
 
@@ -349,6 +354,37 @@ Each note gives the symptom, its cause and the fix, under the block where it was
 - lockdet bench, small steps. Symptom: "timestep too small" on the pump supply at 302.5 ns with a 5 ps largest
   step, on the first cycle after a jump from -400 to +50 ps error. Cause: not found. Fix: a 20 ps largest step,
   which runs cleanly and no slower.
+
+The notes above are of the first cell, which timed its samples from copies of the pfd's reference and feedback
+paths (180 devices). The second cell (design review R28) samples dn on up's delayed rising edge and up on dn's, from
+the same gates (45 devices); the notes below are of its development runs in a clone, 2026-12-22.
+
+- lockdet, register on clk80 itself. Symptom: in the first draft the clear never let the bit fall (pherr stuck
+  at 1), and once it did, near-threshold negative errors were lost. Cause: clk80 rises only 8 to 17 ps after up
+  (div4's delay from the reference about equals the pfd's), and a negative error is decided when up arrives, so
+  its flag was set at the register's edge and then cleared. Fix: the register's clock is clk80 delayed by a
+  narrow long pmos, 375 to 805 ps (fast to slow), past every sample of the reference cycle that raised clk80; the
+  clear follows the register's edge.
+- lockdet, clear too weak. Symptom: the sticky bit stayed at 1 after the first flag (every period flagged). Cause:
+  the clear pulse was limited by a slowly rising gate that started at once, and the clear's pmos next to flag_n
+  shared its charge with it. Fix: the device next to flag_n is gated by the slow clock6 (off while the clock is
+  high), the other by clock5; 2 um each, and clock6's pmos 0.15 by 1 um, so the clear lasts 0.4 to 1 ns. A
+  narrower, shorter clock6 pmos (0.15 by 0.6 um) let the bit stay set at typical again.
+- lockdet, slow set and mid-level stores. Symptom: thresholds near 290 ps at typical, and the register read 0.15
+  to 0.35 of vdd after a near-threshold error at slow. Cause: long, wide keepers loaded the flag node's inverter
+  and fought the 0.5 um stacks; the latch left a near-threshold window at its trip point for hundreds of ps.
+  Fix: 1 um stacks, keepers 0.15 um wide (0.2 and 0.4 um long), the flag inverter's nmos at 0.3 um so it trips
+  near 0.7 V, and the register's edge at least 400 ps after the latest flag (slow).
+- lockdet, tail race at the reset. Symptom: a set of the early stack at every reset in a first draft. Cause: dn
+  falls about 15 ps after up at the reset, and up_n rose within a minimum inverter's delay. Fix: the first
+  stages' pmos are weak (0.3 by 0.25 um), so the opposite side's inverse rises after the direct input has fallen.
+- lockdet, coupling over the rail. Symptom: 0.2 to 0.25 V above vdd on the clock chain's slow nodes. Cause: the
+  gate-drain charge of long 0.3 and 0.5 um wide pmos. Fix: 0.15 um wide, shorter for the same current: 0.14 V at
+  most.
+- lockdet bench, ramps too coarse and too high. Symptom: "0 quiet and 4 flagged periods" at fast (early ramp),
+  and brackets 60 ps wide. Cause: the ramp moved 15 ps a cycle from 60 ps, so a period held four errors and its
+  first whole period could read 150 ps. Fix: each ramp error is held for four cycles (a period sees at most two),
+  20 ps steps from 60 to 380 ps; the bench prints the largest error read quiet and the smallest read flagged.
 
 ## Logic and edge model (rtl, tb, model)
 

@@ -7,7 +7,7 @@ Each finding of the design review, with the test or run that shows it and where 
 |---|---|---|
 | R1 feedback count aliases | `logic` bench (cocotb against the edge model at each corner's fit) | met: 78 targets a fifth of a band apart at each corner, COUNT within 0.96 counts of the model's exact count, the stopped VCO reads 0 and sets search_fail (`signoff sim ... logic`) |
 | R2 count too coarse, one-sided band | `vco` bench prints each band's span and step; `logic` target sweep | met: every one of the 234 targets locked in one of the two bands around it (`logic`), span and step printed at every corner |
-| R3 lock detector blind | `lockdet` bench at 0, +-100, +-200, +-400 ps; cocotb lock, loss-of-lock and n31 cases | met: no flag at 0 and +-100 ps, a flag at +-400 ps at typical, slow, fast and the four crossings; lock, loss of lock (2% step, stopped VCO, slip) and an n31 write that recalibrates pass in `logic` |
+| R3 lock detector blind | `lockdet` bench at 0, +-100, +-200, +-400 ps and its two ramps; cocotb lock, loss-of-lock and n31 cases | met: no flag at 0 and +-100 ps and a flag at +-400 ps at typical, slow and fast with the second cell (R28; `lockdet`, development runs in a clone on 2026-12-22, not CI); the first cell met the same at the four crossings (crossing runs), which have not been run with the second; lock, loss of lock (2% step, stopped VCO, slip) and an n31 write that recalibrates pass in `logic` (not rerun: pherr is still a clk80-domain level set a fraction of a nanosecond after clk80 rises) |
 | R4 filter ratio and phase margin | `model` bench: pm_min and the lpf's impedance against its formula at every corner | pm_min 62.73, 62.03, 63.22 degrees at typical, slow, fast (model with the detector-pump gain near lock, CI run of commit 8423623); lpf fitted within 0.07 to 0.09% of its formula; C1/(C2 + C3 + varactor) 19.96 with the measured varactor load, against the plan's 20 |
 | R5 Icp x KVCO spread | `model` bench prints icp_kvco_spread | 1.33, 1.38, 1.21 at typical, slow, fast (model bench runs with the pump's dc current; the gain near lock scales every count alike) |
 | R6 overlap at slow | `vco` bench, `band_overlap` row | met at every corner (see README) |
@@ -28,7 +28,9 @@ Each finding of the design review, with the test or run that shows it and where 
 | R21 varactor taps settle slower than the search | `vco` bench prints tap_settle_ns; `model` cold start with the measured tap settling | taps within 3 mV in 1.78, 2.35, 1.33 us at typical, slow, fast with a 10 kohm ladder (no precharge switch); the sequencer now waits 2.5 us before the first count |
 | R22 op row could never read 0 | `op` bench counts only devices over 1 uA below -1% | met: 0 at every corner; cmos2cml's pair is cascoded and sits at Vce 1.1 to 1.6 V |
 | R23 park at half of vdd | `cp` bench park rows | met: vpark is vbg/2 from the bias block, and vcp parks within 7.6, 11.3, 6.1 mV of 0.6 V at typical, slow, fast |
-| S1 lock detector blind to an early fb | `lockdet` bench at both signs | met: dn sampled on an equally delayed feedback edge; -400 ps flagged at every corner |
+| R28 lock detector timed from the reference edge | `lockdet` bench at 0, +-100, +-200, +-400 ps and its two ramps at every corner; the lock bench's flag in the loop | met on the cell, open in the loop. The second cell (45 devices, 180 before) samples dn on up's rising edge delayed 128, 179, 93 ps at typical, slow, fast and up on dn's, from the same gates, against reset pulses of 279, 385, 199 ps (margin 150, 206, 107 ps); a late error is never flagged up to 200, 260, 140 ps and always from 220, 280, 160 ps, an early one never up to 180, 220, 120 and always from 200, 240, 140 ps; 0 false and 0 missed flags; 13.1, 12.2, 14.3 uA against 257 uA; 98, 109, 100 CPU seconds against 139 at typical (`lockdet`, development runs in a clone on 2026-12-22, not CI). The lock bench does not print pherr yet and has not been run with this cell; the edge model keeps a 300 ps threshold |
+| R29 supply bench passes a latched bandgap | `supply` bench, rows `supply_vbg` (1.16 to 1.24 V) and `supply_vreg` (2.45 to 2.55 V) at every corner; tests/test_supply.py reads a latched waveform | met: vbg 1.204, 1.214, 1.199 V and vreg 2.502, 2.523, 2.489 V at typical, slow, fast (`supply`, development runs in a clone on 2026-12-22, 9 CPU seconds a corner); a waveform settling at 2.10 V reads 2.10 V, with a start time of 0.23 us |
+| S1 lock detector blind to an early fb | `lockdet` bench at both signs, its early ramp | met: up is sampled on dn's delayed rising edge (R28); the early ramp is never flagged up to 180, 220, 120 ps and always from 200, 240, 140 ps at typical, slow, fast, and -400 ps is flagged at each (`lockdet`, development runs in a clone on 2026-12-22) |
 | S2 divider slower than the VCO's top | `div` bench, row `div_vco_top` | met at every corner (R17) |
 | S3 temperature drift after calibration | `drift` bench, row `vco_temp_hold` | met: band chosen at one end of -40 to 105 C, the control voltage at the other stays 142, 80, 147 mV inside 0.3 to 0.9 V at typical, slow, fast |
 | S4 analog start-up not measured | `supply` bench, row `supply_start`; `model` bench start and tap settling | regulator and bias start in 1.32, 1.79, 0.96 us; taps as R21; the VCO's own settling is not yet in the edge model (`case_cold_start_analog`) |
