@@ -87,7 +87,7 @@ devices (180 before, design review R28) that samples dn on up's rising edge dela
 and up on dn's, from the same gates, so the pfd's delay and reset pulse (199 to 385 ps, above the sample delay by
 107 ps or more) drop out; lockdet_quiet and lockdet_detect read 0 at typ, slow and fast, a late error is never
 flagged up to 140 to 260 ps and always from 160 to 280 ps, an early one never up to 120 to 220 ps and always from
-140 to 240 ps (fast to slow), and the bench takes about 100 CPU seconds a corner (139 at typ before). The supply
+140 to 240 ps (fast to slow), and the bench takes 108 to 114 CPU seconds a corner (139 at typ before). The supply
 bench's levels are rows (design review R29): supply_vbg 1.204, 1.214, 1.199 V (1.16 to 1.24) and supply_vreg
 2.502, 2.523, 2.489 V (2.45 to 2.55) at typ, slow, fast. The whole loop (lock, tx10) has not been run with the new
 detector, so the power and lock figures above are still those of the first one.

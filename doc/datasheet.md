@@ -279,7 +279,8 @@ static output holds pherr for the clk80 cycle. 45 devices, about 3 fF on up and 
 
 From development runs of the lockdet bench in a clone on 2026-12-22 (not CI). The late side reads 20 to 40 ps above
 the early one: in this bench up rises 7 to 13 ps after dn at zero error, and its feedback edge reaches the pfd up to 7 to 8 ps
-off the reference's (error_skew_ps).
+off the reference's (error_skew_ps). The brackets come from the ramps; at typ the +200 ps case flags (pherr_p200 1)
+while the late ramp read 200 ps quiet, so that threshold lies within this skew of 200 ps.
 
 ## Lock transient
 

@@ -28,7 +28,7 @@ Each finding of the design review, with the test or run that shows it and where 
 | R21 varactor taps settle slower than the search | `vco` bench prints tap_settle_ns; `model` cold start with the measured tap settling | taps within 3 mV in 1.78, 2.35, 1.33 us at typical, slow, fast with a 10 kohm ladder (no precharge switch); the sequencer now waits 2.5 us before the first count |
 | R22 op row could never read 0 | `op` bench counts only devices over 1 uA below -1% | met: 0 at every corner; cmos2cml's pair is cascoded and sits at Vce 1.1 to 1.6 V |
 | R23 park at half of vdd | `cp` bench park rows | met: vpark is vbg/2 from the bias block, and vcp parks within 7.6, 11.3, 6.1 mV of 0.6 V at typical, slow, fast |
-| R28 lock detector timed from the reference edge | `lockdet` bench at 0, +-100, +-200, +-400 ps and its two ramps at every corner; the lock bench's flag in the loop | met on the cell, open in the loop. The second cell (45 devices, 180 before) samples dn on up's rising edge delayed 128, 179, 93 ps at typical, slow, fast and up on dn's, from the same gates, against reset pulses of 279, 385, 199 ps (margin 150, 206, 107 ps); a late error is never flagged up to 200, 260, 140 ps and always from 220, 280, 160 ps, an early one never up to 180, 220, 120 and always from 200, 240, 140 ps; 0 false and 0 missed flags; 13.1, 12.2, 14.3 uA against 257 uA; 98, 109, 100 CPU seconds against 139 at typical (`lockdet`, development runs in a clone on 2026-12-22, not CI). The lock bench does not print pherr yet and has not been run with this cell; the edge model keeps a 300 ps threshold |
+| R28 lock detector timed from the reference edge | `lockdet` bench at 0, +-100, +-200, +-400 ps and its two ramps at every corner; the lock bench's flag in the loop | met on the cell, open in the loop. The second cell (45 devices, 180 before) samples dn on up's rising edge delayed 128, 179, 93 ps at typical, slow, fast and up on dn's, from the same gates, against reset pulses of 279, 385, 199 ps (margin 150, 206, 107 ps); a late error is never flagged up to 200, 260, 140 ps and always from 220, 280, 160 ps, an early one never up to 180, 220, 120 and always from 200, 240, 140 ps; 0 false and 0 missed flags; 13.1, 12.2, 14.3 uA against 257 uA; 108, 114, 112 CPU seconds against 139 at typical. At typical the +200 ps case flags while the late ramp read 200 ps quiet: that threshold lies within the bench's input skew (error_skew_ps 7.4) of 200 ps (`lockdet`, development runs in a clone on 2026-12-22, not CI). The lock bench does not print pherr yet and has not been run with this cell; the edge model keeps a 300 ps threshold |
 | R29 supply bench passes a latched bandgap | `supply` bench, rows `supply_vbg` (1.16 to 1.24 V) and `supply_vreg` (2.45 to 2.55 V) at every corner; tests/test_supply.py reads a latched waveform | met: vbg 1.204, 1.214, 1.199 V and vreg 2.502, 2.523, 2.489 V at typical, slow, fast (`supply`, development runs in a clone on 2026-12-22, 9 CPU seconds a corner); a waveform settling at 2.10 V reads 2.10 V, with a start time of 0.23 us |
 | S1 lock detector blind to an early fb | `lockdet` bench at both signs, its early ramp | met: up is sampled on dn's delayed rising edge (R28); the early ramp is never flagged up to 180, 220, 120 ps and always from 200, 240, 140 ps at typical, slow, fast, and -400 ps is flagged at each (`lockdet`, development runs in a clone on 2026-12-22) |
 | S2 divider slower than the VCO's top | `div` bench, row `div_vco_top` | met at every corner (R17) |
