@@ -47,7 +47,7 @@ crossings: setup
 	$(PYTHON) benches/crossings_report.py build/crossings
 
 signoff: setup
-	signoff run $(CONFIG)
+	signoff run -j 32 $(CONFIG)
 
 clean:
 	rm -rf build

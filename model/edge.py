@@ -44,7 +44,9 @@ PARK_V = 0.6
 PARK_OHM = 1.0e3
 PUMP_HIGH_V = 1.0
 PUMP_LOW_V = 0.2
-PHERR_THRESHOLD_S = 300e-12
+# the lock detector's lowest threshold over the corners (early feedback at fast, lockdet bench):
+# the lowest flags most and so holds the lock flag back longest
+PHERR_THRESHOLD_S = 140e-12
 CLK80_DELAY_S = 0.2e-9
 PHERR_DELAY_S = 0.5e-9
 OFFSET_FLOOR_HZ = 1e-3
