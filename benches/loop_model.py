@@ -523,6 +523,8 @@ def main():
 
     start, end = BAND_CHANGE
     settle_jobs = [(f"settle_{a:02d}_{b:02d}", settle_deck(corner, a, b)) for a, b in ((start, end), (end, end))]
+    # the vco bench's long runs for the settled table, early in the pool
+    settle_jobs += vco_bench.offset_jobs(corner)
     band_jobs = [(f"band_{code:02d}", vco_bench.deck(corner, code, CONTROL)) for code in vco_bench.CODES]
     other = {
         "cp_dc": corner.deck("cp currents", cp_bench.dc_deck(vdd, corner.vdd33, netlist)),
@@ -553,7 +555,10 @@ def main():
             f, control = vco_bench.frequency(folders[f"band_{code:02d}"] / f"point_{vctrl:.3f}.txt")
             measured.append((control, f / 1e9))
         freq.append(vco_bench.refer(measured, CONTROL))
-    freq_hz = np.array(freq) * 1e9
+    # the settled oscillator: each band shifted by the early offset, linear between the offset codes
+    offsets = vco_bench.early_offsets(folders, np.array(freq))
+    vco_bench.print_offsets(offsets)
+    freq_hz = np.array(freq) * 1e9 + vco_bench.offset_by_code(offsets)[:, None]
     kvco = np.gradient(freq_hz, np.array(CONTROL), axis=1)
     if np.any(kvco <= 0):
         raise spice.BenchError("the VCO's frequency does not rise with vctrl everywhere")

@@ -9,7 +9,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 import spice
 import supply as supply_bench
-from measure import bands, edges
+from measure import _check, bands, edges
 
 CODES = tuple(range(16))
 # five points a band: the range's ends for the band edges and overlaps, the middle for the
@@ -34,6 +34,21 @@ SETTLE_TOLERANCE = 2e6
 # the frequency must stay inside the tolerance for this long before the run ends
 SETTLE_HOLD = 20e-9
 BIT_EDGE = 100e-12
+
+# early offset (design review R25): the sweep counts each point 0.7 to 1.4 ns after the kick,
+# while the amplitude, the HBTs' thermal nodes and the varactor taps still move. These codes at
+# 0.6 V run on to OFFSET_STOP and are counted again over LATE, on the sweep's own 2 ps grid, so
+# that the run's early count is the sweep's. At the whole-loop benches' 4 ps a period near a
+# whole number of steps beats with the grid and moved a 7-cycle count by 5 MHz (failure notes)
+OFFSET_CODES = (0, 7, 15)
+OFFSET_AT = 0.6
+LATE = (40e-9, 60e-9)
+# a few steps past the late window: the stop cuts the run's last step
+OFFSET_STOP = 60.1e-9
+# the late window's halves within 0.5 MHz: settled
+LATE_DRIFT_MAX = 0.5e6
+# both windows' steps equal within this share
+GRID_SLACK = 0.01
 
 
 def supply():
@@ -259,6 +274,31 @@ def band_settling(corner, changes=CHANGES):
     return result
 
 
+def count(t, tank, control, start, stop, drift_max=DRIFT_MAX):
+    """Mean frequency (Hz) of the differential tank voltage over the whole periods between
+    start and stop, and the control voltage averaged over the same periods. Raises ValueError
+    with fewer than five rising crossings, or when the window's two halves differ by more
+    than drift_max."""
+    t, tank = _check.paired("time", t, "tank", tank)
+    control = _check.series("control", control, t.size)
+    if control.size != t.size:
+        raise ValueError(f"{t.size} time points, {control.size} control points")
+    up = edges.crossings(t, tank, 0.0)
+    up = up[(up >= start) & (up <= stop)]
+    if up.size < 5:
+        raise ValueError(f"{up.size} tank edges from {start * 1e9:g} to {stop * 1e9:g} ns, "
+                         "the oscillator is not running")
+    middle = up[up.size // 2]
+    first = edges.frequency(t, tank, 0.0, up[0], middle)
+    second = edges.frequency(t, tank, 0.0, middle, up[-1])
+    if abs(second - first) > drift_max:
+        raise ValueError(f"frequency still moving by {(second - first) / 1e6:.2f} MHz "
+                         f"from {start * 1e9:g} to {stop * 1e9:g} ns")
+    window = (t >= up[0]) & (t <= up[-1])
+    mean = np.trapezoid(control[window], t[window]) / (t[window][-1] - t[window][0])
+    return edges.frequency(t, tank, 0.0, up[0], up[-1]), mean
+
+
 def frequency(path):
     """Mean frequency of the differential tank voltage over the counting window, in Hz, and
     the control voltage averaged over the same whole periods.
@@ -267,20 +307,93 @@ def frequency(path):
     while the oscillation builds up and settles back through the filter resistor over a few
     nanoseconds; the frequency is referred to the mean control voltage of its own window."""
     data = spice.read_wrdata(path)
-    t = data["time"]
-    tank = data["v(tankp)"] - data["v(tankn)"]
+    try:
+        return count(data["time"], data["v(tankp)"] - data["v(tankn)"], data["v(vctrl)"], SETTLE, STOP)
+    except (KeyError, ValueError) as exc:
+        raise spice.BenchError(f"{path}: {exc}") from exc
+
+
+def early_offset(t, tank, control, kvco, at=OFFSET_AT, late=LATE, late_drift=LATE_DRIFT_MAX):
+    """Settled less early frequency (Hz) of one run: the tank counted over the sweep's window
+    (SETTLE to STOP) and over `late`, each referred from its own window's mean control voltage
+    to `at` by kvco (Hz/V). Both counts must stand on one time grid: a step between the first
+    and last counted edge of either window that differs from the early window's typical step
+    by more than GRID_SLACK raises ValueError, as does a late window whose halves differ by
+    more than late_drift."""
+    t, tank = _check.paired("time", t, "tank", tank)
+    if not (np.isfinite(kvco) and kvco > 0):
+        raise ValueError(f"kvco = {kvco!r}: must be positive")
     up = edges.crossings(t, tank, 0.0)
-    up = up[(up >= SETTLE) & (up <= STOP)]
-    if up.size < 5:
-        raise spice.BenchError(f"{path}: {up.size} tank edges, the oscillator is not running")
-    middle = up[up.size // 2]
-    first = edges.frequency(t, tank, 0.0, up[0], middle)
-    second = edges.frequency(t, tank, 0.0, middle, up[-1])
-    if abs(second - first) > DRIFT_MAX:
-        raise spice.BenchError(f"{path}: frequency still moving by {(second - first) / 1e6:.2f} MHz")
-    window = (t >= up[0]) & (t <= up[-1])
-    control = np.trapezoid(data["v(vctrl)"][window], t[window]) / (t[window][-1] - t[window][0])
-    return edges.frequency(t, tank, 0.0, up[0], up[-1]), control
+    steps = []
+    for start, stop in ((SETTLE, STOP), late):
+        inside = up[(up >= start) & (up <= stop)]
+        if inside.size < 2:
+            raise ValueError(f"{inside.size} tank edges from {start * 1e9:g} to {stop * 1e9:g} ns")
+        first = np.searchsorted(t, inside[0]) - 1
+        last = np.searchsorted(t, inside[-1])
+        steps.append(np.diff(t[first:last + 1]))
+    grid = np.median(steps[0])
+    if any(np.max(np.abs(step - grid)) > GRID_SLACK * grid for step in steps):
+        raise ValueError(f"the counts stand on different time grids: steps {steps[0].min() * 1e12:.3g} to "
+                         f"{steps[0].max() * 1e12:.3g} ps early, {steps[1].min() * 1e12:.3g} to "
+                         f"{steps[1].max() * 1e12:.3g} ps late")
+    early, early_v = count(t, tank, control, SETTLE, STOP)
+    settled, settled_v = count(t, tank, control, *late, late_drift)
+    return (settled - kvco * (settled_v - at)) - (early - kvco * (early_v - at))
+
+
+def worst_offset(offsets):
+    """The offset of largest magnitude, with its sign, from {code: offset}."""
+    values = np.array(list(offsets.values()), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError(f"offsets {offsets!r}: need at least one, all finite")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def offset_by_code(offsets, codes=CODES):
+    """The offsets {code: offset} over every code: linear between the measured codes, held
+    beyond them."""
+    measured = sorted(offsets)
+    values = np.array([offsets[code] for code in measured], dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError(f"offsets {offsets!r}: need two codes or more, all finite")
+    return np.interp(np.asarray(codes, dtype=float), measured, values)
+
+
+def offset_deck(corner, code):
+    """The sweep's deck at OFFSET_AT alone, run on to OFFSET_STOP."""
+    text = deck(corner, code, (OFFSET_AT,))
+    short = f"tran {STEP} {STOP} 0 {STEP}"
+    if short not in text:
+        raise spice.BenchError("vco band deck: no transient line to run on")
+    return text.replace(short, f"tran {STEP} {OFFSET_STOP} 0 {STEP}")
+
+
+def offset_jobs(corner, codes=OFFSET_CODES):
+    return [(f"offset_{code:02d}", offset_deck(corner, code)) for code in codes]
+
+
+def early_offsets(folders, freq, codes=OFFSET_CODES):
+    """Each offset code's settled less early frequency (Hz) at OFFSET_AT, {code: offset}, from
+    its long run in folders; freq is the sweep's table (GHz), whose slope over the points
+    either side of 0.6 V refers each count to OFFSET_AT."""
+    result = {}
+    for code in codes:
+        path = folders[f"offset_{code:02d}"] / f"point_{OFFSET_AT:.3f}.txt"
+        data = spice.read_wrdata(path)
+        kvco = 1e9 * (freq[code][MIDDLE + 1] - freq[code][MIDDLE - 1]) / (CONTROL[MIDDLE + 1] - CONTROL[MIDDLE - 1])
+        try:
+            result[code] = early_offset(data["time"], data["v(tankp)"] - data["v(tankn)"], data["v(vctrl)"], kvco)
+        except (KeyError, ValueError) as exc:
+            raise spice.BenchError(f"{path}: {exc}") from exc
+    return result
+
+
+def print_offsets(offsets):
+    """Each code's early offset and the largest, with its sign, in MHz."""
+    for code, value in offsets.items():
+        spice.figure(f"early_offset_mhz_k{code}", value / 1e6)
+    spice.figure("early_offset_mhz", worst_offset(offsets) / 1e6)
 
 
 def refer(measured, controls):
@@ -298,18 +411,19 @@ def refer(measured, controls):
     return np.array(result)
 
 
-def sweep(corner, codes=CODES, controls=CONTROL):
-    """Frequencies in GHz, [code][control], one ngspice job a band."""
-    jobs = [(f"band_{code:02d}", deck(corner, code, controls)) for code in codes]
-    folders = corner.run_many(jobs)
+def sweep(corner, codes=CODES, controls=CONTROL, first=()):
+    """Frequencies in GHz, [code][control], one ngspice job a band, and the folders of the
+    jobs `first` by name, which run ahead of the bands in the same pool."""
+    jobs = list(first) + [(f"band_{code:02d}", deck(corner, code, controls)) for code in codes]
+    folders = dict(zip([name for name, _ in jobs], corner.run_many(jobs)))
     table = []
-    for folder in folders:
+    for code in codes:
         measured = []
         for vctrl in controls:
-            f, control = frequency(folder / f"point_{vctrl:.3f}.txt")
+            f, control = frequency(folders[f"band_{code:02d}"] / f"point_{vctrl:.3f}.txt")
             measured.append((control, f / 1e9))
         table.append(refer(measured, controls))
-    return np.array(table)
+    return np.array(table), {name: folders[name] for name, _ in first}
 
 
 def vco_point(corner, code, vctrl):
@@ -355,7 +469,7 @@ def tune(freq, target_ghz, controls=CONTROL):
 def main():
     corner = spice.Corner()
     PINS.update(start_pins(corner))
-    freq = sweep(corner)
+    freq, long = sweep(corner, first=offset_jobs(corner))
     table = bands.band_table(freq, CONTROL)
     with open(corner.dir / "vco_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -377,6 +491,13 @@ def main():
     for code in CODES:
         middle = (freq[code][MIDDLE + 1] - freq[code][MIDDLE - 1]) / (CONTROL[MIDDLE + 1] - CONTROL[MIDDLE - 1])
         spice.figure(f"kvco_mhz_v_k{code}", middle * 1e3)
+    offsets = early_offsets(long, freq)
+    print_offsets(offsets)
+    settled = bands.band_table(freq + offset_by_code(offsets)[:, None] / 1e9, CONTROL)
+    spice.figure("settled_f_min_ghz", settled["f_min"])
+    spice.figure("settled_f_max_ghz", settled["f_max"])
+    spice.figure("settled_overlap_min_pct", settled["overlap_min_pct"])
+    spice.figure("settled_step_moved_mhz", np.max(np.abs(settled["step"] - table["step"])) * 1e3)
     print_settling(band_settling(corner))
     taps, _ = tap_settling(corner)
     spice.figure("tap_settle_ns", taps * 1e9)

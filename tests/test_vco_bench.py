@@ -245,3 +245,151 @@ def test_nearest_band_rails_at_the_ends():
     table = {k: 10.3e9 - 70e6 * k for k in range(16)}
     assert vco.nearest_band(table.get, 11e9)[0] == 0
     assert vco.nearest_band(table.get, 9e9)[0] == 15
+
+
+# early offset: the settled count less the early one, in one run on one grid
+
+def long_run(f_early, f_late, control_early=0.6, step=4e-12, stop=60.1e-9, extra=()):
+    """A tank at f_early until 5 ns, moving linearly to f_late by 10 ns, on a uniform grid
+    with extra time points; the control voltage at control_early until 2 ns, then 0.6 V."""
+    t = np.union1d(np.arange(0.0, stop, step), np.asarray(extra, dtype=float))
+    freq = lambda t: f_early + (f_late - f_early) * np.clip((t - 5e-9) / 5e-9, 0.0, 1.0)
+    control = np.where(t < 2e-9, control_early, 0.6)
+    return t, tank_of(t, freq), control
+
+
+def test_early_offset_of_a_settling_step_is_settled_less_early():
+    t, tank, control = long_run(9.800e9, 9.796e9)
+    assert vco.early_offset(t, tank, control, 300e6) == pytest.approx(-4e6, abs=0.1e6)
+    t, tank, control = long_run(9.796e9, 9.800e9)
+    assert vco.early_offset(t, tank, control, 300e6) == pytest.approx(4e6, abs=0.1e6)
+
+
+def test_early_offset_refers_each_count_to_its_own_mean_control():
+    # early at 0.61 V: 3 MHz of the 4 MHz fall is the control, 1 MHz the oscillator
+    t, tank, control = long_run(9.800e9, 9.796e9, control_early=0.61)
+    assert vco.early_offset(t, tank, control, 300e6) == pytest.approx(-1e6, abs=0.1e6)
+
+
+def test_early_offset_with_no_change_is_zero():
+    t, tank, control = long_run(9.6e9, 9.6e9)
+    assert vco.early_offset(t, tank, control, 300e6) == pytest.approx(0.0, abs=0.05e6)
+
+
+def test_early_offset_refuses_counts_on_different_grids():
+    # a breakpoint's cut steps inside the early window
+    t, tank, control = long_run(9.8e9, 9.796e9, extra=(1.0004e-9, 1.0012e-9))
+    with pytest.raises(ValueError, match="grid"):
+        vco.early_offset(t, tank, control, 300e6)
+    # a cut between the windows or past the late one is no count's step
+    t, tank, control = long_run(9.8e9, 9.796e9, extra=(1.5004e-9, 20.0004e-9, 60.0504e-9))
+    assert vco.early_offset(t, tank, control, 300e6) == pytest.approx(-4e6, abs=0.1e6)
+
+
+def test_early_offset_fails_while_the_late_count_still_moves():
+    t = np.arange(0.0, 60.1e-9, 4e-12)
+    # 1 MHz more every 10 ns
+    tank = tank_of(t, lambda t: 9.8e9 + 1e6 * t / 10e-9)
+    with pytest.raises(ValueError, match="moving"):
+        vco.early_offset(t, tank, 0.6 + 0 * t, 300e6)
+
+
+def test_early_offset_rejects_garbled_input():
+    t, tank, control = long_run(9.8e9, 9.796e9)
+    with pytest.raises(ValueError):
+        vco.early_offset(t, tank[:-1], control, 300e6)
+    with pytest.raises(ValueError):
+        vco.early_offset(t, tank, control[:-1], 300e6)
+    with pytest.raises(ValueError):
+        vco.early_offset(t, np.where(t > 45e-9, np.nan, tank), control, 300e6)
+    with pytest.raises(ValueError):
+        vco.early_offset(t, tank, control, 0.0)
+    with pytest.raises(ValueError):
+        vco.early_offset(t, tank, control, np.nan)
+    # a run that ends before the late window
+    short = t < 30e-9
+    with pytest.raises(ValueError):
+        vco.early_offset(t[short], tank[short], control[short], 300e6)
+    # a dead oscillator late
+    with pytest.raises(ValueError):
+        vco.early_offset(t, np.where(t > 30e-9, 0.0, tank), control, 300e6)
+
+
+def test_worst_offset_keeps_the_sign_in_either_order():
+    assert vco.worst_offset({0: 2e6, 7: -1e6, 15: -5e6}) == -5e6
+    assert vco.worst_offset({15: -5e6, 7: -1e6, 0: 2e6}) == -5e6
+    assert vco.worst_offset({0: 5e6, 15: -2e6}) == 5e6
+    assert vco.worst_offset({15: -2e6, 0: 5e6}) == 5e6
+
+
+def test_worst_offset_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        vco.worst_offset({})
+    with pytest.raises(ValueError):
+        vco.worst_offset({0: 1e6, 7: np.nan})
+
+
+def test_offset_by_code_is_linear_between_codes_and_held_beyond():
+    shift = vco.offset_by_code({0: -4e6, 7: -3e6, 15: -1e6})
+    assert shift[0] == -4e6 and shift[7] == -3e6 and shift[15] == -1e6
+    assert shift[3] == pytest.approx(-4e6 + 3 / 7 * 1e6)
+    assert shift[11] == pytest.approx(-2e6)
+    # listed in any order
+    assert vco.offset_by_code({15: -1e6, 0: -4e6, 7: -3e6}) == pytest.approx(shift)
+    assert vco.offset_by_code({2: 1e6, 5: 4e6})[[0, 15]] == pytest.approx([1e6, 4e6])
+
+
+def test_offset_by_code_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        vco.offset_by_code({7: 1e6})
+    with pytest.raises(ValueError):
+        vco.offset_by_code({0: 1e6, 15: np.inf})
+
+
+def test_early_offsets_from_the_runs_and_a_missing_run(tmp_path):
+    freq = bands_like_the_vco()
+    folders = {}
+    for code, change in ((0, -4e6), (7, 2e6), (15, -1e6)):
+        t, tank, control = long_run(9.6e9, 9.6e9 + change)
+        folders[f"offset_{code:02d}"] = tmp_path / str(code)
+        folders[f"offset_{code:02d}"].mkdir()
+        write_wave(folders[f"offset_{code:02d}"] / "point_0.600.txt", t,
+                   {"v(tankp)": 2.5 + tank / 2, "v(tankn)": 2.5 - tank / 2, "v(vctrl)": control})
+    found = vco.early_offsets(folders, freq)
+    assert found == pytest.approx({0: -4e6, 7: 2e6, 15: -1e6}, abs=0.1e6)
+    (folders["offset_07"] / "point_0.600.txt").unlink()
+    with pytest.raises(spice.BenchError):
+        vco.early_offsets(folders, freq)
+
+
+def test_early_offsets_fail_without_the_control_voltage(tmp_path):
+    t, tank, _ = long_run(9.6e9, 9.6e9)
+    folders = {f"offset_{code:02d}": tmp_path for code in vco.OFFSET_CODES}
+    write_wave(tmp_path / "point_0.600.txt", t, {"v(tankp)": 2.5 + tank / 2, "v(tankn)": 2.5 - tank / 2})
+    with pytest.raises(spice.BenchError):
+        vco.early_offsets(folders, bands_like_the_vco())
+
+
+def test_the_largest_offset_is_printed_with_its_sign_in_either_order(capsys):
+    for offsets in ({0: 2e6, 7: 1e6, 15: -3.5e6}, {15: -3.5e6, 7: 1e6, 0: 2e6}):
+        vco.print_offsets(offsets)
+        out = capsys.readouterr().out
+        assert "early_offset_mhz = -3.5\n" in out
+        assert "early_offset_mhz_k0 = 2\n" in out and "early_offset_mhz_k15 = -3.5\n" in out
+
+
+def test_the_long_runs_are_the_sweep_deck_at_its_middle_point_run_on():
+    class Corner:
+        vdd = 1.2
+
+        def deck(self, title, body, parents=()):
+            return body
+
+    jobs = dict(vco.offset_jobs(Corner()))
+    assert sorted(jobs) == ["offset_00", "offset_07", "offset_15"]
+    for code in vco.OFFSET_CODES:
+        text = jobs[f"offset_{code:02d}"]
+        short = vco.deck(Corner(), code, (vco.OFFSET_AT,))
+        assert text == short.replace(f"tran {vco.STEP} {vco.STOP} ", f"tran {vco.STEP} {vco.OFFSET_STOP} ")
+        assert f"tran {vco.STEP} {vco.OFFSET_STOP} 0 {vco.STEP}" in text
+    assert vco.OFFSET_STOP > vco.LATE[1]
