@@ -466,17 +466,21 @@ def tune(freq, target_ghz, controls=CONTROL):
     return code, vctrl
 
 
-def main():
-    corner = spice.Corner()
-    PINS.update(start_pins(corner))
-    freq, long = sweep(corner, first=offset_jobs(corner))
-    table = bands.band_table(freq, CONTROL)
-    with open(corner.dir / "vco_table.csv", "w", newline="") as handle:
+def write_table(path, freq):
+    with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "vctrl_v", "freq_ghz"])
         for code in CODES:
             for k, vctrl in enumerate(CONTROL):
                 writer.writerow([code, f"{vctrl:.2f}", f"{freq[code][k]:.6f}"])
+
+
+def main():
+    corner = spice.Corner()
+    PINS.update(start_pins(corner))
+    freq, long = sweep(corner, first=offset_jobs(corner))
+    table = bands.band_table(freq, CONTROL)
+    write_table(corner.dir / "vco_table.csv", freq)
     kvco = table["kvco"] * 1e3
     spice.figure("f_min_ghz", table["f_min"])
     spice.figure("f_max_ghz", table["f_max"])
@@ -493,7 +497,9 @@ def main():
         spice.figure(f"kvco_mhz_v_k{code}", middle * 1e3)
     offsets = early_offsets(long, freq)
     print_offsets(offsets)
-    settled = bands.band_table(freq + offset_by_code(offsets)[:, None] / 1e9, CONTROL)
+    settled_freq = freq + offset_by_code(offsets)[:, None] / 1e9
+    write_table(corner.dir / "vco_table_settled.csv", settled_freq)
+    settled = bands.band_table(settled_freq, CONTROL)
     spice.figure("settled_f_min_ghz", settled["f_min"])
     spice.figure("settled_f_max_ghz", settled["f_max"])
     spice.figure("settled_overlap_min_pct", settled["overlap_min_pct"])

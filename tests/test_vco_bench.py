@@ -393,3 +393,12 @@ def test_the_long_runs_are_the_sweep_deck_at_its_middle_point_run_on():
         assert text == short.replace(f"tran {vco.STEP} {vco.STOP} ", f"tran {vco.STEP} {vco.OFFSET_STOP} ")
         assert f"tran {vco.STEP} {vco.OFFSET_STOP} 0 {vco.STEP}" in text
     assert vco.OFFSET_STOP > vco.LATE[1]
+
+
+def test_write_table_writes_every_code_and_point(tmp_path):
+    freq = bands_like_the_vco()
+    vco.write_table(tmp_path / "table.csv", freq)
+    lines = (tmp_path / "table.csv").read_text().splitlines()
+    assert lines[0] == "code,vctrl_v,freq_ghz"
+    assert len(lines) == 1 + 16 * len(vco.CONTROL)
+    assert lines[1] == f"0,0.30,{freq[0][0]:.6f}" and lines[-1] == f"15,0.90,{freq[15][-1]:.6f}"

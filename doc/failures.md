@@ -130,6 +130,20 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   flat over the cycle. Cause: the pair switches within a few ps of each crossing. Fix: 128 points.
 - vco_pn bench, node name. Symptom: supply transfers read 1e6. Cause: the summing node was named `frequency`, the
   name of the .ac scale vector. Fix: renamed.
+- vco bench, early offset on two grids. Symptom: the first early-offset run stopped with "the counts stand on
+  different time grids: steps 0.4 to 4 ps early". Cause: code 7's count shared the band change's reference run, whose
+  bit sources put breakpoints at 1.0 and 1.1 ns inside the early window; by the trapezoidal rule's phase lag the cut
+  steps move a 7-cycle count by about 0.7 MHz. Fix: each offset code has its own run; the bench checks that both
+  counts stand on one grid.
+- vco bench, early offset at 4 ps. Symptom: at fast, code 0's late window (40 to 60 ns) had halves 1.41 MHz apart,
+  and 10-cycle counts swung about 7 MHz either way with a period of about 25 cycles. Cause: at 4 ps a 10.40 GHz period
+  is 24.04 steps, so the grid slides slowly along the waveform and the integration's error a cycle beats with it;
+  in 12 ns runs at code 0, fast, the 7-cycle early count less a 6 to 12 ns count read 12.40 MHz at 4 ps against
+  7.58 and 7.68 at 2 and 1.9 ps, and 6.1 to 8.1 MHz at five other steps from 3.7 to 4.2 ps. Near 4 ps the
+  trapezoidal rule's error does not cancel between a short and a long window. Fix: the offset runs on the sweep's
+  own 2 ps grid (the sweep's 0.6 V deck run on to 60.1 ns), whose early count is the sweep's own to the last digit;
+  the late halves then agree within 0.07 MHz at fast. A 4 ps count of a few cycles near a whole number of steps a
+  period (9.60 GHz is 26.04 steps) carries the same error.
 
 ## Detector and pump (refbuf, pfd, cp, lpf)
 

@@ -28,6 +28,7 @@ Each finding of the design review, with the test or run that shows it and where 
 | R21 varactor taps settle slower than the search | `vco` bench prints tap_settle_ns; `model` cold start with the measured tap settling | taps within 3 mV in 1.78, 2.35, 1.33 us at typical, slow, fast with a 10 kohm ladder (no precharge switch); the sequencer now waits 2.5 us before the first count |
 | R22 op row could never read 0 | `op` bench counts only devices over 1 uA below -1% | met: 0 at every corner; cmos2cml's pair is cascoded and sits at Vce 1.1 to 1.6 V |
 | R23 park at half of vdd | `cp` bench park rows | met: vpark is vbg/2 from the bias block, and vcp parks within 7.6, 11.3, 6.1 mV of 0.6 V at typical, slow, fast |
+| R25 vco bench counts an oscillator 1 ns old | `vco` bench: codes 0, 7 and 15 at 0.6 V, each the sweep's own deck run on to 60.1 ns at 2 ps, counted again over 40 to 60 ns; it prints early_offset_mhz (settled less early, each referred to 0.6 V from its window's mean vctrl; the largest with its sign, each code's beside it), the settled table's f_min, f_max and overlap, and how far a step moves; `model` bench runs the same three runs and shifts its table by the offsets, linear over the code | early_offset_mhz -1.05, +0.87, -3.10 MHz at typical, slow, fast (codes 0, 7, 15: -1.05, -0.54, -0.35; +0.87, +0.53, +0.60; -3.10, -2.40, -2.21), development runs of the vco and model benches in a clone on 2026-12-22 (both print the same offsets). Raw, the early count is 4.9 to 7.9 MHz above the late one at fast, with vctrl 10.5 to 13.4 mV high in the early window. The late window's halves agree within 0.07 MHz at fast; a 200 ns run at typical (4 ps, codes 7 and 15) read 100 to 200 ns within 0.03 MHz of 40 to 60 ns. So at typical the bench's oscillator settles 0.35 to 1.05 MHz slower, not 3.5 to 3.8 MHz faster: the whole loop's offset has another cause. The rows stay on the early sweep: the settled table moves f_min by -0.35, +0.61, -2.21 MHz and f_max by -1.05, +0.87, -3.10 MHz against 111 MHz of margin or more, band_overlap by +0.25, -0.13, +0.42 points, a step by at most 0.07, 0.05, 0.10 MHz and no span (one shift a band), so no row's verdict moves and the span rule keeps at least 9.9 of its 10 MHz. With the settled table the model's cold start is 21.43, 21.68, 21.41 us (21.80, 21.60, 21.64 with the early table: cocotb on the same fit less the offsets), its closure 0.90, 1.18, 0.64 us (0.91, 1.18, 0.66), the search picks the same bands, and bandwidth and phase margin do not move (bw_max 3.427, 3.180, 3.425 MHz; pm_min 62.73, 62.03, 63.22 deg). At 4 ps the counts did not cancel (failure notes). Cost: vco bench 517, 560, 686 CPU-s at typical, slow, fast (294 at typical before); model bench 931, 1111, 1189 CPU-s with two jobs |
 | S1 lock detector blind to an early fb | `lockdet` bench at both signs | met: dn sampled on an equally delayed feedback edge; -400 ps flagged at every corner |
 | S2 divider slower than the VCO's top | `div` bench, row `div_vco_top` | met at every corner (R17) |
 | S3 temperature drift after calibration | `drift` bench, row `vco_temp_hold` | met: band chosen at one end of -40 to 105 C, the control voltage at the other stays 142, 80, 147 mV inside 0.3 to 0.9 V at typical, slow, fast |
