@@ -37,6 +37,17 @@ The feedback phase then steps through 0, +10, -10, +100 and -100 ps
 (positive: feedback later, reference leading) while vcp is held at 0.6 V;
 the net charge into vcp is taken over whole reference cycles at the end of
 each step. Reference leading must give positive charge.
+
+Gain: the loop sees the detector and pump's charge slope at small errors, which
+the switches' turn-on puts above the pump's dc current. A fourth run holds two
+equal fixtures (a bias block, refbufs, pfd and pump each, on one bandgap) whose
+feedback errors are opposite; both step together through every band count and
+vcp 0.3, 0.6 and 0.9 V, settle, and swap their errors between +10 and -10 ps.
+The difference of their charges a cycle on the fifth cycle after the swap, over
+20 ps, is the gain (gain_ua_kK_vV) beside its ratio to that state's
+dc current (gain_ratio_kK_vV): read as the error steps are read, and free of the
+pump's own settling after each step, which both fixtures share. A gain that is
+not positive stops the bench.
 """
 
 import pathlib
@@ -85,6 +96,33 @@ COARSE = 1e-9
 GRID = 20e-12
 EN_EDGE = 100e-12
 EN_SOURCE = 1e3
+
+# detector and pump gain at every count and control point: one run of two equal fixtures
+# (bias block, refbufs, pfd and pump each, one bandgap), whose feedback errors are opposite,
+# -10 and +10 ps, step together through every state (count, vcp) and then swap; the
+# difference of their charges a cycle, read on the last cycle after the swap as the error
+# steps are, is free of the pump's own settling, which both fixtures share. vcp moves in
+# 0.3 V steps between pulses.
+GAIN_ERROR = 10e-12
+GAIN_STATES = ([(k, 0.3) for k in CODES] + [(k, 0.6) for k in reversed(CODES)]
+               + [(k, 0.9) for k in CODES])
+FIXTURES = ("a", "b")
+# cycles before a state's swap: at the first state the refbufs' start, after a vcp step the
+# replica amplifier (a swing of up to 30 fC a cycle for about 20 cycles at typical), after a
+# count step the mirror; the pump's offset, which both fixtures share, need not settle
+GAIN_START = 14
+GAIN_SETTLE_VCP = 20
+GAIN_SETTLE = 6
+# the fifth cycle after the swap: the fixtures' div4 phases, and so the cycle-to-cycle
+# alternation of each one's charge, are equal and drop out of the difference
+GAIN_READ = 1
+STATE_AT = 1.0e-9
+STATE_EDGE = 1.0e-9
+# breakpoint grid of a read cycle: around its pulses, from its reference edge at the source;
+# in the gain run the grid covers each read and the cycle before it
+PULSE_BEFORE = 0.2e-9
+PULSE_AFTER = 1.6e-9
+GRID_LEAD = 1
 
 HOLD_AT_TIME = START
 PARK_SETTLE = 4e-6
@@ -299,6 +337,68 @@ def square_pwl(offsets, high, first_edge=FIRST_EDGE):
     return " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in points)
 
 
+def gain_schedule():
+    """Feedback offsets of fixture a and b and (count, vcp) of each cycle of the gain run, and
+    the (first, end) cycles read at each state of GAIN_STATES."""
+    first_error = [-GAIN_ERROR, GAIN_ERROR]
+    offsets = ([], [])
+    states, reads = [], []
+    before = None
+    for state in GAIN_STATES:
+        if before is None:
+            settle = GAIN_START
+        else:
+            settle = GAIN_SETTLE_VCP if state[1] != before[1] else GAIN_SETTLE
+        for f, error in enumerate(first_error):
+            offsets[f].extend([error] * settle + [-error] * STEP_CYCLES)
+        states += [state] * (settle + STEP_CYCLES)
+        reads.append((len(states) - GAIN_READ, len(states)))
+        before = state
+    return offsets[0], offsets[1], states, reads
+
+
+def read_windows(reads):
+    """Cycles whose pulses the breakpoint grid covers in the gain run: each read and the
+    GRID_LEAD cycles before it."""
+    cycles = set()
+    for first, end in reads:
+        cycles.update(range(first - GRID_LEAD, end))
+    return sorted(cycles)
+
+
+def pulse_grid(cycles):
+    """The grid of a detector run of `cycles` cycles: full until the cycle after the pump's
+    enable, then on the pulses of every cycle."""
+    first = DISABLED_CYCLES + 1
+    return first, list(range(first, cycles))
+
+
+def gain_table(charge_a, charge_b, reads, error=GAIN_ERROR):
+    """gain[k][j] (A, charge per second of error) at count k and vcp CONTROL[j]: fixture a at
+    +error against fixture b at -error over each state's read cycles (charge[n] is cycle n's,
+    C). Raises on a gain that is not positive."""
+    charge_a = np.asarray(charge_a, dtype=float)
+    charge_b = np.asarray(charge_b, dtype=float)
+    if charge_a.shape != charge_b.shape:
+        raise ValueError(f"fixtures give {charge_a.size} and {charge_b.size} cycles")
+    if len(reads) != len(GAIN_STATES):
+        raise ValueError(f"{len(reads)} reads for {len(GAIN_STATES)} states")
+    table = np.full((len(CODES), len(CONTROL)), np.nan)
+    for (k, vcp), (first, end) in zip(GAIN_STATES, reads):
+        if first < 1 or end > charge_a.size or end <= first:
+            raise ValueError(f"count {k}, vcp {vcp} V: cycles {first} to {end} not measured")
+        difference = charge_a[first:end] - charge_b[first:end]
+        if not np.all(np.isfinite(difference)):
+            raise ValueError(f"count {k}, vcp {vcp} V: a charge is not finite")
+        gain = float(np.mean(difference)) / (2 * error)
+        if not gain > 0:
+            raise ValueError(f"detector and pump gain {gain * 1e6:.4g} uA at count {k}, vcp {vcp} V is not positive")
+        table[k, CONTROL.index(vcp)] = gain
+    if not np.all(np.isfinite(table)):
+        raise ValueError("the gain table misses a count or control point")
+    return table
+
+
 def windows():
     """(error, first cycle, end cycle) of the cycles measured for each error."""
     out = [(0.0, SETTLE_CYCLES - MEASURED_CYCLES, SETTLE_CYCLES)]
@@ -309,16 +409,50 @@ def windows():
     return out
 
 
-def transient_deck(vdd, vdd33, netlist, offsets, enable_at, release_hold=False):
-    """Cold start, then the clocked detector and pump at vcp 0.6 V, band count 0.
+def state_pwl(states, vdd):
+    """PWL bodies of b2, b3 and the meter (vcp) for one (count, vcp) a reference cycle: each
+    change ramps over STATE_EDGE from STATE_AT after that cycle's reference edge, after its
+    pulses."""
+    if not states:
+        raise ValueError("no pump state")
+    points = {"b2": [], "b3": [], "meter": []}
+    last = None
+    for n, (k, vcp) in enumerate(states):
+        b2, b3 = code_levels(k, vdd)
+        now = {"b2": b2, "b3": b3, "meter": vcp}
+        if last is None:
+            for name in points:
+                points[name].append((0.0, now[name]))
+        elif now != last:
+            t = FIRST_EDGE + n * PERIOD + STATE_AT
+            for name in points:
+                points[name] += [(t, last[name]), (t + STATE_EDGE, now[name])]
+        last = now
+    # vcp rises with the supplies
+    points["meter"] = [(0.0, 0.0), (RAMP, states[0][1])] + [p for p in points["meter"] if p[0] > RAMP]
+    return {name: pwl_text(p) for name, p in points.items()}
+
+
+def transient_deck(vdd, vdd33, netlist, offsets, enable_at, release_hold=False, states=None, pulses=None):
+    """Cold start, then the clocked detector and pump.
 
     offsets: feedback edge offsets, one a reference cycle. enable_at: time of the
     pump's enable edge, or None for a pump enabled with the supplies. release_hold:
-    hold is high until enable_at and falls with the enable edge, as at loop closure. The bias
-    settles on 1 ns steps; from just before the first clock edge a 1 mV grid
-    source into its own resistor puts a breakpoint every GRID, which holds the
-    step there."""
+    hold is high until enable_at and falls with the enable edge, as at loop closure.
+    states: (band count, vcp) of each reference cycle, by default count 0 at 0.6 V
+    throughout. The bias settles on 1 ns steps; from just before the first clock edge
+    a 1 mV grid source into its own resistor puts a breakpoint every GRID, which holds
+    the step there. pulses: cycles from which on the grid covers only the pulses of the
+    listed cycles (PULSE_BEFORE to PULSE_AFTER around their reference edges), (first
+    cycle, listed cycles); by default the grid runs to the end."""
     offsets = list(offsets) + [offsets[-1]]
+    if states is None:
+        states = [(0, NOMINAL)] * len(offsets)
+    else:
+        states = list(states) + [states[-1]]
+    if len(states) != len(offsets):
+        raise ValueError(f"{len(states)} pump states for {len(offsets)} cycles")
+    pwl = state_pwl(states, vdd)
     if enable_at is None:
         enable = f"pwl(0 0 {RAMP:g} {vdd:g})"
     else:
@@ -331,11 +465,18 @@ def transient_deck(vdd, vdd33, netlist, offsets, enable_at, release_hold=False):
         hold = ["vhold hold 0 0"]
     stop = FIRST_EDGE + (len(offsets) - 0.5) * PERIOD
     fine = FIRST_EDGE - 2 * PERIOD
+    if pulses is None:
+        grid = [(fine, stop)]
+    else:
+        first, cycles = pulses
+        grid = [(fine, FIRST_EDGE + first * PERIOD - PULSE_BEFORE)]
+        grid += [(FIRST_EDGE + n * PERIOD - PULSE_BEFORE, FIRST_EDGE + n * PERIOD + PULSE_AFTER)
+                 for n in cycles if n >= first]
     return "\n".join([
         supplies(vdd, vdd33, pwl_text(enable_points(vdd))), cold_start(netlist),
         f"vsupply_refbuf vdd_refbuf 0 pwl(0 0 {RAMP:g} {vdd:g})",
         f"vsupply_pfd vdd_pfd 0 pwl(0 0 {RAMP:g} {vdd:g})",
-        f"vgrid grid 0 pwl(0 0 {grid_points(fine, stop)})",
+        f"vgrid grid 0 pwl(0 0 {grid_points(grid)})",
         "rgrid grid 0 1k",
         f"vsource_ref source_ref 0 pwl({square_pwl([0.0] * len(offsets), REF_HIGH)})",
         "rsource_ref source_ref pad_ref 50",
@@ -348,11 +489,11 @@ def transient_deck(vdd, vdd33, netlist, offsets, enable_at, release_hold=False):
         "cpad_fb pad_fb 0 0.5p",
         "xfbdriver vdd 0 pad_fb fb refbuf",
         "xpfd vdd_pfd 0 ref fb up upb dn dnb pfd",
-        *hold, "vb2 b2 0 0", "vb3 b3 0 0",
+        *hold, f"vb2 b2 0 pwl({pwl['b2']})", f"vb3 b3 0 pwl({pwl['b3']})",
         f"vsource_en source_en 0 {enable}",
         f"rsource_en source_en en {EN_SOURCE:g}",
         "xcp vdd_cp 0 up upb dn dnb icp_ref vpark hold en b2 b3 vcp cp",
-        "rmeter vcp meter 1", f"vmeter meter 0 pwl(0 0 {RAMP:g} {NOMINAL:g})",
+        "rmeter vcp meter 1", f"vmeter meter 0 pwl({pwl['meter']})",
         spice.control(f"tran {COARSE:g} {stop:g} {fine:g} uic",
                       ["v(pad_ref)", "v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(en)",
                        "i(vmeter)", "i(vsupply_refbuf)", "i(vsupply_pfd)", "i(vsupply_cp)"]),
@@ -445,10 +586,20 @@ def window_mean(t, x, t_start, t_stop):
     return np.trapezoid(x[inside], t[inside]) / (t[inside][-1] - t[inside][0])
 
 
-def grid_points(start, stop):
-    """PWL body toggling 0 and 1 mV every GRID from start: each point is a breakpoint."""
-    count = int((stop - start) / GRID) + 1
-    return " ".join(f"{(start + n * GRID) * 1e12:.1f}p {(n % 2) * 1e-3:g}" for n in range(count))
+def grid_points(spans):
+    """PWL body toggling 0 and 1 mV every GRID over each (start, stop) span, spans in rising
+    order: each point is a breakpoint; between spans the source holds."""
+    words, level, last = [], 0, -np.inf
+    for start, stop in spans:
+        if not start < stop or start < last:
+            raise ValueError(f"grid span {start:.6g} to {stop:.6g} s is empty or out of order")
+        for n in range(int((stop - start) / GRID + 1e-9) + 1):
+            t = start + n * GRID
+            if t > last:
+                words.append(f"{t * 1e12:.1f}p {level * 1e-3:g}")
+                level ^= 1
+                last = t
+    return " ".join(words)
 
 
 def cycle_charges(t, i, starts):
@@ -534,6 +685,7 @@ def measure_dc(corner):
     spice.figure("steer_leak_na", 1e9 * max(abs(meter[index[(kind, 0, NOMINAL)]]) for kind in ("steer_up", "steer_dn")))
     spice.figure("leak_off_na", 1e9 * max(abs(meter[index[("off", 0, v)]]) for v in LEAK_AT))
     spice.figure("idd_off_ua", 1e6 * max(supply[index[("off", 0, v)]] for v in LEAK_AT))
+    return mean
 
 
 def detector_edges(w, vdd, cycles):
@@ -547,21 +699,114 @@ def detector_edges(w, vdd, cycles):
     return ref, edges.crossings(t, w["v(fb)"], vdd / 2), pad
 
 
-def measure_transient(corner):
+GAIN_BIAS = {"xbandgap": ("bandgap", ("vdd33", "0", "bias_en", "vbg"))}
+GAIN_BIAS.update({f"xbias_{f}": ("bias", ("vdd33", "0", "vbg", "bias_en", f"icp_ref_{f}", f"vb_cml_{f}",
+                                            f"vb_vco_{f}", f"vpark_{f}")) for f in FIXTURES})
+GAIN_VECTORS = [f"{kind}_{f})" for f in FIXTURES for kind in ("v(pad_ref", "v(ref", "v(fb", "i(vmeter")]
+
+
+def gain_deck(vdd, vdd33, netlist):
+    """The gain run: both fixtures from a cold start with their pumps enabled, one bandgap, the
+    reference source shared behind each fixture's own 50 ohm and pad; the grid on the first
+    clock edge and around each read."""
+    offsets_a, offsets_b, states, reads = gain_schedule()
+    offsets = {"a": offsets_a + [offsets_a[-1]], "b": offsets_b + [offsets_b[-1]]}
+    pwl = state_pwl(states + [states[-1]], vdd)
+    cycles = len(offsets["a"])
+    stop = FIRST_EDGE + (cycles - 0.5) * PERIOD
+    fine = FIRST_EDGE - 2 * PERIOD
+    spans = [(fine, FIRST_EDGE + PERIOD - PULSE_BEFORE)]
+    spans += [(FIRST_EDGE + n * PERIOD - PULSE_BEFORE, FIRST_EDGE + n * PERIOD + PULSE_AFTER)
+              for n in read_windows(reads) if n >= 1]
+    nodes = hinted_nodes(netlist, GAIN_BIAS)
+    ramp = f"pwl(0 0 {RAMP:g} {vdd:g})"
+    lines = [
+        f"vvdd33 vdd33 0 pwl(0 0 {RAMP:g} {vdd33:g})", f"vvdd vdd 0 {ramp}", f"vsupply_cp vdd_cp 0 {ramp}",
+        f"vbias_en bias_en 0 pwl({pwl_text(enable_points(vdd))})",
+        ".ic " + " ".join(f"v({node})=0" for node in nodes) if nodes else "",
+        "xbandgap vdd33 0 bias_en vbg bandgap",
+        f"vgrid grid 0 pwl(0 0 {grid_points(spans)})", "rgrid grid 0 1k",
+        f"vsource_ref source_ref 0 pwl({square_pwl([0.0] * cycles, REF_HIGH)})",
+        "vhold hold 0 0", f"vb2 b2 0 pwl({pwl['b2']})", f"vb3 b3 0 pwl({pwl['b3']})",
+        f"vsource_en source_en 0 {ramp}", f"rsource_en source_en en {EN_SOURCE:g}",
+    ]
+    for f in FIXTURES:
+        lines += [
+            f"xbias_{f} vdd33 0 vbg bias_en icp_ref_{f} vb_cml_{f} vb_vco_{f} vpark_{f} bias",
+            f"rsource_ref_{f} source_ref pad_ref_{f} 50", f"cpad_ref_{f} pad_ref_{f} 0 0.5p",
+            f"xrefbuf_{f} vdd 0 pad_ref_{f} ref_{f} refbuf",
+            f"xdiv4_{f} vdd 0 ref_{f} clk80_{f} div4", f"cclk80_{f} clk80_{f} 0 5f",
+            f"vsource_fb_{f} source_fb_{f} 0 pwl({square_pwl(offsets[f], REF_HIGH)})",
+            f"rsource_fb_{f} source_fb_{f} pad_fb_{f} 50", f"cpad_fb_{f} pad_fb_{f} 0 0.5p",
+            f"xfbdriver_{f} vdd 0 pad_fb_{f} fb_{f} refbuf",
+            f"xpfd_{f} vdd 0 ref_{f} fb_{f} up_{f} upb_{f} dn_{f} dnb_{f} pfd",
+            f"xcp_{f} vdd_cp 0 up_{f} upb_{f} dn_{f} dnb_{f} icp_ref_{f} vpark_{f} hold en b2 b3 vcp_{f} cp",
+            f"rmeter_{f} vcp_{f} meter_{f} 1", f"vmeter_{f} meter_{f} 0 pwl({pwl['meter']})",
+        ]
+    lines.append(spice.control(f"tran {COARSE:g} {stop:g} {fine:g} uic", GAIN_VECTORS))
+    return "\n".join(line for line in lines if line)
+
+
+def gain_charges(w, vdd, cycles):
+    """Charge into vcp (C) of each reference cycle 0..cycles-1 of fixture a and b, NaN for
+    cycle 0; each fixture's cycles run from its own reference edges at its pfd."""
+    out = []
+    for f in FIXTURES:
+        missing = [name for name in (f"v(pad_ref_{f})", f"v(ref_{f})", f"v(fb_{f})", f"i(vmeter_{f})") if name not in w]
+        if missing:
+            raise spice.BenchError(f"gain run: no {', '.join(missing)}")
+        wave = {"time": w["time"], "v(pad_ref)": w[f"v(pad_ref_{f})"], "v(ref)": w[f"v(ref_{f})"],
+                "v(fb)": w[f"v(fb_{f})"]}
+        ref = detector_edges(wave, vdd, cycles)[0]
+        out.append(np.concatenate([[np.nan], cycle_charges(w["time"], w[f"i(vmeter_{f})"], ref[1:cycles + 1])]))
+    return out
+
+
+def read_gains(folder, vdd):
+    """The gain table of a gain run's folder; raises where a gain is not positive."""
+    w = spice.read_wrdata(folder / "out.txt")
+    _, _, states, reads = gain_schedule()
+    try:
+        return gain_table(*gain_charges(w, vdd, len(states)), reads)
+    except ValueError as exc:
+        raise spice.BenchError(f"detector gain: {exc}") from exc
+
+
+def print_gains(table, dc):
+    """Gain at each count and control point beside its ratio to that state's dc current."""
+    dc = np.asarray(dc, dtype=float)
+    if dc.shape != table.shape or not np.all(dc > 0):
+        raise ValueError(f"dc currents {dc.shape} do not match the gain table {table.shape}")
+    for k in CODES:
+        for j, vcp in enumerate(CONTROL):
+            name = f"k{k}_v{int(round(vcp * 10))}"
+            spice.figure(f"gain_ua_{name}", table[k, j] * 1e6)
+            spice.figure(f"gain_ratio_{name}", table[k, j] / dc[k, j])
+    ratio = table / dc
+    spice.figure("gain_ratio_min", ratio.min())
+    spice.figure("gain_ratio_max", ratio.max())
+
+
+def measure_transient(corner, dc):
     netlist = corner.netlist.read_text()
     start = [0.0] * (DISABLED_CYCLES + ENABLE_CYCLES + 1)
+    grid = pulse_grid(len(start))
     jobs = [("transient", corner.deck("cp detector", transient_deck(
-                corner.vdd, corner.vdd33, netlist, feedback_delays(), enable_time()))),
+                corner.vdd, corner.vdd33, netlist, feedback_delays(), enable_time(),
+                pulses=pulse_grid(len(feedback_delays()))))),
             ("enabled", corner.deck("cp detector, pump enabled throughout", transient_deck(
-                corner.vdd, corner.vdd33, netlist, start, None))),
+                corner.vdd, corner.vdd33, netlist, start, None, pulses=grid))),
             ("closure", corner.deck("cp detector, hold released with the enable", transient_deck(
-                corner.vdd, corner.vdd33, netlist, start, enable_time(), release_hold=True)))]
-    folder, reference_folder, closure_folder = corner.run_many(jobs)
+                corner.vdd, corner.vdd33, netlist, start, enable_time(), release_hold=True, pulses=grid))),
+            ("gain", corner.deck("cp detector and pump gain at every count and vcp, two fixtures", gain_deck(
+                corner.vdd, corner.vdd33, netlist)))]
+    folder, reference_folder, closure_folder, gain_folder = corner.run_many(jobs)
     w = spice.read_wrdata(folder / "out.txt")
     t = w["time"]
     level = corner.vdd / 2
     cycles = len(feedback_delays())
     ref, fb, pad = detector_edges(w, corner.vdd, cycles)
+    print_gains(read_gains(gain_folder, corner.vdd), dc)
 
     enabled = edges.crossings(t, w["v(en)"], level)
     if enabled.size != 1 or not ref[DISABLED_CYCLES - 1] < enabled[0] < ref[DISABLED_CYCLES]:
@@ -649,9 +894,9 @@ def measure_park(corner):
 
 def main():
     corner = spice.Corner()
-    measure_dc(corner)
+    dc = measure_dc(corner)
     measure_park(corner)
-    measure_transient(corner)
+    measure_transient(corner, dc)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,9 @@
 
 Measured in this run: the loaded VCO's table f(band, vctrl) and its band
 settling (the vco bench's decks), the pump's current per band count, its
-mismatch and leakage (the cp bench's slow transient), the detector's reset
+mismatch and leakage (the cp bench's slow transient), the detector and pump's
+gain (charge slope over +-10 ps) at each count and at vcp 0.3, 0.6 and 0.9 V
+(the cp bench's gain run), which the loop takes at each control point, the detector's reset
 pulse at zero phase error, the filter's impedance (.ac of the lpf cell, fitted
 to the formula of model.loop.Filter), the VCO's small-signal load on vctrl at
 0.3, 0.6 and 0.9 V, the regulator and bias start and the varactor taps'
@@ -526,8 +528,8 @@ def main():
     band_jobs = [(f"band_{code:02d}", vco_bench.deck(corner, code, CONTROL)) for code in vco_bench.CODES]
     other = {
         "cp_dc": corner.deck("cp currents", cp_bench.dc_deck(vdd, corner.vdd33, netlist)),
-        "cp_gain": corner.deck("cp detector", cp_bench.transient_deck(
-            vdd, corner.vdd33, netlist, cp_bench.feedback_delays(), cp_bench.enable_time())),
+        "cp_gain": corner.deck("cp detector and pump gain at every count and vcp, two fixtures",
+                               cp_bench.gain_deck(vdd, corner.vdd33, netlist)),
         "detector": corner.deck("detector, edges aligned", detector_deck(corner, netlist)),
         "stage": corner.deck("divider last stages", stage_deck(vdd)),
         "start": corner.deck("supply and taps from a discharged state", start_deck()),
@@ -571,12 +573,17 @@ def main():
     spice.figure("cp_mismatch_pct", mismatch * 100)
     spice.figure("cp_leak_na", leak * 1e9)
 
-    # the loop sees the detector and pump's charge per unit of phase error near lock, which
-    # is above the pump's dc current (its turn-on charge comes with the extra width): every
-    # count's dc current is scaled by the ratio measured at count 0 and vcp 0.6 V
-    ratio = detector_gain(folders["cp_gain"], vdd) / icp_dc[0]
-    icp = icp_dc * ratio
-    spice.figure("pump_gain_ratio", ratio)
+    # the loop sees the detector and pump's charge per unit of phase error near lock (+-10 ps),
+    # above the pump's dc current by the switches' turn-on charge: measured at each count and
+    # at vcp 0.3, 0.6 and 0.9 V, and taken at each control point, since vcp equals vctrl at dc
+    # in lock; icp is the gain at 0.6 V, where the loop closes
+    gain = detector_gains(folders["cp_gain"], vdd)
+    icp_points = np.array([np.interp(CONTROL, cp_bench.CONTROL, row) for row in gain])
+    icp = gain[:, cp_bench.CONTROL.index(0.6)]
+    ratio = icp / icp_dc
+    spice.figure("pump_gain_ratio_min", ratio.min())
+    spice.figure("pump_gain_ratio_max", ratio.max())
+    spice.figure("pump_gain_vcp_span_pct", 100 * np.max((gain.max(axis=1) - gain.min(axis=1)) / icp))
     for k, value in enumerate(icp):
         spice.figure(f"icp_lock_ua_k{k}", value * 1e6)
 
@@ -629,7 +636,7 @@ def main():
         counts = pump_counts(PUMP_TABLE.read_text())
     except ValueError as exc:
         raise spice.BenchError(str(exc)) from exc
-    result = loop.band_loop(kvco, icp, filters, DIVIDES, counts=counts)
+    result = loop.band_loop(kvco, icp_points, filters, DIVIDES, counts=counts)
     spice.figure("bw_min_mhz", result["bw_min"] / 1e6)
     spice.figure("bw_max_mhz", result["bw_max"] / 1e6)
     spice.figure("pm_min_deg", result["pm_min"])
@@ -691,7 +698,8 @@ def main():
     spice.figure("jitter_code", code)
     spice.figure("jitter_vctrl_v", vctrl)
 
-    point = noise.Point(icp[counts[code]], point_kvco, JITTER_N, point_filter, F_REF, TARGETS[JITTER_N])
+    point_icp = float(np.interp(vctrl, cp_bench.CONTROL, gain[counts[code]]))
+    point = noise.Point(point_icp, point_kvco, JITTER_N, point_filter, F_REF, TARGETS[JITTER_N])
     f = noise.grid()
     duty = reset * F_REF
     densities = {}
@@ -769,10 +777,10 @@ def chord_gain(charges, error):
     return float(gain)
 
 
-def detector_gain(folder, vdd, error=10e-12):
-    """Charge per second of phase error (A) of the detector and pump over +-error, as the cp
-    bench takes it (near lock: +-10 ps)."""
-    return chord_gain(detector_charges(folder, vdd), error)
+def detector_gains(folder, vdd):
+    """gain[k][j] (A) of the detector and pump at count k and vcp cp_bench.CONTROL[j] from the
+    cp bench's gain run; raises where a gain is not positive."""
+    return cp_bench.read_gains(folder, vdd)
 
 
 def pump_figures(folder):

@@ -14,7 +14,7 @@ xrr nr vss vss rppd w=1u l=231.5u ; 60k, same width as the filter r1
 xno og enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; off
 xpr pd pd vdd33 vdd33 sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 20 uA reference
 * pump park level: vbg/2 across half the v-to-i resistor, buffered by a follower and its replica
-* the follower drives c1 (78 pF) behind r1 through the park switch; weak inversion keeps it near 1 kohm
+* the follower drives c1 (101 pF) behind r1 through the park switch; weak inversion keeps it near 1 kohm
 xpv park_gate pd vdd33 vdd33 sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 20 uA copy of xpr
 xpark_replica park_gate park_gate park_ref vss sg13_hv_nmos w=64u l=4u ng=8 as=10.9p ad=10.9p ps=73.4u pd=73.4u ; a fifth of the follower: equal vgs
 xrv park_ref vss vss rppd w=1u l=115.75u ; 30k, half of xrr and matched to it

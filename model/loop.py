@@ -125,8 +125,9 @@ def band_loop(kvco, icp_by_count, filt, divides=DIVIDES, counts=None):
     """Icp x KVCO spread (R5) and the loop over every band, control point and N.
 
     kvco[code][point]: measured KVCO (Hz/V) of band code b3..b0 (code 0 the
-    highest band) at its control points; icp_by_count[k]: measured pump
-    current (A) at count k = 2*b3 + b2, by default code // 4, else counts[code]
+    highest band) at its control points; icp_by_count[k] or icp_by_count[k][point]:
+    the detector and pump's gain (A) at count k = 2*b3 + b2, one value a count or
+    one a control point; the count is by default code // 4, else counts[code]
     (the logic's pump table). filt: one Filter, or one a control point where the
     varactor's load moves with vctrl.
     """
@@ -134,8 +135,11 @@ def band_loop(kvco, icp_by_count, filt, divides=DIVIDES, counts=None):
     icp = np.asarray(icp_by_count, dtype=float)
     if k.ndim != 2 or k.size == 0:
         raise ValueError(f"kvco: expected [code][point], got shape {k.shape}")
-    if icp.ndim != 1 or icp.size == 0:
-        raise ValueError("icp_by_count: expected one current per count")
+    if icp.ndim == 1 and icp.size:
+        icp = np.repeat(icp[:, None], k.shape[1], axis=1)
+    if icp.ndim != 2 or icp.size == 0 or icp.shape[1] != k.shape[1]:
+        raise ValueError(f"icp_by_count: expected one gain a count or one a count and control point "
+                         f"({k.shape[1]} points), got shape {np.shape(icp_by_count)}")
     if not (np.all(np.isfinite(k)) and np.all(np.isfinite(icp))):
         raise ValueError("kvco or icp contains NaN or infinity")
     if np.any(k <= 0) or np.any(icp <= 0):
@@ -144,16 +148,16 @@ def band_loop(kvco, icp_by_count, filt, divides=DIVIDES, counts=None):
     count = codes // 4 if counts is None else np.asarray(counts)
     if count.shape != codes.shape or not np.issubdtype(count.dtype, np.integer) or np.any(count < 0):
         raise ValueError(f"counts: expected one whole count a code, got {counts!r}")
-    if count.max() >= icp.size:
-        raise ValueError(f"{k.shape[0]} codes need {count.max() + 1} pump counts, got {icp.size}")
+    if count.max() >= icp.shape[0]:
+        raise ValueError(f"{k.shape[0]} codes need {count.max() + 1} pump counts, got {icp.shape[0]}")
     filters = list(filt) if isinstance(filt, (list, tuple)) else [filt] * k.shape[1]
     if len(filters) != k.shape[1]:
         raise ValueError(f"{len(filters)} filters for {k.shape[1]} control points")
-    product = icp[count][:, None] * k
+    product = icp[count] * k
     rows = []
     for c in codes:
         for p in range(k.shape[1]):
-            part = sweep([(icp[count[c]], k[c, p], n) for n in divides], filters[p])
+            part = sweep([(icp[count[c], p], k[c, p], n) for n in divides], filters[p])
             for row in part["points"]:
                 row.update(code=int(c), point=p)
             rows += part["points"]

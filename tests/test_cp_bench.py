@@ -173,10 +173,137 @@ def test_steering_states_disable_the_pump_but_not_its_bias():
 
 
 def test_grid_points_step_by_grid_and_toggle():
-    words = cp.grid_points(1e-9, 1e-9 + 3 * cp.GRID).split()
+    words = cp.grid_points([(1e-9, 1e-9 + 3 * cp.GRID)]).split()
     times = [float(word[:-1]) * 1e-12 for word in words[0::2]]
     assert np.diff(times) == pytest.approx([cp.GRID] * 3)
     assert [float(v) for v in words[1::2]] == [0.0, 1e-3, 0.0, 1e-3]
+
+
+def test_grid_points_hold_between_spans_and_refuse_disorder():
+    spans = [(1e-9, 1e-9 + 2 * cp.GRID), (2e-9, 2e-9 + cp.GRID)]
+    words = cp.grid_points(spans).split()
+    times = [float(word[:-1]) * 1e-12 for word in words[0::2]]
+    assert times == pytest.approx([1e-9, 1e-9 + cp.GRID, 1e-9 + 2 * cp.GRID, 2e-9, 2e-9 + cp.GRID])
+    # a span that starts where the last ended adds no point twice
+    joined = cp.grid_points([(1e-9, 1e-9 + 2 * cp.GRID), (1e-9 + 2 * cp.GRID, 1e-9 + 3 * cp.GRID)]).split()
+    assert len(joined) == 2 * 4
+    with pytest.raises(ValueError):
+        cp.grid_points(list(reversed(spans)))
+    with pytest.raises(ValueError):
+        cp.grid_points([(2e-9, 1e-9)])
+
+
+# detector and pump gain at every count and control point
+
+def test_gain_schedule_swaps_opposite_errors_and_reads_the_last_cycles():
+    offsets_a, offsets_b, states, reads = cp.gain_schedule()
+    assert len(offsets_a) == len(offsets_b) == len(states)
+    assert len(reads) == len(cp.GAIN_STATES) == len(cp.CODES) * len(cp.CONTROL)
+    assert sorted(set(cp.GAIN_STATES)) == sorted((k, v) for k in cp.CODES for v in cp.CONTROL)
+    assert [a + b for a, b in zip(offsets_a, offsets_b)] == [0.0] * len(states)
+    for state, (first, end) in zip(cp.GAIN_STATES, reads):
+        assert end - first == cp.GAIN_READ
+        assert set(states[first:end]) == {state}
+        # fixture a has been at +10 ps for the swap's cycles, and at -10 ps before them
+        swap = end - cp.STEP_CYCLES
+        assert offsets_a[swap:end] == [cp.GAIN_ERROR] * cp.STEP_CYCLES
+        assert offsets_a[swap - 1] == -cp.GAIN_ERROR
+        entry = swap
+        while entry > 0 and states[entry - 1] == state:
+            entry -= 1
+        if entry == 0:
+            settle = cp.GAIN_START
+        elif states[entry - 1][1] != state[1]:
+            settle = cp.GAIN_SETTLE_VCP
+        else:
+            settle = cp.GAIN_SETTLE
+        assert swap - entry == settle
+    # vcp steps 0.3 V at most between states
+    vcp = [v for _, v in states]
+    assert max(abs(b - a) for a, b in zip(vcp, vcp[1:])) == pytest.approx(0.3)
+    assert cp.read_windows(reads)[:cp.GRID_LEAD + cp.GAIN_READ] == list(range(reads[0][0] - cp.GRID_LEAD, reads[0][1]))
+
+
+def fixture_charges(gain, offset, drift):
+    """Per-cycle charges of both fixtures: a gain (A) per state, a static offset (C) and a drift
+    (C a cycle) that both share."""
+    offsets_a, offsets_b, states, _ = cp.gain_schedule()
+    n = np.arange(len(states))
+    common = offset + drift * np.sin(n / 7.0) * n / 50
+    g = np.array([gain(k, v) for k, v in states])
+    return common + g * np.array(offsets_a), common + g * np.array(offsets_b)
+
+
+def test_gain_table_recovers_a_known_gain_at_every_state_under_a_shared_drift():
+    def gain(k, v):
+        return 200e-6 + 20e-6 * k - 30e-6 * (v - 0.6)
+    charge_a, charge_b = fixture_charges(gain, 0.3e-15, 2e-15)
+    _, _, _, reads = cp.gain_schedule()
+    table = cp.gain_table(charge_a, charge_b, reads)
+    expected = np.array([[gain(k, v) for v in cp.CONTROL] for k in cp.CODES])
+    assert table == pytest.approx(expected, rel=1e-9)
+    # 220 uA over +-10 ps is 4.4 fC apart a cycle
+    flat_a, flat_b = fixture_charges(lambda k, v: 220e-6, 0.0, 0.0)
+    assert cp.gain_table(flat_a, flat_b, reads) == pytest.approx(np.full((4, 3), 220e-6))
+
+
+def test_gain_table_refuses_a_sign_slip_or_a_missing_cycle():
+    charge_a, charge_b = fixture_charges(lambda k, v: 220e-6, 0.3e-15, 0.0)
+    _, _, _, reads = cp.gain_schedule()
+    # fixtures swapped: every gain negative
+    with pytest.raises(ValueError, match="not positive"):
+        cp.gain_table(charge_b, charge_a, reads)
+    slipped = charge_a.copy()
+    first, end = reads[5]
+    slipped[first:end] = charge_b[first:end]
+    with pytest.raises(ValueError, match="not positive"):
+        cp.gain_table(slipped, charge_b, reads)
+    with pytest.raises(ValueError):
+        cp.gain_table(charge_a[:reads[-1][0]], charge_b[:reads[-1][0]], reads)
+    with pytest.raises(ValueError):
+        cp.gain_table(charge_a, charge_b[:-1], reads)
+    with pytest.raises(ValueError):
+        cp.gain_table(charge_a, charge_b, reads[:-1])
+    garbled = charge_a.copy()
+    garbled[reads[2][0]] = np.nan
+    with pytest.raises(ValueError):
+        cp.gain_table(garbled, charge_b, reads)
+
+
+def test_gain_deck_holds_two_equal_fixtures():
+    netlist = ".subckt bandgap vdd33 vss en vbg\n.ends bandgap\n" + NETLIST.split(".subckt bandgap")[0]
+    text = cp.gain_deck(1.2, 3.3, netlist)
+    for f in cp.FIXTURES:
+        for part in (f"xcp_{f} vdd_cp 0 up_{f} upb_{f} dn_{f} dnb_{f} icp_ref_{f} vpark_{f} hold en b2 b3 vcp_{f} cp",
+                     f"xbias_{f} vdd33 0 vbg bias_en icp_ref_{f}", f"xpfd_{f} vdd 0 ref_{f} fb_{f}",
+                     f"rsource_ref_{f} source_ref pad_ref_{f} 50", f"cpad_fb_{f} pad_fb_{f} 0 0.5p"):
+            assert part in text
+    assert text.count("xbandgap ") == 1
+    assert "v(xbias_a.c)=0" in text and "v(xbias_b.c)=0" in text
+
+
+def test_state_pwl_steps_count_and_vcp_between_pulses():
+    states = [(0, 0.6)] * 3 + [(3, 0.9)] * 2
+    pwl = cp.state_pwl(states, 1.2)
+
+    def at(text, t):
+        words = text.split()
+        times = [float(w[:-1]) * 1e-9 for w in words[0::2]]
+        return float(np.interp(t, times, [float(v) for v in words[1::2]]))
+
+    change = cp.FIRST_EDGE + 3 * cp.PERIOD + cp.STATE_AT
+    for name, before, after in (("b2", 0.0, 1.2), ("b3", 0.0, 1.2), ("meter", 0.6, 0.9)):
+        assert at(pwl[name], change - 1e-12) == pytest.approx(before)
+        assert at(pwl[name], change + cp.STATE_EDGE) == pytest.approx(after)
+    assert at(pwl["meter"], 0.0) == 0.0
+    # the step lies between the pulses of its cycle and the next edge
+    assert cp.STATE_AT + cp.STATE_EDGE < cp.PERIOD - 0.1e-9
+    # vcp rises with the supplies to the first state's level
+    assert at(cp.state_pwl([(0, 0.3)] * 2, 1.2)["meter"], cp.RAMP) == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        cp.state_pwl([(4, 0.6)], 1.2)
+    with pytest.raises(ValueError):
+        cp.state_pwl([], 1.2)
 
 
 # pump enable and park
@@ -281,3 +408,62 @@ def test_detector_edges_refuse_a_missing_reference_edge():
     wave = {"time": t, "v(pad_ref)": pad, "v(ref)": np.zeros_like(t), "v(fb)": pad}
     with pytest.raises(cp.spice.BenchError):
         cp.detector_edges(wave, 1.2, 2)
+
+
+def test_pulse_grid_covers_the_enable_edge_then_every_pulse():
+    cycles = len(cp.feedback_delays())
+    first, listed = cp.pulse_grid(cycles)
+    full_until = cp.FIRST_EDGE + first * cp.PERIOD - cp.PULSE_BEFORE
+    assert cp.enable_time() + cp.EN_EDGE < full_until - cp.PERIOD / 2
+    assert listed == list(range(first, cycles))
+    # the window holds the pulses: the pfd's delay and reset after refbuf, with a 100 ps error
+    assert cp.PULSE_AFTER > 0.21e-9 + 0.37e-9 + 0.39e-9 + 0.1e-9 + 0.2e-9
+
+
+def test_print_gains_refuses_a_dc_table_of_another_shape_or_sign():
+    table = np.full((len(cp.CODES), len(cp.CONTROL)), 220e-6)
+    with pytest.raises(ValueError):
+        cp.print_gains(table, np.full((len(cp.CODES), 2), 180e-6))
+    with pytest.raises(ValueError):
+        cp.print_gains(table, -np.full_like(table, 180e-6))
+
+
+def gain_run_file(path, gain, swap=False):
+    """A gain run's wrdata file: reference and feedback edges at the pfd and, a little after each
+    reference edge, a current pulse carrying each fixture's charge at a known gain (A)."""
+    offsets_a, offsets_b, states, _ = cp.gain_schedule()
+    cycles = len(states)
+    t = np.arange(0.0, cp.FIRST_EDGE + (cycles + 0.5) * cp.PERIOD, 20e-12)
+    start = np.floor((t - cp.FIRST_EDGE) / cp.PERIOD).astype(int)
+    phase = t - cp.FIRST_EDGE - start * cp.PERIOD
+    clock = np.where((t >= cp.FIRST_EDGE) & (phase < cp.PERIOD / 2), 1.2, 0.0)
+    columns = {"time": t}
+    for f, offsets in zip(cp.FIXTURES, (offsets_b, offsets_a) if swap else (offsets_a, offsets_b)):
+        shifted = np.where(start >= 0, np.array(offsets + [0.0])[np.clip(start, 0, cycles)], 0.0)
+        columns[f"v(pad_ref_{f})"] = clock
+        # refbuf's delay
+        columns[f"v(ref_{f})"] = np.interp(t - 150e-12, t, clock)
+        columns[f"v(fb_{f})"] = np.where((t >= cp.FIRST_EDGE) & (phase - shifted > 0)
+                                         & (phase - shifted < cp.PERIOD / 2), 1.2, 0.0)
+        # a smooth 200 ps pulse whose charge is gain x error
+        age = phase - 0.3e-9
+        pulse = (age > 0) & (age < 200e-12) & (start >= 0) & (start < cycles)
+        shape = 2 * np.sin(np.pi * age / 200e-12) ** 2 / 200e-12
+        columns[f"i(vmeter_{f})"] = np.where(pulse, gain * shifted * shape, 0.0)
+    names = list(columns)
+    np.savetxt(path, np.column_stack([columns[n] for n in names]), header=" ".join(names), comments="")
+
+
+def test_read_gains_of_a_known_run_and_of_fixtures_swapped(tmp_path):
+    gain_run_file(tmp_path / "out.txt", 230e-6)
+    table = cp.read_gains(tmp_path, 1.2)
+    assert table == pytest.approx(np.full((len(cp.CODES), len(cp.CONTROL)), 230e-6), rel=2e-3)
+    gain_run_file(tmp_path / "out.txt", 230e-6, swap=True)
+    with pytest.raises(cp.spice.BenchError, match="not positive"):
+        cp.read_gains(tmp_path, 1.2)
+
+
+def test_read_gains_refuses_a_run_without_a_fixture(tmp_path):
+    (tmp_path / "out.txt").write_text("time v(pad_ref_a) v(ref_a) v(fb_a) i(vmeter_a)\n0 0 0 0 0\n1e-9 0 0 0 0\n")
+    with pytest.raises(cp.spice.BenchError):
+        cp.read_gains(tmp_path, 1.2)

@@ -26,14 +26,14 @@ def test_typ_first_values():
 
 def test_filter_follows_the_corner():
     typ, slow, fast = (read_filter(c) for c in ("typ", "slow", "fast"))
-    assert typ["r1"] == pytest.approx(5.2e3)
+    assert typ["r1"] == pytest.approx(4.16e3)
     assert typ["r3"] == pytest.approx(3978.0)
-    assert typ["c1"] == pytest.approx(77.76e-12 + 40e-15)
-    assert typ["c2"] == pytest.approx(1.5e-3 * 45.5e-6 ** 2 + 30e-15)
-    assert slow["r1"] == pytest.approx(5.2e3 * 1.1)
-    assert fast["r1"] == pytest.approx(5.2e3 * 0.9)
-    assert slow["c1"] == pytest.approx(77.76e-12 * 1.1 + 40e-15)
-    assert fast["c1"] == pytest.approx(77.76e-12 * 0.9 + 40e-15)
+    assert typ["c1"] == pytest.approx(13 * 7.776e-12 + 50e-15)
+    assert typ["c2"] == pytest.approx(1.5e-3 * 32.2e-6 ** 2 + 30e-15)
+    assert slow["r1"] == pytest.approx(4.16e3 * 1.1)
+    assert fast["r1"] == pytest.approx(4.16e3 * 0.9)
+    assert slow["c1"] == pytest.approx(13 * 7.776e-12 * 1.1 + 50e-15)
+    assert fast["c1"] == pytest.approx(13 * 7.776e-12 * 0.9 + 50e-15)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -254,3 +254,31 @@ def test_band_loop_follows_a_pump_table():
     for bad in ([0] * 15, [4] * 16, [-1] + [0] * 15, [0.5] * 16):
         with pytest.raises(ValueError):
             loop.band_loop(kvco, icp, loop.FIRST_CUT, counts=bad)
+
+
+@pytest.mark.parametrize("high_point", [0, 6])
+def test_band_loop_takes_a_gain_a_count_and_control_point(high_point):
+    kvco = np.full((16, 7), 250e6)
+    gain = np.full((4, 7), 200e-6)
+    gain[1, high_point] = 300e-6
+    counts = [1] + [0] * 15
+    result = loop.band_loop(kvco, gain, loop.FIRST_CUT, divides=(30,), counts=counts)
+    top = max(result["points"], key=lambda row: row["bw"])
+    assert (top["code"], top["point"]) == (0, high_point)
+    assert result["bw_max"] == pytest.approx(loop.bandwidth(300e-6, 250e6, 30, loop.FIRST_CUT))
+    assert result["spread"] == pytest.approx(1.5)
+    # the same gain at every point as one value a count
+    flat = loop.band_loop(kvco, np.full((4, 7), 200e-6), loop.FIRST_CUT, divides=(30,), counts=counts)
+    assert flat["bw_max"] == pytest.approx(loop.band_loop(kvco, [200e-6] * 4, loop.FIRST_CUT, divides=(30,),
+                                                          counts=counts)["bw_max"])
+
+
+@pytest.mark.parametrize("gain", [
+    np.full((4, 5), 200e-6),
+    np.full((4, 7, 1), 200e-6),
+    np.where(np.eye(4, 7) > 0, -200e-6, 200e-6),
+    np.where(np.eye(4, 7) > 0, np.nan, 200e-6),
+])
+def test_band_loop_refuses_a_garbled_gain_table(gain):
+    with pytest.raises(ValueError):
+        loop.band_loop(np.full((16, 7), 250e6), gain, loop.FIRST_CUT)
