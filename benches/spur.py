@@ -97,10 +97,10 @@ DISABLED_CYCLES = 2
 SETTLE_CYCLES = 40
 # whole periods of the div4 on the reference as well
 MEASURED_CYCLES = 8
-# the charge of about 1.4 ps of pump current (0.25 fC) on the filter's 82 pF
+# the charge of about 1.7 ps of pump current (0.31 fC) on the filter's 104 pF
 DRIFT_MAX = 3e-6
-# the lpf cell's capacitance at dc: c1 78 pF, c2 3.1 pF, c3 0.5 pF, the varactor and wires
-FILTER_C = 82e-12
+# the lpf cell's capacitance at dc: c1 101 pF, c2 1.55 pF, c3 0.5 pF, the varactor and wires
+FILTER_C = 104e-12
 
 SUPPLY_BLOCKS = ("xbandgap", "xbias", "xldo")
 # icp_ref is left free: the supply point carries another diode there than the pump's

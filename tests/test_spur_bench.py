@@ -172,10 +172,11 @@ def test_ripple_of_a_run_cut_short_fails():
 
 def test_offset_correction_cancels_the_drift_in_both_signs():
     # 3.7 uV a cycle on 82 pF at 178 uA of charge gain: about 1.7 ps
-    assert bench.offset_correction(3.7e-6, 178e-6) == pytest.approx(82e-12 * 3.7e-6 / 178e-6)
-    assert bench.offset_correction(3.7e-6, 178e-6) == pytest.approx(1.705e-12, rel=1e-3)
-    assert bench.offset_correction(-3.7e-6, 178e-6) == pytest.approx(-1.705e-12, rel=1e-3)
-    assert bench.offset_correction(3.7e-6, -178e-6) == pytest.approx(-1.705e-12, rel=1e-3)
+    assert bench.offset_correction(3.7e-6, 178e-6, 82e-12) == pytest.approx(1.705e-12, rel=1e-3)
+    assert bench.offset_correction(-3.7e-6, 178e-6, 82e-12) == pytest.approx(-1.705e-12, rel=1e-3)
+    assert bench.offset_correction(3.7e-6, -178e-6, 82e-12) == pytest.approx(-1.705e-12, rel=1e-3)
+    # the filter's own capacitance by default
+    assert bench.offset_correction(3.7e-6, 178e-6) == pytest.approx(bench.FILTER_C * 3.7e-6 / 178e-6)
     with pytest.raises(ValueError):
         bench.offset_correction(float("nan"), 178e-6)
     with pytest.raises(ValueError):

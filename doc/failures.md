@@ -183,6 +183,35 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   the park runs; hold ramps with the supply (hold above the supply stopped a run with "timestep too small").
 - cp bench, park I-V. Symptom: vcp with hold set read 0.626 V against a real 0.607 V. Cause: the +-0.1 V points
   saturated the park buffer's sink. Fix: points at 0.55 and 0.65 V.
+- cp bench, gain at every count and vcp, first cut. Symptom: one detector run that stepped the count and the held vcp
+  after its error steps, reading a +10 and a -10 ps block ten cycles after each state, gave 57 uA at count 0 and
+  0.3 V and 255 uA at count 0 and 0.9 V at typical, where the neighbouring states gave 204 to 297 uA. Cause: the
+  replica amplifier follows a 0.3 V step of vcp over about 20 cycles, with up to 30 fC a cycle of mismatch (ringing
+  at 0.3 V, where its input pair is in weak inversion), and the blocks read that settling. Fix: forty cycles after
+  a vcp step and a third block (+10, -10, +10 ps), so that a drift linear in time drops out.
+- cp bench, grid on the read cycles only. Symptom: count 0 at 0.6 V read 211 uA in the gain section against 220 uA
+  in the error steps of the same run at typical; at slow the 0.6 V column read 1.30 to 1.44 times the dc current
+  against 1.29 in the error steps. Cause: the first three cycles of each block ran without the 20 ps breakpoint
+  grid, to save time; their coarse steps left the pump's state off, and each block's charge jumped by about 2 fC
+  where the grid began. Fix: every cycle of a block on the grid (then the two fixtures below).
+- cp bench, drift between blocks. Symptom: with whole blocks on the grid, count 0 at 0.6 V read 216 uA at slow
+  against 194 uA in the error steps; the first block's charges fell from 3.4 to 1.5 fC over its five cycles while
+  the third's held. Cause: after a count step at slow the pump's offset settles over some 20 cycles and not
+  linearly, so the third block does not take it out; each block also carries the memory of the error step before
+  it (243, 225, 221, 215, 211 uA over the first ten cycles after a step at typical), which differs between a
+  block after zero error and one after the opposite error. Fix: two equal fixtures in one run (bias block, refbufs,
+  pfd and pump each, one bandgap) whose errors are opposite and swap at each state: both carry the same settling
+  and memory, so their difference holds the gain alone; the fifth cycle after the swap is read, on the grid with the
+  cycle before it, and the two fixtures' div4 alternation cancels. Count 0 at 0.6 V then reads 226.6 uA at typical
+  and 196.8 uA at slow, against 220.2 and 194.0 in the error steps (a +10 ps step from zero there, a -10 ps step
+  from +10 ps).
+- cp bench, cost of the grid. Symptom: the single detector run with a gain section cost 294 to 434 CPU-s at
+  typical, where the whole bench had cost 231. Cause: the 20 ps breakpoint grid over every cycle costs about
+  2.4 CPU-s a cycle, since each breakpoint restarts the step at a tenth; 0.37 without it. A 40 ps grid or a tighter
+  truncation limit without the grid moved the charges a cycle by 0.2 to 0.6 fC. Fix: the grid around the pulses
+  only (0.2 ns before to 1.6 ns after each reference edge at the source: 1.1 CPU-s a cycle, the charges within
+  0.03 fC of a 10 ps grid's), in the three detector runs from the cycle after the enable edge, and in the gain run
+  on each read and the cycle before it. The gain run still costs about 300 CPU-s at typical.
 
 ## Whole loop (pll_top, lock bench)
 
