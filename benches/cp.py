@@ -433,26 +433,17 @@ def state_pwl(states, vdd):
     return {name: pwl_text(p) for name, p in points.items()}
 
 
-def transient_deck(vdd, vdd33, netlist, offsets, enable_at, release_hold=False, states=None, pulses=None):
-    """Cold start, then the clocked detector and pump.
+def transient_deck(vdd, vdd33, netlist, offsets, enable_at, release_hold=False, pulses=None):
+    """Cold start, then the clocked detector and pump at vcp 0.6 V, band count 0.
 
     offsets: feedback edge offsets, one a reference cycle. enable_at: time of the
     pump's enable edge, or None for a pump enabled with the supplies. release_hold:
-    hold is high until enable_at and falls with the enable edge, as at loop closure.
-    states: (band count, vcp) of each reference cycle, by default count 0 at 0.6 V
-    throughout. The bias settles on 1 ns steps; from just before the first clock edge
-    a 1 mV grid source into its own resistor puts a breakpoint every GRID, which holds
-    the step there. pulses: cycles from which on the grid covers only the pulses of the
+    hold is high until enable_at and falls with the enable edge, as at loop closure. The
+    bias settles on 1 ns steps; from just before the first clock edge a 1 mV grid source
+    into its own resistor puts a breakpoint every GRID, which holds the step there. pulses: cycles from which on the grid covers only the pulses of the
     listed cycles (PULSE_BEFORE to PULSE_AFTER around their reference edges), (first
     cycle, listed cycles); by default the grid runs to the end."""
     offsets = list(offsets) + [offsets[-1]]
-    if states is None:
-        states = [(0, NOMINAL)] * len(offsets)
-    else:
-        states = list(states) + [states[-1]]
-    if len(states) != len(offsets):
-        raise ValueError(f"{len(states)} pump states for {len(offsets)} cycles")
-    pwl = state_pwl(states, vdd)
     if enable_at is None:
         enable = f"pwl(0 0 {RAMP:g} {vdd:g})"
     else:
@@ -489,11 +480,11 @@ def transient_deck(vdd, vdd33, netlist, offsets, enable_at, release_hold=False, 
         "cpad_fb pad_fb 0 0.5p",
         "xfbdriver vdd 0 pad_fb fb refbuf",
         "xpfd vdd_pfd 0 ref fb up upb dn dnb pfd",
-        *hold, f"vb2 b2 0 pwl({pwl['b2']})", f"vb3 b3 0 pwl({pwl['b3']})",
+        *hold, "vb2 b2 0 0", "vb3 b3 0 0",
         f"vsource_en source_en 0 {enable}",
         f"rsource_en source_en en {EN_SOURCE:g}",
         "xcp vdd_cp 0 up upb dn dnb icp_ref vpark hold en b2 b3 vcp cp",
-        "rmeter vcp meter 1", f"vmeter meter 0 pwl({pwl['meter']})",
+        "rmeter vcp meter 1", f"vmeter meter 0 pwl(0 0 {RAMP:g} {NOMINAL:g})",
         spice.control(f"tran {COARSE:g} {stop:g} {fine:g} uic",
                       ["v(pad_ref)", "v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(en)",
                        "i(vmeter)", "i(vsupply_refbuf)", "i(vsupply_pfd)", "i(vsupply_cp)"]),

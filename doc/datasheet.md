@@ -370,7 +370,7 @@ holds), from the schematics in cells/ (`python3 doc/areas.py`):
 | divbuf | 1 | 0 | 742 | 1314 | 1 | 2057 |
 | ldo | 1 | 1650 | 9207 | 164493 | 0 | 175350 |
 | lockdet | 1 | 37 | 0 | 0 | 0 | 37 |
-| lpf | 1 | 0 | 35 | 54241 | 0 | 54277 |
+| lpf | 1 | 0 | 31 | 68760 | 0 | 68791 |
 | outbuf | 1 | 0 | 204 | 1340 | 2 | 1547 |
 | pfd | 1 | 13 | 0 | 0 | 0 | 13 |
 | refbuf | 1 | 3 | 30 | 324 | 0 | 357 |
@@ -378,10 +378,10 @@ holds), from the schematics in cells/ (`python3 doc/areas.py`):
 | vco_core | 1 | 12900 | 214 | 1028 | 3 | 14145 |
 | vco_varactor | 1 | 48 | 5944 | 60920 | 0 | 66912 |
 | divider, own devices | 1 | 0 | 4 | 0 | 0 | 4 |
-| pll_top, every instance | | 17630 | 20810 | 300717 | 21 | 339179 |
+| pll_top, every instance | | 17630 | 20806 | 315236 | 21 | 353694 |
 
-The macro's device areas add up to about 0.34 mm2. About half of that is the regulator, whose 200 pF output
-capacitor (eight 130 by 130 um MIM plates) alone is 0.135 mm2, and the filter's 78 pF C1 is 0.052 mm2. The
+The macro's device areas add up to about 0.35 mm2. About half of that is the regulator, whose 200 pF output
+capacitor (eight 130 by 130 um MIM plates) alone is 0.135 mm2, and the filter's 101 pF C1 is 0.067 mm2. The
 div23_cml row is the sum of its schematic's devices; drawn, the cell takes 15723 um2 (above), 61 times that sum,
 which shows how far the other rows stand below their footprints.
 
@@ -394,8 +394,10 @@ violations.
 Every row that is not met is listed in `signoff/pending` with its reason and best figure, and CI prints that list.
 In the CI run of commit 8423623:
 
-- loop_bw_max is not met: 3.43 MHz against 3.0 MHz at most (typical and fast); a weaker pump with a larger C1 met
-  it in development runs on 2026-12-21 but moved three other figures past or near their limits (failure notes, loop model);
+- loop_bw_max is not met: 3.43 MHz against 3.0 MHz at most (typical and fast). Since then the model takes the
+  detector and pump's gain of each count at each control point and the filter is re-centred (R1 4.16k, C1 101 pF,
+  C2 1.55 pF): model bench development runs on 2026-12-22 give 2.00 to 2.66, 1.72 to 2.25 and 2.01 to 2.55 MHz with
+  66.7 to 69.4 degrees at typical, slow and fast (failure notes, loop model); a CI run is to confirm them;
 - div_fmax_margin (stretch) is missed at slow, 10.48 against 10.97 GHz;
 - the crossing cases found outside CI (`make crossings`) and the regulator's rejection at slow are listed as cases
   in the same file;

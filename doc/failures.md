@@ -442,6 +442,26 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   switch twice as wide gave 2.11 us, and with twelve plates 1.95); and the model bench at slow stopped in its
   pump-noise deck's operating point, the self-heated bandgap's Newton path moved by the changed pump. Each needs
   its own repair before the pump and filter can move (signoff/pending).
+- model, one gain ratio for every state. Symptom: the model scaled every count's dc current by the gain over dc
+  measured at count 0 and vcp 0.6 V (1.26 to 1.29). Cause: the ratio moves with vcp and the count: measured at each
+  count and at 0.3, 0.6 and 0.9 V (cp bench's gain run, development runs on 2026-12-22 in a clone) it runs from 1.08
+  to 1.18 at 0.3 V to 1.25 to 1.32 at 0.9 V at typical, and the loop's top sits where the largest gain meets the
+  largest local KVCO, at 0.9 V and count 3. On the filter of that time the model bench's fits give 2.31 to 3.62 MHz
+  over the three corners with these gains (3.62, 3.08, 3.40 MHz at the top at typical, slow, fast; 2.67, 2.31, 2.61
+  at the bottom), against 3.43, 3.18, 3.43 with one ratio. Fix: the model takes the gain of each count at each
+  control point, interpolated over 0.3, 0.6 and 0.9 V.
+- loop bandwidth above 3 MHz (loop_bw_max), third attempt, taken. Symptom: as above, up to 3.62 MHz. Cause: the
+  detector-pump gain. Worked out on the linear model over the model bench's fits of the three corners (development
+  runs on 2026-12-22 in a clone), with the settling run's window (the largest error 96 to 146 cycles after a 100 ps
+  step, N = 31, slow) and the park time constant (R1 plus the park path, times C1) beside the band: a pump at 0.8
+  of its current gives 1.84 to 2.87 MHz and 61.7 degrees but 16.5 ps in the settling window (14.9 before, where the
+  settling run measured 24.1 ps); with C1 1.3 times larger 13.4 ps but the park time constant 1.30 times longer
+  (cp_park_settle 1.69 us at slow before: past 2 us, as the second attempt found); R1 at 0.8 alone 59.4 degrees and
+  18.7 ps; R1 at 0.8 with C1 1.3 times 15.3 ps and 1.09 times the park time; halving C2 as well lifts the margin
+  to 66.9 degrees and brings the window to 14.2 ps. Fix: R1 4.16k (l 16 um), C1 thirteen plates (101 pF), C2 1.55 pF
+  (32.2 um), the pump unchanged: the model bench gives 2.00 to 2.66, 1.72 to 2.25 and 2.01 to 2.55 MHz with 68.9,
+  69.4 and 66.7 degrees at typical, slow and fast. The window of about 1.75 to 2.75 MHz that was aimed at needs a
+  spread of at most 1.57 and the loop's is 1.54, so it sits 1.5% low at slow.
 - settle bench, operating point. Symptom: NaN in the self-heated bandgap in some runs and not others. Cause: Newton
   cannot find the bandgap and bias loops with the detector's latches in the deck. Fix: fb held low at t = 0 and every
   node started from two partial operating points, released at t = 0.

@@ -8,8 +8,8 @@ Each finding of the design review, with the test or run that shows it and where 
 | R1 feedback count aliases | `logic` bench (cocotb against the edge model at each corner's fit) | met: 78 targets a fifth of a band apart at each corner, COUNT within 0.96 counts of the model's exact count, the stopped VCO reads 0 and sets search_fail (`signoff sim ... logic`) |
 | R2 count too coarse, one-sided band | `vco` bench prints each band's span and step; `logic` target sweep | met: every one of the 234 targets locked in one of the two bands around it (`logic`), span and step printed at every corner |
 | R3 lock detector blind | `lockdet` bench at 0, +-100, +-200, +-400 ps; cocotb lock, loss-of-lock and n31 cases | met: no flag at 0 and +-100 ps, a flag at +-400 ps at typical, slow, fast and the four crossings; lock, loss of lock (2% step, stopped VCO, slip) and an n31 write that recalibrates pass in `logic` |
-| R4 filter ratio and phase margin | `model` bench: pm_min and the lpf's impedance against its formula at every corner | pm_min 62.73, 62.03, 63.22 degrees at typical, slow, fast (model with the detector-pump gain near lock, CI run of commit 8423623); lpf fitted within 0.07 to 0.09% of its formula; C1/(C2 + C3 + varactor) 19.96 with the measured varactor load, against the plan's 20 |
-| R5 Icp x KVCO spread | `model` bench prints icp_kvco_spread | 1.33, 1.38, 1.21 at typical, slow, fast (model bench runs with the pump's dc current; the gain near lock scales every count alike) |
+| R4 filter ratio and phase margin | `model` bench: pm_min and the lpf's impedance against its formula at every corner | pm_min 68.92, 69.44, 66.74 degrees at typical, slow, fast (model bench with the detector-pump gain of each count at each control point and the re-centred filter of R27, development runs on 2026-12-22 in a clone); lpf fitted within 0.009 to 0.029% of its formula; C1/(C2 + C3 + varactor) 41.5 to 43.1 with the measured varactor load, against the plan's 20 |
+| R5 Icp x KVCO spread | `model` bench prints icp_kvco_spread | 1.31, 1.28, 1.26 at typical, slow, fast with the detector-pump gain of each count at each control point in place of Icp (development runs on 2026-12-22 in a clone; 1.33, 1.38, 1.21 with the dc current in the CI run of commit 8423623) |
 | R6 overlap at slow | `vco` bench, `band_overlap` row | met at every corner (see README) |
 | R7 pump headroom and mismatch | `cp` bench, row `cp_mismatch` (at most 5%), at every corner; slow is vdd 1.14 V and 105 C | met (see README) |
 | R8 bias in every deck | instance lists of the `vco`, `outbuf`, `cp`, `supply`, `div`, `op` and `lock` decks | bandgap and bias are in each |
@@ -28,6 +28,7 @@ Each finding of the design review, with the test or run that shows it and where 
 | R21 varactor taps settle slower than the search | `vco` bench prints tap_settle_ns; `model` cold start with the measured tap settling | taps within 3 mV in 1.78, 2.35, 1.33 us at typical, slow, fast with a 10 kohm ladder (no precharge switch); the sequencer now waits 2.5 us before the first count |
 | R22 op row could never read 0 | `op` bench counts only devices over 1 uA below -1% | met: 0 at every corner; cmos2cml's pair is cascoded and sits at Vce 1.1 to 1.6 V |
 | R23 park at half of vdd | `cp` bench park rows | met: vpark is vbg/2 from the bias block, and vcp parks within 7.6, 11.3, 6.1 mV of 0.6 V at typical, slow, fast |
+| R27 pump gain above the dc current | `cp` bench prints the gain (charge slope over +-10 ps) at each count and vcp 0.3, 0.6, 0.9 V beside its ratio to the dc current, and stops on a gain that is not positive; `model` bench takes it at each control point: bw_min, bw_max, pm_min | met in development runs on 2026-12-22 in a clone: loop_bw_max 2.66, 2.25, 2.55 MHz and loop_bw_min 2.00, 1.72, 2.01 MHz at typical, slow, fast (`signoff sim ... model`), 66.7 to 69.4 degrees, with R1 4.16k, C1 101 pF, C2 1.55 pF; the gain is 1.24 to 1.32 times the dc current at 0.6 V; the whole-loop lock bench is to settle about 150 ns after closure (model) |
 | S1 lock detector blind to an early fb | `lockdet` bench at both signs | met: dn sampled on an equally delayed feedback edge; -400 ps flagged at every corner |
 | S2 divider slower than the VCO's top | `div` bench, row `div_vco_top` | met at every corner (R17) |
 | S3 temperature drift after calibration | `drift` bench, row `vco_temp_hold` | met: band chosen at one end of -40 to 105 C, the control voltage at the other stays 142, 80, 147 mV inside 0.3 to 0.9 V at typical, slow, fast |
