@@ -104,8 +104,8 @@ on transistors (tx10) count no bad cycle at any corner: the count is now each fe
 period, since a count of tank crossings read 32 wherever a feedback edge fell on a crossing.
 
 The model's bandwidth uses the detector and pump's gain near lock (the charge slope over +-10 ps), measured by the cp
-bench at each band count and at vcp 0.3, 0.6 and 0.9 V and taken at each control point: 1.24 to 1.32 times the
-pump's dc current at 0.6 V, less at 0.3 V and most at 0.9 V. With the dc current the model missed the settling run's
+bench at each band count and at vcp 0.3, 0.6 and 0.9 V and taken at each control point: 1.20 to 1.32 times the
+pump's dc current of the same state over the three corners. With the dc current the model missed the settling run's
 phase step by 32 to 44%, with the gain near lock it agrees within 7 to 12% (failure notes, loop model). With that gain
 the filter of the CI run above reached 3.62 MHz; the filter is re-centred (R1 4.16k, C1 101 pF, C2 1.55 pF, the pump
 unchanged) and the model bench gives 2.00 to 2.66, 1.72 to 2.25 and 2.01 to 2.55 MHz with 68.9, 69.4 and 66.7

@@ -202,8 +202,8 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   block after zero error and one after the opposite error. Fix: two equal fixtures in one run (bias block, refbufs,
   pfd and pump each, one bandgap) whose errors are opposite and swap at each state: both carry the same settling
   and memory, so their difference holds the gain alone; the fifth cycle after the swap is read, on the grid with the
-  cycle before it, and the two fixtures' div4 alternation cancels. Count 0 at 0.6 V then reads 226.6 uA at typical
-  and 196.8 uA at slow, against 220.2 and 194.0 in the error steps (a +10 ps step from zero there, a -10 ps step
+  cycle before it, and the two fixtures' div4 alternation cancels. Count 0 at 0.6 V then reads 226.3 uA at typical
+  and 191.9 uA at slow, against 220.2 and 194.0 in the error steps (a +10 ps step from zero there, a -10 ps step
   from +10 ps).
 - cp bench, cost of the grid. Symptom: the single detector run with a gain section cost 294 to 434 CPU-s at
   typical, where the whole bench had cost 231. Cause: the 20 ps breakpoint grid over every cycle costs about
@@ -211,7 +211,8 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   truncation limit without the grid moved the charges a cycle by 0.2 to 0.6 fC. Fix: the grid around the pulses
   only (0.2 ns before to 1.6 ns after each reference edge at the source: 1.1 CPU-s a cycle, the charges within
   0.03 fC of a 10 ps grid's), in the three detector runs from the cycle after the enable edge, and in the gain run
-  on each read and the cycle before it. The gain run still costs about 300 CPU-s at typical.
+  on each read and the cycle before it. The gain run still costs 255 to 269 s a corner, and the cp bench 434 to 470
+  CPU-s against 231 before (development runs on 2026-12-22 in a clone); the model bench runs the same deck.
 
 ## Whole loop (pll_top, lock bench)
 
@@ -442,14 +443,14 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   switch twice as wide gave 2.11 us, and with twelve plates 1.95); and the model bench at slow stopped in its
   pump-noise deck's operating point, the self-heated bandgap's Newton path moved by the changed pump. Each needs
   its own repair before the pump and filter can move (signoff/pending).
-- model, one gain ratio for every state. Symptom: the model scaled every count's dc current by the gain over dc
-  measured at count 0 and vcp 0.6 V (1.26 to 1.29). Cause: the ratio moves with vcp and the count: measured at each
-  count and at 0.3, 0.6 and 0.9 V (cp bench's gain run, development runs on 2026-12-22 in a clone) it runs from 1.08
-  to 1.18 at 0.3 V to 1.25 to 1.32 at 0.9 V at typical, and the loop's top sits where the largest gain meets the
-  largest local KVCO, at 0.9 V and count 3. On the filter of that time the model bench's fits give 2.31 to 3.62 MHz
-  over the three corners with these gains (3.62, 3.08, 3.40 MHz at the top at typical, slow, fast; 2.67, 2.31, 2.61
-  at the bottom), against 3.43, 3.18, 3.43 with one ratio. Fix: the model takes the gain of each count at each
-  control point, interpolated over 0.3, 0.6 and 0.9 V.
+- model, one gain ratio for every state. Symptom: the model scaled every count's dc current at 0.6 V by the gain over
+  dc measured at count 0 and vcp 0.6 V (1.26 to 1.29). Cause: the gain follows the pump's current over vcp (9 to 14%
+  of span) and its ratio to the dc current moves too: measured at each count and at 0.3, 0.6 and 0.9 V (cp bench's
+  gain run, development runs on 2026-12-22 in a clone) it runs from 1.24 to 1.32 at typical, 1.22 to 1.31 at slow,
+  and the loop's top sits where the largest gain meets the largest local KVCO, at 0.9 V and count 3. On the filter of
+  that time, scaled from the model bench's fits, the loop reaches 3.62, 3.08, 3.40 MHz at typical, slow, fast with
+  these gains (2.67, 2.31, 2.61 at the bottom), against 3.43, 3.18, 3.43 with one ratio. Fix: the model takes the
+  gain of each count at each control point, interpolated over 0.3, 0.6 and 0.9 V.
 - loop bandwidth above 3 MHz (loop_bw_max), third attempt, taken. Symptom: as above, up to 3.62 MHz. Cause: the
   detector-pump gain. Worked out on the linear model over the model bench's fits of the three corners (development
   runs on 2026-12-22 in a clone), with the settling run's window (the largest error 96 to 146 cycles after a 100 ps
@@ -461,7 +462,17 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   to 66.9 degrees and brings the window to 14.2 ps. Fix: R1 4.16k (l 16 um), C1 thirteen plates (101 pF), C2 1.55 pF
   (32.2 um), the pump unchanged: the model bench gives 2.00 to 2.66, 1.72 to 2.25 and 2.01 to 2.55 MHz with 68.9,
   69.4 and 66.7 degrees at typical, slow and fast. The window of about 1.75 to 2.75 MHz that was aimed at needs a
-  spread of at most 1.57 and the loop's is 1.54, so it sits 1.5% low at slow.
+  spread of at most 1.57 and the loop's is 1.54, so it sits 1.5% low at slow. cp_park_settle became 1.34, 1.86,
+  1.01 us and lock_settle 19.12, 23.99, 20.16 ps at typical, slow, fast (1.23, 1.69, 0.93 us and 18.86, 24.10,
+  19.23 ps in the CI run of commit 8423623).
+- settling run's agreement after the re-centring (found, not mended). Symptom: agree_phase 18.06% and agree_freq
+  19.51% at fast (11.59 and 17.51 in the CI run of commit 8423623), 12.82 and 16.42% at typical (6.87 and 14.82),
+  12.46 and 14.37% at slow (9.10 and 14.59), development runs on 2026-12-22 in a clone. Cause, as far as analysed:
+  the slower loop spends longer at errors where the pump's gain lies below the near-lock chord that the model takes
+  (275 against 333 uA over +-100 ps at fast), and each cycle's ripple on half the C2 is a larger share of the
+  smaller vctrl excursion that the lower R1 gives; an edge-by-edge loop on the measured charge curve puts 2.5 to 3
+  points of agree_phase on the filter change and about 1.5 back with C2 at 2.3 pF, which costs about 0.5 ps of the
+  settling window at slow. Fix: none yet; both rows are met.
 - settle bench, operating point. Symptom: NaN in the self-heated bandgap in some runs and not others. Cause: Newton
   cannot find the bandgap and bias loops with the detector's latches in the deck. Fix: fb held low at t = 0 and every
   node started from two partial operating points, released at t = 0.
