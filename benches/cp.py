@@ -97,29 +97,21 @@ GRID = 20e-12
 EN_EDGE = 100e-12
 EN_SOURCE = 1e3
 
-# detector and pump gain at every count and control point: one run of two equal fixtures
-# (bias block, refbufs, pfd and pump each, one bandgap), whose feedback errors are opposite,
-# -10 and +10 ps, step together through every state (count, vcp) and then swap; the
-# difference of their charges a cycle, read on the last cycle after the swap as the error
-# steps are, is free of the pump's own settling, which both fixtures share. vcp moves in
-# 0.3 V steps between pulses.
+# gain run: two fixtures, opposite errors swapped at each state; vcp in 0.3 V steps
 GAIN_ERROR = 10e-12
 GAIN_STATES = ([(k, 0.3) for k in CODES] + [(k, 0.6) for k in reversed(CODES)]
                + [(k, 0.9) for k in CODES])
 FIXTURES = ("a", "b")
-# cycles before a state's swap: at the first state the refbufs' start, after a vcp step the
-# replica amplifier (a swing of up to 30 fC a cycle for about 20 cycles at typical), after a
-# count step the mirror; the pump's offset, which both fixtures share, need not settle
+# cycles before the swap: refbufs' start; replica amplifier after a vcp step (up to 30 fC a
+# cycle for about 20 cycles at typical); mirror after a count step
 GAIN_START = 14
 GAIN_SETTLE_VCP = 20
 GAIN_SETTLE = 6
-# the fifth cycle after the swap: the fixtures' div4 phases, and so the cycle-to-cycle
-# alternation of each one's charge, are equal and drop out of the difference
+# one read: the fixtures' equal div4 alternation cancels
 GAIN_READ = 1
 STATE_AT = 1.0e-9
 STATE_EDGE = 1.0e-9
-# breakpoint grid of a read cycle: around its pulses, from its reference edge at the source;
-# in the gain run the grid covers each read and the cycle before it
+# grid around a cycle's pulses, from its reference edge at the source
 PULSE_BEFORE = 0.2e-9
 PULSE_AFTER = 1.6e-9
 GRID_LEAD = 1

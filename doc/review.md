@@ -28,7 +28,7 @@ Each finding of the design review, with the test or run that shows it and where 
 | R21 varactor taps settle slower than the search | `vco` bench prints tap_settle_ns; `model` cold start with the measured tap settling | taps within 3 mV in 1.78, 2.35, 1.33 us at typical, slow, fast with a 10 kohm ladder (no precharge switch); the sequencer now waits 2.5 us before the first count |
 | R22 op row could never read 0 | `op` bench counts only devices over 1 uA below -1% | met: 0 at every corner; cmos2cml's pair is cascoded and sits at Vce 1.1 to 1.6 V |
 | R23 park at half of vdd | `cp` bench park rows | met: vpark is vbg/2 from the bias block, and vcp parks within 7.6, 11.3, 6.1 mV of 0.6 V at typical, slow, fast |
-| R27 pump gain above the dc current | `cp` bench: gain_ua_kK_vV beside gain_ratio_kK_vV at each count and vcp 0.3, 0.6, 0.9 V, stopping on a gain that is not positive; `model` bench takes it at each control point: bw_min, bw_max, pm_min | met in development runs on 2026-12-22 in a clone (`signoff sim ... cp`, `model`, `settle`, `spur`): the gain is 1.24 to 1.32, 1.22 to 1.31, 1.20 to 1.25 times the dc current at typical, slow, fast; with R1 4.16k, C1 101 pF, C2 1.55 pF and the pump unchanged the model gives loop_bw_max 2.66, 2.25, 2.55 MHz, loop_bw_min 2.00, 1.72, 2.01 MHz and 68.9, 69.4, 66.7 degrees; cp_park_settle 1.34, 1.86, 1.01 us; lock_settle 19.12, 23.99, 20.16 ps; agree_phase 12.8, 12.5, 18.1% and agree_freq 16.4, 14.4, 19.5% (failure notes, loop model); ref_spur -89.3 dBc at typical; the whole-loop lock bench is to settle about 150 ns after closure (model) |
+| R27 pump gain above the dc current | `cp` bench: gain_ua_kK_vV beside gain_ratio_kK_vV at each count and vcp 0.3, 0.6, 0.9 V, stopping on a gain that is not positive; `model` bench takes it at each control point: bw_min, bw_max, pm_min | met in development runs on 2026-12-22 in a clone (`signoff sim ... cp`, `model`, `settle`, `spur`): the gain is 1.24 to 1.32, 1.22 to 1.31, 1.20 to 1.25 times the dc current at typical, slow, fast; with R1 4.16k, C1 101 pF, C2 1.55 pF and the pump unchanged the model gives loop_bw_max 2.66, 2.25, 2.55 MHz, loop_bw_min 2.00, 1.72, 2.01 MHz and 68.9, 69.4, 66.7 degrees; cp_park_settle 1.34, 1.86, 1.01 us; lock_settle 19.12, 23.99, 20.16 ps; agree_phase 12.8, 12.5, 18.1% and agree_freq 16.4, 14.4, 19.5% (failure notes, loop model); ref_spur -89.3 dBc at typical and -98.1 to -87.0 dBc over the eight mismatch samples; the whole-loop lock bench is to settle about 150 ns after closure (model) |
 | S1 lock detector blind to an early fb | `lockdet` bench at both signs | met: dn sampled on an equally delayed feedback edge; -400 ps flagged at every corner |
 | S2 divider slower than the VCO's top | `div` bench, row `div_vco_top` | met at every corner (R17) |
 | S3 temperature drift after calibration | `drift` bench, row `vco_temp_hold` | met: band chosen at one end of -40 to 105 C, the control voltage at the other stays 142, 80, 147 mV inside 0.3 to 0.9 V at typical, slow, fast |
