@@ -2,7 +2,7 @@
 
 * zero: r1 with c1 to ground
 * r1 is the same rppd width as the bias block's icp_ref resistor, so icp x r1 tracks over corners
-xr1 vcp zero vss rppd w=1u l=16u b=0 ; 4.16k: loop gain on the detector-pump gain, 1.6 to 2.7 MHz
+xr1 vcp zero vss rppd w=1u l=16u b=0 ; 4.16k: loop on the detector-pump gain, 1.7 to 2.7 MHz
 xc1_1 zero vss cap_cmim w=72u l=72u ; c1 101p: thirteen 7.8p plates, zero under the lower r1
 xc1_2 zero vss cap_cmim w=72u l=72u
 xc1_3 zero vss cap_cmim w=72u l=72u
