@@ -202,6 +202,36 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   the park runs; hold ramps with the supply (hold above the supply stopped a run with "timestep too small").
 - cp bench, park I-V. Symptom: vcp with hold set read 0.626 V against a real 0.607 V. Cause: the +-0.1 V points
   saturated the park buffer's sink. Fix: points at 0.55 and 0.65 V.
+- cp bench, gain at every count and vcp, first cut. Symptom: one detector run that stepped the count and the held vcp
+  after its error steps, reading a +10 and a -10 ps block ten cycles after each state, gave 57 uA at count 0 and
+  0.3 V and 255 uA at count 0 and 0.9 V at typical, where the neighbouring states gave 204 to 297 uA. Cause: the
+  replica amplifier follows a 0.3 V step of vcp over about 20 cycles, with up to 30 fC a cycle of mismatch (ringing
+  at 0.3 V, where its input pair is in weak inversion), and the blocks read that settling. Fix: forty cycles after
+  a vcp step and a third block (+10, -10, +10 ps), so that a drift linear in time drops out.
+- cp bench, grid on the read cycles only. Symptom: count 0 at 0.6 V read 211 uA in the gain section against 220 uA
+  in the error steps of the same run at typical; at slow the 0.6 V column read 1.30 to 1.44 times the dc current
+  against 1.29 in the error steps. Cause: the first three cycles of each block ran without the 20 ps breakpoint
+  grid, to save time; their coarse steps left the pump's state off, and each block's charge jumped by about 2 fC
+  where the grid began. Fix: every cycle of a block on the grid (then the two fixtures below).
+- cp bench, drift between blocks. Symptom: with whole blocks on the grid, count 0 at 0.6 V read 216 uA at slow
+  against 194 uA in the error steps; the first block's charges fell from 3.4 to 1.5 fC over its five cycles while
+  the third's held. Cause: after a count step at slow the pump's offset settles over some 20 cycles and not
+  linearly, so the third block does not take it out; each block also carries the memory of the error step before
+  it (243, 225, 221, 215, 211 uA over the first ten cycles after a step at typical), which differs between a
+  block after zero error and one after the opposite error. Fix: two equal fixtures in one run (bias block, refbufs,
+  pfd and pump each, one bandgap) whose errors are opposite and swap at each state: both carry the same settling
+  and memory, so their difference holds the gain alone; the fifth cycle after the swap is read, on the grid with the
+  cycle before it, and the two fixtures' div4 alternation cancels. Count 0 at 0.6 V then reads 226.3 uA at typical
+  and 191.9 uA at slow, against 220.2 and 194.0 in the error steps (a +10 ps step from zero there, a -10 ps step
+  from +10 ps).
+- cp bench, cost of the grid. Symptom: the single detector run with a gain section cost 294 to 434 CPU-s at
+  typical, where the whole bench had cost 231. Cause: the 20 ps breakpoint grid over every cycle costs about
+  2.4 CPU-s a cycle, since each breakpoint restarts the step at a tenth; 0.37 without it. A 40 ps grid or a tighter
+  truncation limit without the grid moved the charges a cycle by 0.2 to 0.6 fC. Fix: the grid around the pulses
+  only (0.2 ns before to 1.6 ns after each reference edge at the source: 1.1 CPU-s a cycle, the charges within
+  0.03 fC of a 10 ps grid's), in the three detector runs from the cycle after the enable edge, and in the gain run
+  on each read and the cycle before it. The gain run still costs 255 to 269 s a corner, and the cp bench 434 to 470
+  CPU-s against 231 before (development runs on 2026-12-22 in a clone); the model bench runs the same deck.
 
 ## Whole loop (pll_top, lock bench)
 
@@ -463,6 +493,36 @@ the same gates (45 devices); the notes below are of its development runs in a cl
   switch twice as wide gave 2.11 us, and with twelve plates 1.95); and the model bench at slow stopped in its
   pump-noise deck's operating point, the self-heated bandgap's Newton path moved by the changed pump. Each needs
   its own repair before the pump and filter can move (signoff/pending).
+- model, one gain ratio for every state. Symptom: the model scaled every count's dc current at 0.6 V by the gain over
+  dc measured at count 0 and vcp 0.6 V (1.26 to 1.29). Cause: the gain follows the pump's current over vcp (9 to 14%
+  of span) and its ratio to the dc current moves too: measured at each count and at 0.3, 0.6 and 0.9 V (cp bench's
+  gain run, development runs on 2026-12-22 in a clone) it runs from 1.24 to 1.32 at typical, 1.22 to 1.31 at slow,
+  and the loop's top sits where the largest gain meets the largest local KVCO, at 0.9 V and count 3. On the filter of
+  that time, scaled from the model bench's fits, the loop reaches 3.62, 3.08, 3.40 MHz at typical, slow, fast with
+  these gains (2.67, 2.31, 2.61 at the bottom), against 3.43, 3.18, 3.43 with one ratio. Fix: the model takes the
+  gain of each count at each control point, interpolated over 0.3, 0.6 and 0.9 V.
+- loop bandwidth above 3 MHz (loop_bw_max), third attempt, taken. Symptom: as above, up to 3.62 MHz. Cause: the
+  detector-pump gain. Worked out on the linear model over the model bench's fits of the three corners (development
+  runs on 2026-12-22 in a clone), with the settling run's window (the largest error 96 to 146 cycles after a 100 ps
+  step, N = 31, slow) and the park time constant (R1 plus the park path, times C1) beside the band: a pump at 0.8
+  of its current gives 1.84 to 2.87 MHz and 61.7 degrees but 16.5 ps in the settling window (14.9 before, where the
+  settling run measured 24.1 ps); with C1 1.3 times larger 13.4 ps but the park time constant 1.30 times longer
+  (cp_park_settle 1.69 us at slow before: past 2 us, as the second attempt found); R1 at 0.8 alone 59.4 degrees and
+  18.7 ps; R1 at 0.8 with C1 1.3 times 15.3 ps and 1.09 times the park time; halving C2 as well lifts the margin
+  to 66.9 degrees and brings the window to 14.2 ps. Fix: R1 4.16k (l 16 um), C1 thirteen plates (101 pF), C2 1.55 pF
+  (32.2 um), the pump unchanged: the model bench gives 2.00 to 2.66, 1.72 to 2.25 and 2.01 to 2.55 MHz with 68.9,
+  69.4 and 66.7 degrees at typical, slow and fast. The window of about 1.75 to 2.75 MHz that was aimed at needs a
+  spread of at most 1.57 and the loop's is 1.54, so it sits 1.5% low at slow. cp_park_settle became 1.34, 1.86,
+  1.01 us and lock_settle 19.12, 23.99, 20.16 ps at typical, slow, fast (1.23, 1.69, 0.93 us and 18.86, 24.10,
+  19.23 ps in the CI run of commit 8423623).
+- settling run's agreement after the re-centring (found, not mended). Symptom: agree_phase 18.06% and agree_freq
+  19.51% at fast (11.59 and 17.51 in the CI run of commit 8423623), 12.82 and 16.42% at typical (6.87 and 14.82),
+  12.46 and 14.37% at slow (9.10 and 14.59), development runs on 2026-12-22 in a clone. Cause, as far as analysed:
+  the slower loop spends longer at errors where the pump's gain lies below the near-lock chord that the model takes
+  (275 against 333 uA over +-100 ps at fast), and each cycle's ripple on half the C2 is a larger share of the
+  smaller vctrl excursion that the lower R1 gives; an edge-by-edge loop on the measured charge curve puts 2.5 to 3
+  points of agree_phase on the filter change and about 1.5 back with C2 at 2.3 pF, which costs about 0.5 ps of the
+  settling window at slow. Fix: none yet; both rows are met.
 - settle bench, operating point. Symptom: NaN in the self-heated bandgap in some runs and not others. Cause: Newton
   cannot find the bandgap and bias loops with the detector's latches in the deck. Fix: fb held low at t = 0 and every
   node started from two partial operating points, released at t = 0.
