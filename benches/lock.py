@@ -69,7 +69,9 @@ T_FREQ_STEP = T_CLOSE + 8 * T_REF
 # and +-100 ps), which the loop's bandwidth uses
 STEP_GAIN_AT = 100e-12
 LOCK_GAIN_AT = 10e-12
-T_SETTLE = 120e-9
+# the re-centred loop's slower first decay: by the linear model 150 ns after closure
+# leave the window at its undershoot; 180 ns keeps a margin
+T_SETTLE = 180e-9
 REF_DELAY = 0.5e-9
 HELD_CYCLES = 50
 # lock detector readings just after closure and after the frequency step, in clk80 periods
@@ -207,7 +209,23 @@ def loop_state(corner, code, vctrl, supply, icp, fb, hint=None, n=N_DIV):
         cells.write_text(without_self_heating(corner.netlist.read_text()))
         text = corner.deck(title, head(control) + "\n" + tail, parents=["vco"])
         text = text.replace(f".include {corner.netlist}\n", f".include {cells}\n", 1)
-        return spice.read_raw_point(corner.run(f"lock_start_loop_guess_n{n}", text) / "state.raw")
+        # from the detector side's own solution first, then Newton's own guess, then with a
+        # shunt on every node
+        attempts = []
+        try:
+            folder = corner.run(f"lock_start_detector_n{n}", detector_deck(text))
+            attempts.append(("detector", detector_hints(text, spice.read_raw_point(folder / "state.raw"))))
+        except spice.BenchError as exc:
+            print(f"# lock_start_detector_n{n}: {str(exc).splitlines()[0]}", flush=True)
+        attempts += [("plain", text), ("shunted", spice.with_shunt(text, GUESS_SHUNT))]
+        failed = []
+        for label, attempt in attempts:
+            try:
+                folder = corner.run(f"lock_start_loop_guess_n{n}_{label}", attempt)
+                return spice.read_raw_point(folder / "state.raw")
+            except spice.BenchError as exc:
+                failed.append(f"{label}: {str(exc).splitlines()[0]}")
+        raise spice.BenchError("; ".join(failed))
 
     # Newton misses this point from its own first guess at some presets and not at others a
     # few millivolts away (the vco core's pair, divbuf's level diodes). First guesses in turn:
@@ -240,6 +258,47 @@ def loop_state(corner, code, vctrl, supply, icp, fb, hint=None, n=N_DIV):
 
 
 GUESS_OFFSETS = (0.0, 4e-3, -4e-3, 10e-3, -10e-3)
+GUESS_SHUNT = 1e9
+# the partial loop's oscillator side, left out of the detector's own first guess, and the
+# nets that only it drove
+OSCILLATOR_SIDE = ("xvco", "xoutbuf", "xdivbuf")
+OSCILLATOR_NETS = ("xtop.ckp", "xtop.ckn", "outp", "outn")
+
+
+def detector_deck(text):
+    """The partial loop's first-guess deck without its oscillator side (OSCILLATOR_SIDE), the
+    nets that only that side drove (OSCILLATOR_NETS) held at 0 V: the reference path, pfd,
+    pump, filter and lock detector alone, whose latches find their state there.
+
+    Newton's trouble with the partial loop lies in the detector side's latches (pfd, lock
+    detector, the reference's div4): a guess that failed converged at once with only the
+    detector side's nodes given as .nodeset, and failed with only the oscillator side's."""
+    lines, dropped = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in OSCILLATOR_SIDE:
+            dropped.append(words[0].lower())
+            continue
+        lines.append(line)
+    if sorted(dropped) != sorted(OSCILLATOR_SIDE) or "\n.control" not in text:
+        raise spice.BenchError(f"detector deck: found {dropped} of {list(OSCILLATOR_SIDE)}, or no control section")
+    nets = "\n".join(f"vheld_{k} {net} 0 0" for k, net in enumerate(OSCILLATOR_NETS))
+    return ("\n".join(lines) + "\n").replace("\n.control", f"\n{nets}\n.control", 1)
+
+
+def detector_hints(text, state):
+    """The first-guess deck with the detector run's node voltages as .nodeset, save the nodes
+    that a voltage source drives in either deck."""
+    driven = set(OSCILLATOR_NETS) | {"0"}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0][:1].lower() == "v":
+            driven.update(word.lower() for word in words[1:3])
+    items = [f"v({node})={value:.6f}" for node, value in state.items() if node not in driven]
+    if not items or "\n.control" not in text:
+        raise spice.BenchError("detector hints: no node to hint, or no control section")
+    hints = "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
+    return text.replace("\n.control", f"\n{hints}\n.control", 1)
 
 
 def divider_state(corner, vb_cml, clock, n=N_DIV):
