@@ -30,8 +30,9 @@ the phase runs' last 50 cycles, pherr_closure_high just after closure and pherr_
 after the frequency step, each beside the largest error of those periods);
 freq_vctrl_step_mv and freq_settle_ns (the frequency run's vctrl step and its settling
 to 10%); phase_step_err_pct and freq_step_err_pct (the linear model against the N = 31
-runs' vctrl, its detector gain taken over +-100 ps: model_icp_ua, beside the gain near
-lock, model_icp_lock_ua) and wall_s.
+runs' vctrl with the model's own detector-and-pump gain, the charge slope near lock:
+model_icp_ua; beside them the same with the chord over +-100 ps, model_icp_chord_ua,
+phase_step_err_chord_pct and freq_step_err_chord_pct) and wall_s.
 """
 
 import concurrent.futures
@@ -63,10 +64,8 @@ FREQ_STEP = 0.002
 T_CLOSE = 36e-9
 TRIM_WINDOW = 12e-9
 T_FREQ_STEP = T_CLOSE + 8 * T_REF
-# the model's detector gain for the two step runs: the chord over +-100 ps, where both runs
-# work (the phase run starts at 100 ps, the frequency run's error grows to about 160 ps); it
-# is about a tenth under the chord over +-10 ps near lock (the cp bench's charges at +-10
-# and +-100 ps), which the loop's bandwidth uses
+# the model's detector gain: the chord over +-10 ps near lock, the gain that the loop's
+# bandwidth uses; the chord over +-100 ps, the steps' own size, is printed beside it
 STEP_GAIN_AT = 100e-12
 LOCK_GAIN_AT = 10e-12
 # the re-centred loop's slower first decay: by the linear model 150 ns after closure
@@ -605,7 +604,7 @@ def main():
         model_job = pool.submit(loop_parameters, corner, supply, presets[N_DIV][0])
         trim_jobs = {n: pool.submit(trim_run, corner, n, presets[n][0], presets[n][1], supply, icp) for n in MODES}
         trims = {n: job.result() for n, job in trim_jobs.items()}
-        icp_point, icp_lock, filter_at = model_job.result()
+        icp_chord, icp_lock, filter_at = model_job.result()
 
     # the preset moved by the trim's frequency error through the band's KVCO; the feedback
     # edges move by the phase that error would have grown by the last edge before closure.
@@ -651,7 +650,8 @@ def main():
     # the model beside the N = 31 runs
     means = [(run["middles"], run["vctrl"]) for run in (phase_runs[N_DIV], freq_run)]
     start_errors = [run["errors"][run["first"]] for run in (phase_runs[N_DIV], freq_run)]
-    phase_pct, freq_pct = step_errors(means, start_errors, icp_point, m31["kvco"], filter_at(m31["vctrl"]))
+    phase_pct, freq_pct = step_errors(means, start_errors, icp_lock, m31["kvco"], filter_at(m31["vctrl"]))
+    phase_chord, freq_chord = step_errors(means, start_errors, icp_chord, m31["kvco"], filter_at(m31["vctrl"]))
     freq_step, freq_settle = frequency_run_figures(freq_run)
 
     spice.figure("phase_err_ps", max(run["err"] for run in phase_runs.values()) * 1e12)
@@ -702,8 +702,10 @@ def main():
 
     spice.figure("phase_step_err_pct", phase_pct)
     spice.figure("freq_step_err_pct", freq_pct)
-    spice.figure("model_icp_ua", icp_point * 1e6)
-    spice.figure("model_icp_lock_ua", icp_lock * 1e6)
+    spice.figure("model_icp_ua", icp_lock * 1e6)
+    spice.figure("phase_step_err_chord_pct", phase_chord)
+    spice.figure("freq_step_err_chord_pct", freq_chord)
+    spice.figure("model_icp_chord_ua", icp_chord * 1e6)
     spice.figure("wall_s", time.time() - started)
 
 
