@@ -49,6 +49,10 @@ TOLERANCE = 0.25         # input cycles
 CLOCK_APART = 0.1        # V each side, clock held apart for the operating point
 SUPPLY_RAMP = 1e-6       # s, bias side powered up from zero
 SUPPLY_SETTLED = 4e-6    # s, end of the bias side's power-up
+# largest step of the power-up, given outright: ngspice's own limit is a fiftieth of the
+# written span, 0.2 ns for the last 10 ns, which made the whole run ten times as long
+SUPPLY_STEP = 2e-9
+SUPPLY_KEPT = 10e-9      # s, the power-up's written span
 VBG_RANGE = (1.1, 1.3)   # V, a bandgap that started
 # cml2cmos's input, AC-coupled: (cml output, gate) each side, the gates' bias node, and the
 # share of the output's swing that reaches a gate (100 fF coupling against about 12 fF)
@@ -105,7 +109,8 @@ def bias_deck(corner, load_amps):
         bias_block(),
         f"rtankp tank_middle tankp {SOURCE_OHM}", f"rtankn tank_middle tankn {SOURCE_OHM}",
         f"idividerload vb_cml 0 pwl(0 0 {SUPPLY_RAMP:g} 0 {2 * SUPPLY_RAMP:g} {load_amps:.6g})",
-        ".control", "set filetype=ascii", f"tran 2n {SUPPLY_SETTLED:g} {SUPPLY_SETTLED - 10e-9:g}",
+        ".control", "set filetype=ascii",
+        f"tran {SUPPLY_STEP:g} {SUPPLY_SETTLED:g} {SUPPLY_SETTLED - SUPPLY_KEPT:g} {SUPPLY_STEP:g}",
         "write state.raw", ".endc"])
     return corner.deck("divider bench: bias side", body)
 
@@ -191,10 +196,12 @@ def main_deck(corner, n31, n, held):
     return corner.deck(f"divider bench: N = {n}", body, parents=["divider"]), steps, stop
 
 
-def prepare(corner, n31=0):
-    """Node voltages for the operating point of the run at this n31."""
+def prepare(corner, n31=0, bias=None):
+    """Node voltages for the operating point of the run at this n31; bias: the bias side's
+    state without the divider (bias_state with no load), run here when not given."""
     tag = f"prepare_n{30 + n31}"
-    bias = bias_state(corner, f"{tag}_bias", 0.0)
+    if bias is None:
+        bias = bias_state(corner, f"{tag}_bias", 0.0)
     vb, level = bias["vb_cml"], 0.5 * (bias["ckp"] + bias["ckn"])
     folder = corner.run(f"{tag}_state", state_deck(corner, n31, vb, level))
     divider = read_raw(folder / "state.raw")
@@ -422,9 +429,9 @@ def stopped_at(folder):
     return float(match.group(1)) if match else None
 
 
-def job(corner, n31):
+def job(corner, n31, bias):
     n = 30 + n31
-    held = prepare(corner, n31)
+    held = prepare(corner, n31, bias)
     tag = f"n{n}"
     text, steps, stop = main_deck(corner, n31, n, held)
     # near the chain's limit ngspice can give up on the time step (seen at 105 C); the steps
@@ -467,8 +474,10 @@ def summary(top, result30, result31):
 def main():
     corner = spice.Corner()
     top = vco_top(corner)
+    # the bias side without the divider is the same for both ratios
+    bias = bias_state(corner, "prepare_bias", 0.0)
     with concurrent.futures.ThreadPoolExecutor(min(2, corner.jobs)) as pool:
-        result30, result31 = pool.map(lambda n31: job(corner, n31), (0, 1))
+        result30, result31 = pool.map(lambda n31: job(corner, n31, bias), (0, 1))
     for name, value in summary(top, result30, result31).items():
         spice.figure(name, value)
 

@@ -37,6 +37,9 @@ class AtTemperature:
         self.corner = corner
         self.temp = temp
         self.prefix = f"t{temp:+.0f}_"
+        # frequencies measured at this temperature in this run, by band and control points:
+        # the two outputs' band searches start from the same bands
+        self.measured = {}
 
     def __getattr__(self, name):
         return getattr(self.corner, name)
@@ -53,12 +56,19 @@ class AtTemperature:
 
 def points(place, code, controls):
     """Frequencies (Hz) of one band at the given control voltages, referred to them (a lone
-    point is taken at its own mean control voltage, a few millivolts off)."""
+    point is taken at its own mean control voltage, a few millivolts off). A band already
+    run at the same points and temperature in this run is not run again."""
+    key = (code, tuple(controls))
+    if key in place.measured:
+        return place.measured[key].copy()
     folder = place.run(f"band_{code:02d}_{len(controls)}", vco_bench.deck(place, code, controls))
     measured = [vco_bench.frequency(folder / f"point_{v:.3f}.txt") for v in controls]
     if len(controls) == 1:
-        return np.array([measured[0][0]])
-    return vco_bench.refer([(c, f) for f, c in measured], controls)
+        result = np.array([measured[0][0]])
+    else:
+        result = vco_bench.refer([(c, f) for f, c in measured], controls)
+    place.measured[key] = result
+    return result.copy()
 
 
 def search(place, target):

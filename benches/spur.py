@@ -11,7 +11,8 @@ harmonics. The regulator carries the oscillator's current in a kit resistor.
 Lock point: the band and control voltage that put this corner's loaded VCO at
 9.92 GHz come from vco.py's points in this run (a binary search over the codes at
 0.6 V, then pairs of points 0.1 V apart in the band until the pair straddles the
-control voltage found), and KVCO is the slope of the last pair. The pump takes the
+control voltage found, the first pair around the guess that the band's 0.6 V point
+and a typical gain give), and KVCO is the slope of the last pair. The pump takes the
 band's (b3 b2) count.
 
 Start: Newton misses this deck's operating point from its own guess and from
@@ -66,6 +67,9 @@ PERIOD = 1 / F_REF
 TARGET = 31 * F_REF
 CONTROL_RANGE = (0.3, 0.9)
 KVCO_SPAN = 0.1
+# a band's gain near its middle, for the first pair from the band's 0.6 V point (from 0.6 V
+# itself the first pair missed the lock voltage at typical and a second pair was run)
+GAIN_GUESS = 280e6
 
 FIRST_EDGE = 10e-9
 STEP = 20e-12
@@ -351,10 +355,17 @@ def ripple(corner, supply, code, vctrl, source_offset, name="ripple"):
         raise spice.BenchError(f"ripple: {exc}") from exc
 
 
+def first_guess(f_search, target=TARGET, gain=GAIN_GUESS, search_at=0.6):
+    """Control voltage for the first pair: the band's search point moved by a typical gain."""
+    if not (np.isfinite(f_search) and gain > 0):
+        raise ValueError(f"search point {f_search} Hz and gain {gain} give no guess")
+    return float(np.clip(search_at + (target - f_search) / gain, CONTROL_RANGE[0], CONTROL_RANGE[1]))
+
+
 def lock_point(corner):
     """Band, control voltage and KVCO (Hz/V) that hold TARGET at this corner."""
-    code, _ = vco_bench.nearest_band(lambda k: vco_bench.vco_point(corner, k, 0.6)[0], TARGET)
-    guess = 0.6
+    code, found = vco_bench.nearest_band(lambda k: vco_bench.vco_point(corner, k, 0.6)[0], TARGET)
+    guess = first_guess(found[code])
     for _ in range(2):
         lower = float(np.clip(guess - KVCO_SPAN / 2, CONTROL_RANGE[0], CONTROL_RANGE[1] - KVCO_SPAN))
         (f1, v1), (f2, v2) = (vco_bench.vco_point(corner, code, v) for v in (lower, lower + KVCO_SPAN))

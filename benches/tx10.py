@@ -65,6 +65,10 @@ TAIL = 0.5e-9
 SUPPLY_RAMP = 100e-9
 SUPPLY_SETTLE = 1.5e-6
 GUESS_SHUNT = 1e9
+# the partial loop's oscillator side, left out of the detector's own first guess, and the
+# nets that only it drove
+OSCILLATOR_SIDE = ("xvco", "xoutbuf", "xdivbuf")
+OSCILLATOR_NETS = ("xtop.ckp", "xtop.ckn", "outp", "outn")
 TANK = ("v(xtop.tankp)", "v(xtop.tankn)")
 VECTORS = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.up)", "v(xtop.dn)", *TANK, "v(xtop.vctrl)"]
 
@@ -101,6 +105,38 @@ def with_shunts(text):
     return spice.with_shunt(text, GUESS_SHUNT)
 
 
+def detector_deck(text):
+    """The partial loop's first-guess deck without its oscillator side (OSCILLATOR_SIDE), the
+    nets that only that side drove (OSCILLATOR_NETS) held at 0 V: the reference path, pfd,
+    pump, filter and lock detector alone, whose latches find their state there."""
+    lines, dropped = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in OSCILLATOR_SIDE:
+            dropped.append(words[0].lower())
+            continue
+        lines.append(line)
+    if sorted(dropped) != sorted(OSCILLATOR_SIDE) or "\n.control" not in text:
+        raise spice.BenchError(f"detector deck: found {dropped} of {list(OSCILLATOR_SIDE)}, or no control section")
+    nets = "\n".join(f"vheld_{k} {net} 0 0" for k, net in enumerate(OSCILLATOR_NETS))
+    return ("\n".join(lines) + "\n").replace("\n.control", f"\n{nets}\n.control", 1)
+
+
+def detector_hints(text, state):
+    """The first-guess deck with the detector run's node voltages as .nodeset, save the nodes
+    that a voltage source drives in either deck."""
+    driven = set(OSCILLATOR_NETS) | {"0"}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0][:1].lower() == "v":
+            driven.update(word.lower() for word in words[1:3])
+    items = [f"v({node})={value:.6f}" for node, value in state.items() if node not in driven]
+    if not items or "\n.control" not in text:
+        raise spice.BenchError("detector hints: no node to hint, or no control section")
+    hints = "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
+    return text.replace("\n.control", f"\n{hints}\n.control", 1)
+
+
 class Corner(spice.Corner):
     """The corner, with two of the start's partial solutions helped.
 
@@ -115,7 +151,14 @@ class Corner(spice.Corner):
     the tank at vreg as .nodeset was enough at slow only. A 1 Gohm shunt on every node finds
     it at slow, and the partial loop itself is then solved without the shunts. At typical the
     shunted guess failed at 0 and +4 mV where the plain one holds at +4 mV (and the partial
-    loop from it), so each guess is tried plain first and shunted after."""
+    loop from it), so each guess is tried plain first and shunted after.
+
+    The guess's trouble lies in the detector side's latches (pfd, lock detector, the
+    reference's div4): at typical the guess that failed at 0 mV converged at once with only
+    the detector side's nodes given as .nodeset, and failed with only the oscillator side's.
+    So the detector side is solved alone first (the guess deck without the oscillator side,
+    the nets that side drove held at 0 V), and the guess starts from its node voltages;
+    plain and shunted follow only where that fails."""
 
     unloaded = None
 
@@ -123,12 +166,21 @@ class Corner(spice.Corner):
         if name == "supply_state_loaded":
             text = settled_supply(text, self.unloaded)
         if name == "lock_start_loop_guess":
-            # the plain guess first, as the lock bench takes it (at typical it holds a few
-            # millivolts from where the shunted one fails), then the shunted one
+            # from the detector side's own solution first; then plain, as the lock bench
+            # takes it, then shunted
+            attempts = []
             try:
-                return super().run(name, text, timeout)
-            except spice.BenchError:
-                return super().run(name, with_shunts(text), timeout)
+                folder = super().run("lock_start_detector", detector_deck(text), timeout)
+                attempts.append(detector_hints(text, spice.read_raw_point(folder / "state.raw")))
+            except spice.BenchError as exc:
+                print(f"# lock_start_detector: {str(exc).splitlines()[0]}", flush=True)
+            attempts += [text, with_shunts(text)]
+            for k, attempt in enumerate(attempts):
+                try:
+                    return super().run(name, attempt, timeout)
+                except spice.BenchError:
+                    if k == len(attempts) - 1:
+                        raise
         return super().run(name, text, timeout)
 
 

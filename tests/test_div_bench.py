@@ -370,6 +370,17 @@ def test_bias_state_takes_a_started_bandgap_and_refuses_a_false_state(tmp_path):
             div.bias_state(FakeCorner(tmp_path, vbg), "bias", 0.0)
 
 
+def test_the_bias_power_up_gives_its_largest_step_outright(tmp_path):
+    text = div.bias_deck(FakeCorner(tmp_path, 1.2), 25e-6)
+    tran = [line.split() for line in text.splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1 and len(tran[0]) == 5
+    step, stop, start, largest = (float(word) for word in tran[0][1:])
+    # without the fourth field ngspice takes a fiftieth of the written span, 0.2 ns
+    assert largest == pytest.approx(2e-9) and step == pytest.approx(2e-9)
+    assert stop == pytest.approx(4e-6) and stop - start == pytest.approx(10e-9)
+    assert "idividerload vb_cml 0 pwl(0 0 1e-06 0 2e-06 2.5e-05)" in text
+
+
 # a transient that ngspice gave up
 
 def test_a_stop_fails_its_step_and_every_later_one():

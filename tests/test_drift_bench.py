@@ -1,3 +1,4 @@
+import pathlib
 import sys
 
 import numpy as np
@@ -61,3 +62,24 @@ def test_temperature_follows_the_header_and_folders_differ():
     cold.run("band", text)
     assert corner.runs == ["t+105_band", "t-40_band"]
     assert hot.name == "typ"
+
+
+class FolderCorner(FakeCorner):
+    def run(self, name, text, timeout=1800):
+        return pathlib.PurePath(super().run(name, text, timeout))
+
+
+def test_a_band_is_run_once_a_temperature(monkeypatch):
+    corner = FolderCorner()
+    hot = drift.AtTemperature(corner, 105)
+    cold = drift.AtTemperature(corner, -40)
+    monkeypatch.setattr(drift.vco_bench, "deck", lambda place, code, controls: f"band {code}")
+    monkeypatch.setattr(drift.vco_bench, "frequency", lambda path: (9.6e9 + 1e6 * len(corner.runs), 0.6))
+    first = drift.points(hot, 7, (0.6,))
+    again = drift.points(hot, 7, (0.6,))
+    other = drift.points(cold, 7, (0.6,))
+    assert corner.runs == ["t+105_band_07_1", "t-40_band_07_1"]
+    assert list(first) == list(again) == [9.601e9] and list(other) == [9.602e9]
+    # what a caller does with the figures leaves the measured ones as they were
+    again[0] = 0.0
+    assert list(drift.points(hot, 7, (0.6,))) == [9.601e9]

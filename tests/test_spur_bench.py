@@ -180,3 +180,13 @@ def test_offset_correction_cancels_the_drift_in_both_signs():
         bench.offset_correction(float("nan"), 178e-6)
     with pytest.raises(ValueError):
         bench.offset_correction(3.7e-6, 0.0)
+
+
+def test_the_first_pair_moves_from_the_search_point_by_the_typical_gain():
+    assert bench.first_guess(9.92e9 - 28e6) == pytest.approx(0.7)
+    assert bench.first_guess(9.92e9 + 28e6) == pytest.approx(0.5)
+    # held inside the control range either way
+    assert bench.first_guess(9.0e9) == pytest.approx(0.9)
+    assert bench.first_guess(11.0e9) == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        bench.first_guess(float("nan"))

@@ -301,35 +301,112 @@ def test_only_two_start_runs_are_changed(monkeypatch):
     assert "tran 1n" in corner.run("supply_state_loaded", SUPPLY_DECK)
     assert corner.run("supply_state", SUPPLY_DECK) == SUPPLY_DECK
     assert corner.run("lock_start_loop", SUPPLY_DECK) == SUPPLY_DECK
-    # a plain guess that holds is taken as it is
-    assert corner.run("lock_start_loop_guess", SUPPLY_DECK) == SUPPLY_DECK
 
 
-def test_a_failed_plain_guess_is_tried_again_shunted(monkeypatch):
-    decks = []
+# first guess of the partial loop
+
+GUESS_DECK = """lock start: loop without supply and divider
+vsupply vdd 0 {vdd}
+cload_p outp 0 100f
+.subckt pll_open vdd vss outp outn
+xvco vreg vss vctrl b0 b1 b2 b3 vb_vco tankp tankn vco
+xoutbuf vdd33 vss tankp tankn outp outn vb_cml outbuf
+xdivbuf vdd33 vss tankp tankn ckp ckn vb_cml divbuf
+xpfd vdd vss ref fb up upb dn dnb pfd
+cw_ckp ckp vss 8f
+.ends pll_open
+xtop vdd 0 outp outn pll_open
+vpin_fb xtop.fb 0 0.000000
+.control
+set filetype=ascii
+op
+write state.raw
+.endc
+.end
+"""
+
+DETECTOR_STATE = {"xtop.xpfd.a": 0.6, "xtop.up": 1.2, "xtop.fb": 0.0, "xtop.ckp": 0.0, "vdd": 1.2}
+
+
+def write_state(folder, state):
+    """An ASCII raw file of one point with the given node voltages."""
+    folder.mkdir(parents=True, exist_ok=True)
+    names = "".join(f"\t{k}\tv({node})\tvoltage\n" for k, node in enumerate(state))
+    values = "".join(f"\t{value}\n" for value in state.values())
+    (folder / "state.raw").write_text(f"Title: test\nVariables:\n{names}Values:\n 0{values}")
+    return folder
+
+
+def test_the_detector_deck_leaves_out_the_oscillator_side():
+    text = tx10.detector_deck(GUESS_DECK)
+    for name in ("xvco", "xoutbuf", "xdivbuf"):
+        assert f"\n{name} " not in text
+    assert "\nxpfd vdd vss ref fb up upb dn dnb pfd\n" in text and "\ncw_ckp ckp vss 8f\n" in text
+    held = text.index("vheld_0 xtop.ckp 0 0\nvheld_1 xtop.ckn 0 0\nvheld_2 outp 0 0\nvheld_3 outn 0 0\n")
+    assert held < text.index(".control")
+
+
+def test_the_detector_deck_needs_the_whole_oscillator_side_and_a_control_section():
+    with pytest.raises(spice.BenchError):
+        tx10.detector_deck(GUESS_DECK.replace("xdivbuf vdd33", "xbuffer vdd33"))
+    with pytest.raises(spice.BenchError):
+        tx10.detector_deck(GUESS_DECK.replace(".control\n", "").replace(".endc\n", ""))
+
+
+def test_detector_hints_leave_out_driven_nodes():
+    text = tx10.detector_hints(GUESS_DECK, DETECTOR_STATE)
+    hints = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert hints == [".nodeset v(xtop.xpfd.a)=0.600000 v(xtop.up)=1.200000"]
+    assert text.index(".nodeset") < text.index(".control")
+    assert text.replace(hints[0] + "\n", "") == GUESS_DECK
+    with pytest.raises(spice.BenchError):
+        tx10.detector_hints(GUESS_DECK, {"xtop.fb": 0.0, "vdd": 1.2})
+
+
+def guess_runs(monkeypatch, tmp_path, fails):
+    """Corner.run of the base class recording (name, text); fails(name, text) says which raise."""
+    runs = []
 
     def run(self, name, text, timeout=1800):
-        decks.append(text)
-        if "rshunt" not in text:
+        runs.append((name, text))
+        if fails(name, text):
             raise spice.BenchError("ngspice exited 1")
-        return text
+        return write_state(tmp_path / f"{name}_{len(runs)}", DETECTOR_STATE)
 
     monkeypatch.setattr(spice.Corner, "run", run)
+    return runs
+
+
+def test_the_guess_starts_from_the_detector_side(monkeypatch, tmp_path):
+    runs = guess_runs(monkeypatch, tmp_path, lambda name, text: False)
+    object.__new__(tx10.Corner).run("lock_start_loop_guess", GUESS_DECK)
+    assert [name for name, _ in runs] == ["lock_start_detector", "lock_start_loop_guess"]
+    assert "\nxvco " not in runs[0][1]
+    assert runs[1][1] == tx10.detector_hints(GUESS_DECK, DETECTOR_STATE)
+
+
+def test_a_failed_hinted_guess_is_tried_plain_then_shunted(monkeypatch, tmp_path):
+    runs = guess_runs(monkeypatch, tmp_path, lambda name, text: name != "lock_start_detector" and "rshunt" not in text)
+    object.__new__(tx10.Corner).run("lock_start_loop_guess", GUESS_DECK)
+    names = [name for name, _ in runs]
+    assert names == ["lock_start_detector"] + ["lock_start_loop_guess"] * 3
+    assert ".nodeset" in runs[1][1] and runs[2][1] == GUESS_DECK
+    assert runs[3][1].index("\n.option rshunt=1e+09\n") < runs[3][1].index(".control")
+    assert runs[3][1].replace(".option rshunt=1e+09\n", "") == GUESS_DECK
+
+
+def test_a_failed_detector_run_leaves_the_plain_guess(monkeypatch, tmp_path):
+    runs = guess_runs(monkeypatch, tmp_path, lambda name, text: name == "lock_start_detector")
+    object.__new__(tx10.Corner).run("lock_start_loop_guess", GUESS_DECK)
+    assert runs[1:] == [("lock_start_loop_guess", GUESS_DECK)]
+
+
+def test_a_guess_that_fails_every_way_fails(monkeypatch, tmp_path):
+    runs = guess_runs(monkeypatch, tmp_path, lambda name, text: True)
     corner = object.__new__(tx10.Corner)
-    guess = corner.run("lock_start_loop_guess", SUPPLY_DECK)
-    assert decks[0] == SUPPLY_DECK and len(decks) == 2
-    assert guess.index("\n.option rshunt=1e+09\n") < guess.index(".control")
-    assert guess.replace(".option rshunt=1e+09\n", "") == SUPPLY_DECK
+    with pytest.raises(spice.BenchError):
+        corner.run("lock_start_loop_guess", GUESS_DECK)
+    assert len(runs) == 3
     # a deck with no control section can't take the shunt: that fails
     with pytest.raises(spice.BenchError):
         corner.run("lock_start_loop_guess", "title\nop\n.end\n")
-
-
-def test_a_guess_that_fails_both_ways_fails(monkeypatch):
-    def run(self, name, text, timeout=1800):
-        raise spice.BenchError("ngspice exited 1")
-
-    monkeypatch.setattr(spice.Corner, "run", run)
-    corner = object.__new__(tx10.Corner)
-    with pytest.raises(spice.BenchError):
-        corner.run("lock_start_loop_guess", SUPPLY_DECK)

@@ -324,6 +324,13 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   loop at 22 ns, after this settling; tx10 counts from about 10 to 12 ns, near its end, whole tank periods only; the
   settle bench reads the chain alone from 10 ns for its delay.
 
+- div bench, cost of the bias power-up. Symptom: each of the bench's four bias-side power-ups (4 us) took about 14 CPU
+  seconds and 20 011 time points where its 2 ns step planned about 2 000. Cause: `tran 2n 4u 3.99u` gives no largest
+  step, and ngspice then takes a fiftieth of the written span, 0.2 ns, over the whole run. Fix: the largest step is
+  given as 2 ns (2 s a power-up), and the unloaded power-up, the same deck for both ratios, runs once. The settle and
+  op benches, which prepare the divider with the same function, and the cell bench share the gain. The figures at
+  typical came out as before, every step's counts included (development run in a clone, 2026-12-22).
+
 ## Operating-point bench (op)
 
 - op bench, transient operating point. Symptom: -124 nA of base current on a device at slow, where a Newton solution
@@ -484,6 +491,16 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   control offsets before one holds, about 17 minutes before the open-loop run; a 1 Tohm shunt on that solve did not
   help (development run, 2026-12-21). Fix: not found yet; the bench's time-out is 45 minutes, so the path that holds
   is waited for.
+- tx10 bench at typical, cost of the first guess. Symptom: in the run of the tree of commit 9207661 at typical the
+  unheated first guess of the partial loop failed plain (94 s) and shunted (75 s) at the preset before the plain one
+  at +4 mV held in 8 s; the failed plain deck alone took 82 CPU seconds (dynamic and true gmin stepping, source
+  stepping and ngspice's transient operating point, then "timestep too small" named at the VCO core's xq1). Cause:
+  the detector side's latches, not the oscillator. The same deck converged in 1 s with only the pfd, pump, filter
+  and reference div4 (or only the lock detector) given a nearby solution's node voltages as .nodeset, and failed as
+  before with only the oscillator side's. Fix: the bench solves the guess deck without its oscillator side first
+  (the nets that side drove held at 0 V; 2 s, through dynamic gmin stepping) and gives the guess those node voltages
+  as .nodeset (1 s, plain Newton); plain and shunted follow only where that fails. At typical every figure came out
+  as before and the bench took 536 CPU seconds against 676 (development runs in a clone, 2026-12-22).
 
 ## Stock flow (flow)
 
