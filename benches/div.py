@@ -61,6 +61,10 @@ COUPLED = (("xdivider.quarter_p", "xdivider.xconvert.gate_p"),
 COUPLED_BIAS = "xdivider.xconvert.bias"
 COUPLED_SHARE = 0.89
 DRIVEN = ("vdd33", "vdd", "vdd33_divider", "vdd_divider", "tank_middle", "n31_source", "0")
+# the operating point from the held start: Newton's first 100 iterations from the held values
+# never converge (about 4 of a run's 11 CPU seconds before its first step at typical), so it
+# goes straight to gmin stepping, which reaches the same point
+HELD_START = ".option noopiter"
 
 
 def supplies(corner, divider=True):
@@ -186,6 +190,7 @@ def main_deck(corner, n31, n, held):
         supplies(corner), bias_block(), divider_block(n31, corner.vdd),
         tank_sources(steps, "p", 1), tank_sources(steps, "n", -1),
         hold,
+        HELD_START,
         spice.control(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\nrusage traniter tranpoints trantime",
                       ["v(fb)", "v(tankp)", "v(tankn)", f"v({source_node(steps, 'p')})", "v(ckp)", "v(ckn)",
                        "v(xdivider.half_p)", "v(xdivider.half_n)",

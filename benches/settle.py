@@ -183,6 +183,7 @@ def divider_timing(corner, frequency):
         div_bench.supplies(corner), div_bench.bias_block(), div_bench.divider_block(1, corner.vdd),
         div_bench.tank_sources(steps, "p", 1), div_bench.tank_sources(steps, "n", -1),
         ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in held.items()),
+        div_bench.HELD_START,
         spice.control(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", vectors)])
     folder = corner.run("divider", corner.deck("settle: divider alone at the target", body, parents=["divider"]))
     data = spice.read_wrdata(folder / "out.txt")

@@ -105,6 +105,15 @@ def with_shunts(text):
     return spice.with_shunt(text, GUESS_SHUNT)
 
 
+def held_start(text):
+    """A whole-loop deck whose operating point goes straight to gmin stepping: from the held
+    values Newton's own 100 iterations never converge (about 8 of the open-loop run's 23 CPU
+    seconds before its first step at typical), and gmin stepping reaches the same point."""
+    if "\n.control" not in text:
+        raise spice.BenchError("whole-loop deck: no control section to put the option ahead of")
+    return text.replace("\n.control", "\n.option noopiter\n.control", 1)
+
+
 def detector_deck(text):
     """The partial loop's first-guess deck without its oscillator side (OSCILLATOR_SIDE), the
     nets that only that side drove (OSCILLATOR_NETS) held at 0 V: the reference path, pfd,
@@ -165,6 +174,8 @@ class Corner(spice.Corner):
     def run(self, name, text, timeout=1800):
         if name == "supply_state_loaded":
             text = settled_supply(text, self.unloaded)
+        if name.startswith("tx10_"):
+            text = held_start(text)
         if name == "lock_start_loop_guess":
             # from the detector side's own solution first; then plain, as the lock bench
             # takes it, then shunted

@@ -294,13 +294,19 @@ def test_the_loaded_supply_point_needs_its_parts():
         tx10.settled_supply(SUPPLY_DECK.replace("5.346571e-03", "5.3e-03 extra"), unloaded)
 
 
-def test_only_two_start_runs_are_changed(monkeypatch):
+def test_only_the_loaded_supply_and_whole_loop_runs_are_changed(monkeypatch):
     monkeypatch.setattr(spice.Corner, "run", lambda self, name, text, timeout=1800: text)
     corner = object.__new__(tx10.Corner)
     corner.unloaded = {"vbg": 1.21, "vreg": 2.52}
     assert "tran 1n" in corner.run("supply_state_loaded", SUPPLY_DECK)
     assert corner.run("supply_state", SUPPLY_DECK) == SUPPLY_DECK
     assert corner.run("lock_start_loop", SUPPLY_DECK) == SUPPLY_DECK
+    for name in ("tx10_open", "tx10_late", "tx10_early"):
+        text = corner.run(name, SUPPLY_DECK)
+        assert text.index("\n.option noopiter\n") < text.index(".control")
+        assert text.replace(".option noopiter\n", "") == SUPPLY_DECK
+    with pytest.raises(spice.BenchError):
+        corner.run("tx10_open", "title\nop\n.end\n")
 
 
 # first guess of the partial loop
