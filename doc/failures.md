@@ -130,6 +130,9 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   flat over the cycle. Cause: the pair switches within a few ps of each crossing. Fix: 128 points.
 - vco_pn bench, node name. Symptom: supply transfers read 1e6. Cause: the summing node was named `frequency`, the
   name of the .ac scale vector. Fix: renamed.
+- drift bench, repeated bands. Symptom: 26 runs at typical, two of them the same deck as an earlier one (band 7 at
+  0.6 V at each temperature, where both outputs' searches start). Fix: a band run once at a temperature and set of
+  control points is not run again in the same bench run; 24 runs, the same figures.
 
 ## Detector and pump (refbuf, pfd, cp, lpf)
 
@@ -501,6 +504,25 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   (the nets that side drove held at 0 V; 2 s, through dynamic gmin stepping) and gives the guess those node voltages
   as .nodeset (1 s, plain Newton); plain and shunted follow only where that fails. At typical every figure came out
   as before and the bench took 536 CPU seconds against 676 (development runs in a clone, 2026-12-22).
+- tx10 and div benches, Newton from the held start. Symptom: before its first time step each whole-loop run of the tx10
+  bench spent about 23 CPU seconds in its operating point, each run of the div bench about 11: Newton's own 100
+  iterations from the held values never converged, and dynamic gmin stepping then held. Cause: ngspice tries Newton
+  alone first. Fix: `.option noopiter` in those decks (tx10's whole-loop runs, the div bench's runs and the settle
+  bench's divider run): 15 and 7 CPU seconds, and the first written points equal to the last digit (the open-loop
+  deck and the N = 30 deck at typical, run alone side by side).
+- spur bench, gmin stepping before source stepping. Symptom: the ripple run at typical spent about 14 of the 21 CPU
+  seconds before its first step in dynamic and true gmin stepping, which both failed, before source stepping held; the
+  search run the same, and mismatch samples 2 and 6 (in samples 1, 4, 5, 7 and 8 dynamic gmin stepping held; in sample
+  3 nothing held from the held starts). Cause: ngspice's fixed order. Fix: each held start of spice.run_started goes to
+  source stepping alone first (`.option gminsteps=0`: 6.8 CPU seconds at typical, the same point within 1e-13 V; 10.4
+  against 15.1 in sample 1, within 3 nV; a failure 10 s against 30 in sample 3), then in ngspice's order; the shunted
+  start keeps ngspice's order, since its preparation held through gmin stepping in sample 3. Every figure at typical
+  came out as before the change (development runs in a clone, 2026-12-22).
+- spur bench, second pair. Symptom: at typical the first pair of points (0.55 and 0.65 V) did not straddle the lock
+  voltage (0.676 V), so a second pair was run. Cause: the first pair sat on the search's 0.6 V. Fix: the first pair
+  is centred on the band's 0.6 V point moved by a typical gain (280 MHz/V), two runs fewer; at typical the pair sits
+  7.7 mV off the lock voltage (1.6 mV before, within the bench's 50 mV), KVCO 288.9 against 290.5 MHz/V and
+  ref_spur -94.90 against -94.86 dBc (development runs in a clone, 2026-12-22).
 
 ## Stock flow (flow)
 
