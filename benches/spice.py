@@ -422,47 +422,25 @@ def shunted_state(corner, name, text):
     return read_raw_point(folder / "state.raw")
 
 
-def source_stepped(text):
-    """The deck with ngspice's gmin stepping left out of its operating point, which goes from
-    Newton straight to source stepping."""
-    if ".control" not in text:
-        raise BenchError("the deck has no control section to put the option ahead of")
-    return text.replace(".control", ".option gminsteps=0\n.control", 1)
-
-
 def run_started(corner, name, build, holds):
     """Runs the deck build(held) for each (label, held) of holds in turn until one runs, and
     returns its folder; a run after the first takes the label into its folder's name. A held
     of None is the deck's own shunted operating point (shunted_state of the deck that the
     previous start built), and its run keeps a RUN_SHUNT on every node. Every failure is
-    kept, and all of them are raised if none runs.
-
-    A held start's operating point is tried with source stepping alone first, then with
-    ngspice's own order (gmin stepping, then source stepping) under the label's name and
-    "_gmin". From the spur bench's held starts gmin stepping failed before source stepping
-    held, at typical and in three of eight mismatch samples (about 14 of the ripple run's
-    21 CPU seconds at typical); where it held, source stepping alone reached the same point
-    within a few nanovolts, sooner. The shunted start keeps ngspice's order: its
-    preparation held through gmin stepping where nothing else did."""
+    kept, and all of them are raised if none runs."""
     failures = []
     previous = None
     for k, (label, held) in enumerate(holds):
-        run_name = name if k == 0 else f"{name}_{label}"
         try:
             if held is None:
                 if previous is None:
                     raise BenchError(f"{name}: a shunted start needs a deck before it")
                 held = shunted_state(corner, name, previous)
-                return corner.run(run_name, with_shunt(build(held), RUN_SHUNT))
-            text = build(held)
+                text = with_shunt(build(held), RUN_SHUNT)
+            else:
+                text = build(held)
             previous = text
-            if ".control" in text:
-                try:
-                    return corner.run(run_name, source_stepped(text))
-                except BenchError as exc:
-                    print(f"# {run_name}: source stepping alone failed ({str(exc).splitlines()[0]})", flush=True)
-                run_name += "_gmin"
-            return corner.run(run_name, text)
+            return corner.run(name if k == 0 else f"{name}_{label}", text)
         except BenchError as exc:
             failures.append(f"{label}: {str(exc).splitlines()[0]}")
             print(f"# {name}: the {label} start failed, {len(holds) - k - 1} left", flush=True)

@@ -111,46 +111,12 @@ def test_the_shunted_start_solves_the_previous_deck_and_holds_its_answer(tmp_pat
     corner = ShuntCorner(tmp_path)
     holds = [("held", {"out": 0.1}), ("free", {}), ("shunted", None)]
     assert spice.run_started(corner, "deck", build, holds) == "deck_shunted"
-    # each held start twice: source stepping alone, then ngspice's own order
-    assert [".option gminsteps=0" in text for text in corner.texts[:4]] == [True, False, True, False]
-    op = corner.texts[4]
+    op = corner.texts[2]
     assert ".option rshunt=1e9" in op and "\nop\n" in op and "tran" not in op
-    assert "gminsteps" not in op and "gminsteps" not in corner.texts[5]
-    assert "out=0.7" in corner.texts[5] and ".option rshunt=1e+12" in corner.texts[5]
-    assert corner.texts[5].index("rshunt") < corner.texts[5].index(".control")
+    assert "out=0.7" in corner.texts[3] and ".option rshunt=1e+12" in corner.texts[3]
+    assert corner.texts[3].index("rshunt") < corner.texts[3].index(".control")
 
 
 def test_a_shunted_start_first_has_no_deck_to_solve(tmp_path):
     with pytest.raises(spice.BenchError, match="needs a deck before it"):
         spice.run_started(ShuntCorner(tmp_path), "deck", build, [("shunted", None)])
-
-
-class SteppingCorner:
-    """Fails the decks that hold out at 0.1 V without gmin stepping; records names and texts."""
-
-    def __init__(self):
-        self.runs = []
-
-    def run(self, name, text):
-        self.runs.append((name, text))
-        if "out=0.1" in text and "gminsteps=0" in text:
-            raise spice.BenchError(f"{name}: source stepping failed")
-        return name
-
-
-def test_a_held_start_goes_to_source_stepping_first():
-    corner = SteppingCorner()
-    assert spice.run_started(corner, "deck", build, [("held", {"out": 0.2})]) == "deck"
-    (name, text), = corner.runs
-    assert text.index(".option gminsteps=0\n") < text.index(".control")
-    assert text.replace(".option gminsteps=0\n", "") == build({"out": 0.2})
-
-
-def test_a_failed_source_stepping_is_tried_in_ngspice_order_before_the_next_start():
-    corner = SteppingCorner()
-    holds = [("held", {"out": 0.1}), ("free", {})]
-    assert spice.run_started(corner, "deck", build, holds) == "deck_gmin"
-    assert [name for name, _ in corner.runs] == ["deck", "deck_gmin"]
-    assert corner.runs[1][1] == build({"out": 0.1})
-    with pytest.raises(spice.BenchError):
-        spice.source_stepped("title\nop\n.end\n")

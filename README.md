@@ -113,8 +113,7 @@ pump-noise operating point at slow; it was not taken (`signoff/pending`).
 
 Operating points: the spur and settle benches try up to four starts in turn (every node held at the supply's
 solution, the circuit's nodes only, none, and the deck's own solution found with a 1 Gohm shunt), since Newton's path
-through the self-heated bandgap is chaotic from one deck to the next; each held start goes to source stepping alone
-first, then through ngspice's own order (gmin stepping first); the spur bench also moves its offset once where
+through the self-heated bandgap is chaotic from one deck to the next; the spur bench also moves its offset once where
 the drift check fails (failure notes). The regulator's rejection at 10 MHz is 16.6 dB at slow with the VCO's real
 load, under the 20 dB that the architecture budgets (`case_ldo_rejection_slow`); ripple_dj holds there with a factor
 of 4.7 in hand. The logic routes through the stock flow with 1.909 ns of setup slack at slow and 0.108 ns of hold

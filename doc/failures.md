@@ -510,14 +510,15 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   alone first. Fix: `.option noopiter` in those decks (tx10's whole-loop runs, the div bench's runs and the settle
   bench's divider run): 15 and 7 CPU seconds, and the first written points equal to the last digit (the open-loop
   deck and the N = 30 deck at typical, run alone side by side).
-- spur bench, gmin stepping before source stepping. Symptom: the ripple run at typical spent about 14 of the 21 CPU
-  seconds before its first step in dynamic and true gmin stepping, which both failed, before source stepping held; the
-  search run the same, and mismatch samples 2 and 6 (in samples 1, 4, 5, 7 and 8 dynamic gmin stepping held; in sample
-  3 nothing held from the held starts). Cause: ngspice's fixed order. Fix: each held start of spice.run_started goes to
-  source stepping alone first (`.option gminsteps=0`: 6.8 CPU seconds at typical, the same point within 1e-13 V; 10.4
-  against 15.1 in sample 1, within 3 nV; a failure 10 s against 30 in sample 3), then in ngspice's order; the shunted
-  start keeps ngspice's order, since its preparation held through gmin stepping in sample 3. Every figure at typical
-  came out as before the change (development runs in a clone, 2026-12-22).
+- spur bench, gmin stepping before source stepping (tried, not taken). Symptom: the ripple run at typical spent about
+  14 of the 21 CPU seconds before its first step in dynamic and true gmin stepping, which both failed, before source
+  stepping held; the search run the same, and mismatch samples 2 and 6 (in samples 1, 4, 5, 7 and 8 dynamic gmin
+  stepping held; in sample 3 nothing held from the held starts). Cause: ngspice's fixed order. Tried: each held start
+  of spice.run_started with source stepping alone first (`.option gminsteps=0`), then in ngspice's order. At typical
+  the same figures and 97 CPU seconds against 139 (with the first pair below, side by side); at fast source stepping
+  held where dynamic gmin stepping had, at the same cost; at slow source stepping alone failed from the held and the
+  circuit starts before ngspice's order held from the circuit start as before, 179 CPU seconds against 154; and in
+  sample 3 each failed start would cost 10 s more. Not taken: the gain is at typical (and in a few samples) alone.
 - spur bench, second pair. Symptom: at typical the first pair of points (0.55 and 0.65 V) did not straddle the lock
   voltage (0.676 V), so a second pair was run. Cause: the first pair sat on the search's 0.6 V. Fix: the first pair
   is centred on the band's 0.6 V point moved by a typical gain (280 MHz/V), two runs fewer; at typical the pair sits
