@@ -327,12 +327,13 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   loop at 22 ns, after this settling; tx10 counts from about 10 to 12 ns, near its end, whole tank periods only; the
   settle bench reads the chain alone from 10 ns for its delay.
 
-- div bench, cost of the bias power-up. Symptom: each of the bench's four bias-side power-ups (4 us) took about 14 CPU
+- div bench, cost of the bias power-up. Symptom: each of the bench's four bias-side power-ups (4 us) took about 15 CPU
   seconds and 20 011 time points where its 2 ns step planned about 2 000. Cause: `tran 2n 4u 3.99u` gives no largest
   step, and ngspice then takes a fiftieth of the written span, 0.2 ns, over the whole run. Fix: the largest step is
-  given as 2 ns (2 s a power-up), and the unloaded power-up, the same deck for both ratios, runs once. The settle and
+  given as 2 ns: 2 016 time points and 3.2 CPU seconds against 14.8 (the two decks run side by side at typical), every
+  node of the end state within 7 nV. The unloaded power-up, the same deck for both ratios, runs once. The settle and
   op benches, which prepare the divider with the same function, and the cell bench share the gain. The figures at
-  typical came out as before, every step's counts included (development run in a clone, 2026-12-22).
+  typical came out as before, every step's counts included (development runs in a clone, 2026-12-22).
 
 ## Operating-point bench (op)
 
