@@ -167,7 +167,10 @@ class Corner(spice.Corner):
     the detector side's nodes given as .nodeset, and failed with only the oscillator side's.
     So the detector side is solved alone first (the guess deck without the oscillator side,
     the nets that side drove held at 0 V), and the guess starts from its node voltages;
-    plain and shunted follow only where that fails."""
+    plain and shunted follow only where that fails.
+
+    The bench's own whole-loop runs (tx10_*) go from their held start straight to gmin
+    stepping (held_start)."""
 
     unloaded = None
 
