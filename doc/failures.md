@@ -504,8 +504,8 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   before with only the oscillator side's. Fix: the bench solves the guess deck without its oscillator side first
   (the nets that side drove held at 0 V; 2 s, through dynamic gmin stepping) and gives the guess those node voltages
   as .nodeset (1 s, plain Newton); plain and shunted follow only where that fails. Every figure came out as before
-  at typical and at slow, where the plain guess had held at once (5 s) and the detector's run and the hinted guess
-  took 9 and 10 s (development runs in a clone, 2026-12-22).
+  at typical, at slow and at fast, where the plain guess had held at once (5 and 19 s) and the detector's run and the
+  hinted guess took 9 and 10 s, and 11 and 2 s (development runs in a clone, 2026-12-22).
 - tx10 and div benches, Newton from the held start. Symptom: before its first time step each whole-loop run of the tx10
   bench spent about 23 CPU seconds in its operating point, each run of the div bench about 11: Newton's own 100
   iterations from the held values never converged, and dynamic gmin stepping then held. Cause: ngspice tries Newton
