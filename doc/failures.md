@@ -149,6 +149,9 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   own 2 ps grid (the sweep's 0.6 V deck run on to 60.1 ns), whose early count is the sweep's own to the last digit;
   the late halves then agree within 0.07 MHz at fast. A 4 ps count of a few cycles near a whole number of steps a
   period (9.60 GHz is 26.04 steps) carries the same error.
+- drift bench, repeated bands. Symptom: 26 runs at typical, two of them the same deck as an earlier one (band 7 at
+  0.6 V at each temperature, where both outputs' searches start). Fix: a band run once at a temperature and set of
+  control points is not run again in the same bench run; 24 runs, the same figures.
 
 ## Detector and pump (refbuf, pfd, cp, lpf)
 
@@ -373,6 +376,14 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   loop at 22 ns, after this settling; tx10 counts from about 10 to 12 ns, near its end, whole tank periods only; the
   settle bench reads the chain alone from 10 ns for its delay.
 
+- div bench, cost of the bias power-up. Symptom: each of the bench's four bias-side power-ups (4 us) took about 15 CPU
+  seconds and 20 011 time points where its 2 ns step planned about 2 000. Cause: `tran 2n 4u 3.99u` gives no largest
+  step, and ngspice then takes a fiftieth of the written span, 0.2 ns, over the whole run. Fix: the largest step is
+  given as 2 ns: 2 016 time points and 3.2 CPU seconds against 14.8 (the two decks run side by side at typical), every
+  node of the end state within 7 nV. The unloaded power-up, the same deck for both ratios, runs once. The settle and
+  op benches, which prepare the divider with the same function, and the cell bench share the gain. The figures at
+  typical came out as before, every step's counts included (development runs in a clone, 2026-12-22).
+
 ## Operating-point bench (op)
 
 - op bench, transient operating point. Symptom: -124 nA of base current on a device at slow, where a Newton solution
@@ -594,6 +605,37 @@ the same gates (45 devices); the notes below are of its development runs in a cl
   control offsets before one holds, about 17 minutes before the open-loop run; a 1 Tohm shunt on that solve did not
   help (development run, 2026-12-21). Fix: not found yet; the bench's time-out is 45 minutes, so the path that holds
   is waited for.
+- tx10 bench at typical, cost of the first guess. Symptom: in the run of the tree of commit 9207661 at typical the
+  unheated first guess of the partial loop failed plain (94 s) and shunted (75 s) at the preset before the plain one
+  at +4 mV held in 8 s; the failed plain deck alone took 82 CPU seconds (dynamic and true gmin stepping, source
+  stepping and ngspice's transient operating point, then "timestep too small" named at the VCO core's xq1). Cause:
+  the detector side's latches, not the oscillator. The same deck converged in 1 s with only the pfd, pump, filter
+  and reference div4 (or only the lock detector) given a nearby solution's node voltages as .nodeset, and failed as
+  before with only the oscillator side's. Fix: the bench solves the guess deck without its oscillator side first
+  (the nets that side drove held at 0 V; 2 s, through dynamic gmin stepping) and gives the guess those node voltages
+  as .nodeset (1 s, plain Newton); plain and shunted follow only where that fails. Every figure came out as before
+  at typical, at slow and at fast, where the plain guess had held at once (5 and 19 s) and the detector's run and the
+  hinted guess took 9 and 10 s, and 11 and 2 s (development runs in a clone, 2026-12-22).
+- tx10 and div benches, Newton from the held start. Symptom: before its first time step each whole-loop run of the tx10
+  bench spent about 23 CPU seconds in its operating point, each run of the div bench about 11: Newton's own 100
+  iterations from the held values never converged, and dynamic gmin stepping then held. Cause: ngspice tries Newton
+  alone first. Fix: `.option noopiter` in those decks (tx10's whole-loop runs, the div bench's runs and the settle
+  bench's divider run): 15 and 7 CPU seconds, and the first written points equal to the last digit (the open-loop
+  deck and the N = 30 deck at typical, run alone side by side).
+- spur bench, gmin stepping before source stepping (tried, not taken). Symptom: the ripple run at typical spent about
+  14 of the 21 CPU seconds before its first step in dynamic and true gmin stepping, which both failed, before source
+  stepping held; the search run the same, and mismatch samples 2 and 6 (in samples 1, 4, 5, 7 and 8 dynamic gmin
+  stepping held; in sample 3 nothing held from the held starts). Cause: ngspice's fixed order. Tried: each held start
+  of spice.run_started with source stepping alone first (`.option gminsteps=0`), then in ngspice's order. At typical
+  the same figures and 97 CPU seconds against 139 (with the first pair below, side by side); at fast source stepping
+  held where dynamic gmin stepping had, at the same cost; at slow source stepping alone failed from the held and the
+  circuit starts before ngspice's order held from the circuit start as before, 179 CPU seconds against 154; and in
+  sample 3 each failed start would cost 10 s more. Not taken: the gain is at typical (and in a few samples) alone.
+- spur bench, second pair. Symptom: at typical the first pair of points (0.55 and 0.65 V) did not straddle the lock
+  voltage (0.676 V), so a second pair was run. Cause: the first pair sat on the search's 0.6 V. Fix: the first pair
+  is centred on the band's 0.6 V point moved by a typical gain (280 MHz/V), two runs fewer; at typical the pair sits
+  7.7 mV off the lock voltage (1.6 mV before, within the bench's 50 mV), KVCO 288.9 against 290.5 MHz/V and
+  ref_spur -94.90 against -94.86 dBc (development runs in a clone, 2026-12-22).
 
 ## Stock flow (flow)
 
