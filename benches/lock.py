@@ -92,6 +92,56 @@ DRIVEN = {"vdd33", "vdd", "refsrc", "ldo_en", "bias_en", "n31", "b0", "b1", "b2"
 TANK = ("v(xtop.tankp)", "v(xtop.tankn)")
 
 
+# loaded supply point: loads ramped in, state at the end
+SUPPLY_RAMP = 100e-9
+SUPPLY_SETTLE = 1.5e-6
+
+
+def settled_supply(text, unloaded):
+    """The supply blocks' loaded operating-point deck of spice.supply_state made a transient:
+    every node held by .ic at the unloaded point, the loads ramped in over SUPPLY_RAMP and
+    the state taken at SUPPLY_SETTLE (its last point)."""
+    if not unloaded:
+        raise spice.BenchError("the unloaded supply point is needed first")
+    lines, loads, analyses = [], 0, 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("iload_"):
+            if len(words) != 4:
+                raise spice.BenchError(f"supply loads: cannot read {line!r}")
+            line = f"{words[0]} {words[1]} {words[2]} pwl(0 0 {SUPPLY_RAMP:.3e} {words[3]})"
+            loads += 1
+        elif line.strip().lower() == "op":
+            line = f"tran 1n {SUPPLY_SETTLE:.3e}"
+            analyses += 1
+        elif line.strip().lower() == ".control":
+            items = [f"v({node})={value:.6f}" for node, value in unloaded.items()
+                     if node not in ("vdd33", "vdd") and not node.startswith("xload.")]
+            lines += [".ic " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
+        lines.append(line)
+    if not loads or analyses != 1 or not any(line.startswith(".ic ") for line in lines):
+        raise spice.BenchError(f"supply loads: {loads} loads and {analyses} operating points in the deck")
+    return "\n".join(lines) + "\n"
+
+
+class LoopCorner(spice.Corner):
+    """The corner, with the supply blocks' loaded operating point taken from a transient.
+
+    At slow, Newton misses the supply blocks' operating point under the loop's loads for some
+    load currents and not for others a few tenths of a mA apart (and the same with a resistor
+    for the regulator's load, or with the unloaded point as .nodeset), where the unloaded point
+    converges. In a 1.5 us transient from the unloaded point with the loads ramped in, no
+    node of the supply blocks moves by 0.2 mV over the last 100 ns. unloaded: the unloaded
+    supply point, set before the first loaded one is asked for."""
+
+    unloaded = None
+
+    def run(self, name, text, timeout=1800):
+        if name.startswith("supply_state_loaded"):
+            text = settled_supply(text, self.unloaded)
+        return super().run(name, text, timeout)
+
+
 def reference_source(ref_delay, step_at=None, step=0.0, t_stop=1e-6):
     """The reference: 0 to 1.2 V with 100 ps edges, first rising edge at ref_delay.
 
@@ -208,23 +258,7 @@ def loop_state(corner, code, vctrl, supply, icp, fb, hint=None, n=N_DIV):
         cells.write_text(without_self_heating(corner.netlist.read_text()))
         text = corner.deck(title, head(control) + "\n" + tail, parents=["vco"])
         text = text.replace(f".include {corner.netlist}\n", f".include {cells}\n", 1)
-        # from the detector side's own solution first, then Newton's own guess, then with a
-        # shunt on every node
-        attempts = []
-        try:
-            folder = corner.run(f"lock_start_detector_n{n}", detector_deck(text))
-            attempts.append(("detector", detector_hints(text, spice.read_raw_point(folder / "state.raw"))))
-        except spice.BenchError as exc:
-            print(f"# lock_start_detector_n{n}: {str(exc).splitlines()[0]}", flush=True)
-        attempts += [("plain", text), ("shunted", spice.with_shunt(text, GUESS_SHUNT))]
-        failed = []
-        for label, attempt in attempts:
-            try:
-                folder = corner.run(f"lock_start_loop_guess_n{n}_{label}", attempt)
-                return spice.read_raw_point(folder / "state.raw")
-            except spice.BenchError as exc:
-                failed.append(f"{label}: {str(exc).splitlines()[0]}")
-        raise spice.BenchError("; ".join(failed))
+        return first_guess(corner, text, f"n{n}")
 
     # Newton misses this point from its own first guess at some presets and not at others a
     # few millivolts away (the vco core's pair, divbuf's level diodes). First guesses in turn:
@@ -283,6 +317,26 @@ def detector_deck(text):
         raise spice.BenchError(f"detector deck: found {dropped} of {list(OSCILLATOR_SIDE)}, or no control section")
     nets = "\n".join(f"vheld_{k} {net} 0 0" for k, net in enumerate(OSCILLATOR_NETS))
     return ("\n".join(lines) + "\n").replace("\n.control", f"\n{nets}\n.control", 1)
+
+
+def first_guess(corner, text, tag):
+    """Node voltages of the partial loop's first-guess deck: from the detector side's own
+    solution first, then from Newton's own guess, then with a shunt on every node."""
+    attempts = []
+    try:
+        folder = corner.run(f"lock_start_detector_{tag}", detector_deck(text))
+        attempts.append(("detector", detector_hints(text, spice.read_raw_point(folder / "state.raw"))))
+    except spice.BenchError as exc:
+        print(f"# lock_start_detector_{tag}: {str(exc).splitlines()[0]}", flush=True)
+    attempts += [("plain", text), ("shunted", spice.with_shunt(text, GUESS_SHUNT))]
+    failed = []
+    for label, attempt in attempts:
+        try:
+            folder = corner.run(f"lock_start_loop_guess_{tag}_{label}", attempt)
+            return spice.read_raw_point(folder / "state.raw")
+        except spice.BenchError as exc:
+            failed.append(f"{label}: {str(exc).splitlines()[0]}")
+    raise spice.BenchError("; ".join(failed))
 
 
 def detector_hints(text, state):
@@ -372,6 +426,9 @@ def top_deck(corner, preset, start, reference, t_close, t_stop, out, vectors, n=
         "\n".join(lines),
         ".option klu",
         ".save " + " ".join(vectors)])
+    # from the held values Newton's own 100 iterations never converge: straight to gmin stepping,
+    # which reaches the same point
+    body += "\n.option noopiter"
     analysis = f"tran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}\nrusage traniter tranpoints trantime"
     return corner.deck("lock", body + "\n" + spice.control(analysis, vectors, out),
                        parents=["vco", "divider", "pll_top"])
@@ -580,10 +637,11 @@ def frequency_run_figures(run):
 
 
 def main():
-    corner = spice.Corner()
+    corner = LoopCorner()
     started = time.time()
 
     supply, icp = spice.supply_state(corner)
+    corner.unloaded = supply
     vco_bench.PINS.update(vco_bench.start_pins(corner))
 
     # band and control voltage for each mode from this corner's vco, at the loop's time step;

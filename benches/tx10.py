@@ -2,7 +2,7 @@
 
 The loop starts as in the lock bench: band and control voltage from this corner's VCO at
 the loop's time step, and every node of the whole loop from its partial solutions, two of
-which need help (see Corner). A short open-loop run (pump disabled) gives the feedback
+which need help (see lock.LoopCorner and lock.first_guess). A short open-loop run (pump disabled) gives the feedback
 edges. Two closed runs from the same start then place the reference so that the feedback
 lags it (late) or leads it (early) by a known error at the first counted edge, enable the
 pump half a cycle before that edge and run ten reference cycles. Until the enable the two
@@ -61,141 +61,8 @@ FIRST_EDGE = 2
 OPEN_STOP = 13e-9
 # the last cycle's pulses and its closing feedback edge
 TAIL = 0.5e-9
-# loaded supply point: loads ramped in, state at the end
-SUPPLY_RAMP = 100e-9
-SUPPLY_SETTLE = 1.5e-6
-GUESS_SHUNT = 1e9
-# the partial loop's oscillator side, left out of the detector's own first guess, and the
-# nets that only it drove
-OSCILLATOR_SIDE = ("xvco", "xoutbuf", "xdivbuf")
-OSCILLATOR_NETS = ("xtop.ckp", "xtop.ckn", "outp", "outn")
 TANK = ("v(xtop.tankp)", "v(xtop.tankn)")
 VECTORS = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.up)", "v(xtop.dn)", *TANK, "v(xtop.vctrl)"]
-
-
-def settled_supply(text, unloaded):
-    """The supply blocks' loaded operating-point deck of spice.supply_state made a transient:
-    every node held by .ic at the unloaded point, the loads ramped in over SUPPLY_RAMP and
-    the state taken at SUPPLY_SETTLE (its last point)."""
-    if not unloaded:
-        raise spice.BenchError("the unloaded supply point is needed first")
-    lines, loads, analyses = [], 0, 0
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("iload_"):
-            if len(words) != 4:
-                raise spice.BenchError(f"supply loads: cannot read {line!r}")
-            line = f"{words[0]} {words[1]} {words[2]} pwl(0 0 {SUPPLY_RAMP:.3e} {words[3]})"
-            loads += 1
-        elif line.strip().lower() == "op":
-            line = f"tran 1n {SUPPLY_SETTLE:.3e}"
-            analyses += 1
-        elif line.strip().lower() == ".control":
-            items = [f"v({node})={value:.6f}" for node, value in unloaded.items()
-                     if node not in ("vdd33", "vdd") and not node.startswith("xload.")]
-            lines += [".ic " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
-        lines.append(line)
-    if not loads or analyses != 1 or not any(line.startswith(".ic ") for line in lines):
-        raise spice.BenchError(f"supply loads: {loads} loads and {analyses} operating points in the deck")
-    return "\n".join(lines) + "\n"
-
-
-def with_shunts(text):
-    """A deck with a 1 Gohm shunt from every node to ground, for a first guess only."""
-    return spice.with_shunt(text, GUESS_SHUNT)
-
-
-def held_start(text):
-    """A whole-loop deck whose operating point goes straight to gmin stepping: from the held
-    values Newton's own 100 iterations never converge (about 8 of the open-loop run's 23 CPU
-    seconds before its first step at typical), and gmin stepping reaches the same point."""
-    if "\n.control" not in text:
-        raise spice.BenchError("whole-loop deck: no control section to put the option ahead of")
-    return text.replace("\n.control", "\n.option noopiter\n.control", 1)
-
-
-def detector_deck(text):
-    """The partial loop's first-guess deck without its oscillator side (OSCILLATOR_SIDE), the
-    nets that only that side drove (OSCILLATOR_NETS) held at 0 V: the reference path, pfd,
-    pump, filter and lock detector alone, whose latches find their state there."""
-    lines, dropped = [], []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() in OSCILLATOR_SIDE:
-            dropped.append(words[0].lower())
-            continue
-        lines.append(line)
-    if sorted(dropped) != sorted(OSCILLATOR_SIDE) or "\n.control" not in text:
-        raise spice.BenchError(f"detector deck: found {dropped} of {list(OSCILLATOR_SIDE)}, or no control section")
-    nets = "\n".join(f"vheld_{k} {net} 0 0" for k, net in enumerate(OSCILLATOR_NETS))
-    return ("\n".join(lines) + "\n").replace("\n.control", f"\n{nets}\n.control", 1)
-
-
-def detector_hints(text, state):
-    """The first-guess deck with the detector run's node voltages as .nodeset, save the nodes
-    that a voltage source drives in either deck."""
-    driven = set(OSCILLATOR_NETS) | {"0"}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0][:1].lower() == "v":
-            driven.update(word.lower() for word in words[1:3])
-    items = [f"v({node})={value:.6f}" for node, value in state.items() if node not in driven]
-    if not items or "\n.control" not in text:
-        raise spice.BenchError("detector hints: no node to hint, or no control section")
-    hints = "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
-    return text.replace("\n.control", f"\n{hints}\n.control", 1)
-
-
-class Corner(spice.Corner):
-    """The corner, with two of the start's partial solutions helped.
-
-    At slow, Newton misses the supply blocks' operating point under the loop's loads for some
-    load currents and not for others a few tenths of a mA apart (and the same with a resistor
-    for the regulator's load, or with the unloaded point as .nodeset), where the unloaded point
-    converges. In a 1.5 us transient from the unloaded point with the loads ramped in, no
-    node of the supply blocks moves by 0.2 mV over the last 100 ns.
-
-    Newton also misses the first guess of the partial loop (self-heating off) at slow, and at
-    typical with the later varactor ladders, with the trouble named at the VCO core's pair;
-    the tank at vreg as .nodeset was enough at slow only. A 1 Gohm shunt on every node finds
-    it at slow, and the partial loop itself is then solved without the shunts. At typical the
-    shunted guess failed at 0 and +4 mV where the plain one holds at +4 mV (and the partial
-    loop from it), so each guess is tried plain first and shunted after.
-
-    The guess's trouble lies in the detector side's latches (pfd, lock detector, the
-    reference's div4): at typical the guess that failed at 0 mV converged at once with only
-    the detector side's nodes given as .nodeset, and failed with only the oscillator side's.
-    So the detector side is solved alone first (the guess deck without the oscillator side,
-    the nets that side drove held at 0 V), and the guess starts from its node voltages;
-    plain and shunted follow only where that fails.
-
-    The bench's own whole-loop runs (tx10_*) go from their held start straight to gmin
-    stepping (held_start)."""
-
-    unloaded = None
-
-    def run(self, name, text, timeout=1800):
-        if name == "supply_state_loaded":
-            text = settled_supply(text, self.unloaded)
-        if name.startswith("tx10_"):
-            text = held_start(text)
-        if name == "lock_start_loop_guess":
-            # from the detector side's own solution first; then plain, as the lock bench
-            # takes it, then shunted
-            attempts = []
-            try:
-                folder = super().run("lock_start_detector", detector_deck(text), timeout)
-                attempts.append(detector_hints(text, spice.read_raw_point(folder / "state.raw")))
-            except spice.BenchError as exc:
-                print(f"# lock_start_detector: {str(exc).splitlines()[0]}", flush=True)
-            attempts += [text, with_shunts(text)]
-            for k, attempt in enumerate(attempts):
-                try:
-                    return super().run(name, attempt, timeout)
-                except spice.BenchError:
-                    if k == len(attempts) - 1:
-                        raise
-        return super().run(name, text, timeout)
 
 
 def vector(wave, name):
@@ -327,7 +194,7 @@ def print_run(name, aimed, counts, errors, corrections):
 
 
 def main():
-    corner = Corner()
+    corner = lock.LoopCorner()
     started = time.time()
     target = lock.N_DIV * lock.F_REF
     half = corner.vdd / 2

@@ -169,3 +169,160 @@ def test_frequency_run_figures_say_when_not_settled():
     assert settle is None
     with pytest.raises(spice.BenchError):
         lock.frequency_run_figures(frequency_run(0.60, 0.66, -10))
+
+
+# loaded supply point
+
+SUPPLY_DECK = """supply operating point, every node
+xldo vdd33 0 vbg vdd vreg ldo
+iload_0 vreg 0 5.346571e-03
+iload_1 vb_cml 0 2.8e-05
+.control
+set filetype=ascii
+op
+write state.raw
+.endc
+.end
+"""
+
+
+def test_the_loaded_supply_point_settles_from_the_unloaded_one():
+    unloaded = {"vdd33": 3.3, "vdd": 1.2, "vbg": 1.21, "xload.dt": 0.0, "xldo.a": 0.5}
+    text = lock.settled_supply(SUPPLY_DECK, unloaded)
+    assert "iload_0 vreg 0 pwl(0 0 1.000e-07 5.346571e-03)\n" in text
+    assert "iload_1 vb_cml 0 pwl(0 0 1.000e-07 2.8e-05)\n" in text
+    assert "\ntran 1n 1.500e-06\n" in text and "\nop\n" not in text
+    assert text.index(".ic v(vbg)=1.210000 v(xldo.a)=0.500000\n") < text.index(".control")
+    assert "v(vdd33)" not in text and "xload" not in text
+
+
+def test_the_loaded_supply_point_needs_its_parts():
+    unloaded = {"vbg": 1.21}
+    with pytest.raises(spice.BenchError):
+        lock.settled_supply(SUPPLY_DECK, {})
+    with pytest.raises(spice.BenchError):
+        lock.settled_supply(SUPPLY_DECK.replace("iload_0", "rload_0").replace("iload_1", "rload_1"), unloaded)
+    with pytest.raises(spice.BenchError):
+        lock.settled_supply(SUPPLY_DECK.replace("\nop\n", "\n"), unloaded)
+    with pytest.raises(spice.BenchError):
+        lock.settled_supply(SUPPLY_DECK.replace("5.346571e-03", "5.3e-03 extra"), unloaded)
+
+
+def test_only_the_loaded_supply_runs_are_changed(monkeypatch):
+    monkeypatch.setattr(spice.Corner, "run", lambda self, name, text, timeout=1800: text)
+    corner = object.__new__(lock.LoopCorner)
+    corner.unloaded = {"vbg": 1.21, "vreg": 2.52}
+    assert "tran 1n" in corner.run("supply_state_loaded", SUPPLY_DECK)
+    assert "tran 1n" in corner.run("supply_state_loaded_n30", SUPPLY_DECK)
+    assert corner.run("supply_state", SUPPLY_DECK) == SUPPLY_DECK
+    assert corner.run("lock_start_loop_n31", SUPPLY_DECK) == SUPPLY_DECK
+
+
+# first guess of the partial loop
+
+GUESS_DECK = """lock start: loop without supply and divider
+vsupply vdd 0 {vdd}
+cload_p outp 0 100f
+.subckt pll_open vdd vss outp outn
+xvco vreg vss vctrl b0 b1 b2 b3 vb_vco tankp tankn vco
+xoutbuf vdd33 vss tankp tankn outp outn vb_cml outbuf
+xdivbuf vdd33 vss tankp tankn ckp ckn vb_cml divbuf
+xpfd vdd vss ref fb up upb dn dnb pfd
+cw_ckp ckp vss 8f
+.ends pll_open
+xtop vdd 0 outp outn pll_open
+vpin_fb xtop.fb 0 0.000000
+.control
+set filetype=ascii
+op
+write state.raw
+.endc
+.end
+"""
+
+DETECTOR_STATE = {"xtop.xpfd.a": 0.6, "xtop.up": 1.2, "xtop.fb": 0.0, "xtop.ckp": 0.0, "vdd": 1.2}
+
+
+def write_state(folder, state):
+    """An ASCII raw file of one point with the given node voltages."""
+    folder.mkdir(parents=True, exist_ok=True)
+    names = "".join(f"\t{k}\tv({node})\tvoltage\n" for k, node in enumerate(state))
+    values = "".join(f"\t{value}\n" for value in state.values())
+    (folder / "state.raw").write_text(f"Title: test\nVariables:\n{names}Values:\n 0{values}")
+    return folder
+
+
+def test_the_detector_deck_leaves_out_the_oscillator_side():
+    text = lock.detector_deck(GUESS_DECK)
+    for name in ("xvco", "xoutbuf", "xdivbuf"):
+        assert f"\n{name} " not in text
+    assert "\nxpfd vdd vss ref fb up upb dn dnb pfd\n" in text and "\ncw_ckp ckp vss 8f\n" in text
+    held = text.index("vheld_0 xtop.ckp 0 0\nvheld_1 xtop.ckn 0 0\nvheld_2 outp 0 0\nvheld_3 outn 0 0\n")
+    assert held < text.index(".control")
+
+
+def test_the_detector_deck_needs_the_whole_oscillator_side_and_a_control_section():
+    with pytest.raises(spice.BenchError):
+        lock.detector_deck(GUESS_DECK.replace("xdivbuf vdd33", "xbuffer vdd33"))
+    with pytest.raises(spice.BenchError):
+        lock.detector_deck(GUESS_DECK.replace(".control\n", "").replace(".endc\n", ""))
+
+
+def test_detector_hints_leave_out_driven_nodes():
+    text = lock.detector_hints(GUESS_DECK, DETECTOR_STATE)
+    hints = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert hints == [".nodeset v(xtop.xpfd.a)=0.600000 v(xtop.up)=1.200000"]
+    assert text.index(".nodeset") < text.index(".control")
+    assert text.replace(hints[0] + "\n", "") == GUESS_DECK
+    with pytest.raises(spice.BenchError):
+        lock.detector_hints(GUESS_DECK, {"xtop.fb": 0.0, "vdd": 1.2})
+
+
+def guess_runs(monkeypatch, tmp_path, fails):
+    """Corner.run of the base class recording (name, text); fails(name, text) says which raise."""
+    runs = []
+
+    def run(self, name, text, timeout=1800):
+        runs.append((name, text))
+        if fails(name, text):
+            raise spice.BenchError("ngspice exited 1")
+        return write_state(tmp_path / f"{name}_{len(runs)}", DETECTOR_STATE)
+
+    monkeypatch.setattr(spice.Corner, "run", run)
+    return runs
+
+
+def test_the_guess_starts_from_the_detector_side(monkeypatch, tmp_path):
+    runs = guess_runs(monkeypatch, tmp_path, lambda name, text: False)
+    lock.first_guess(object.__new__(spice.Corner), GUESS_DECK, "n31")
+    assert [name for name, _ in runs] == ["lock_start_detector_n31", "lock_start_loop_guess_n31_detector"]
+    assert "\nxvco " not in runs[0][1]
+    assert runs[1][1] == lock.detector_hints(GUESS_DECK, DETECTOR_STATE)
+
+
+def test_a_failed_hinted_guess_is_tried_plain_then_shunted(monkeypatch, tmp_path):
+    runs = guess_runs(monkeypatch, tmp_path, lambda name, text: "detector_n" not in name and "rshunt" not in text)
+    lock.first_guess(object.__new__(spice.Corner), GUESS_DECK, "n31")
+    names = [name for name, _ in runs]
+    assert names == ["lock_start_detector_n31"] + [f"lock_start_loop_guess_n31_{label}"
+                                                  for label in ("detector", "plain", "shunted")]
+    assert ".nodeset" in runs[1][1] and runs[2][1] == GUESS_DECK
+    assert runs[3][1].index("\n.option rshunt=1e+09\n") < runs[3][1].index(".control")
+    assert runs[3][1].replace(".option rshunt=1e+09\n", "") == GUESS_DECK
+
+
+def test_a_failed_detector_run_leaves_the_plain_guess(monkeypatch, tmp_path):
+    runs = guess_runs(monkeypatch, tmp_path, lambda name, text: "detector_n" in name)
+    lock.first_guess(object.__new__(spice.Corner), GUESS_DECK, "n30")
+    assert runs[1:] == [("lock_start_loop_guess_n30_plain", GUESS_DECK)]
+
+
+def test_a_guess_that_fails_every_way_fails(monkeypatch, tmp_path):
+    runs = guess_runs(monkeypatch, tmp_path, lambda name, text: True)
+    corner = object.__new__(spice.Corner)
+    with pytest.raises(spice.BenchError):
+        lock.first_guess(corner, GUESS_DECK, "n31")
+    assert len(runs) == 3
+    # a deck with no control section can't take the shunt: that fails
+    with pytest.raises(spice.BenchError):
+        lock.first_guess(corner, "title\nop\n.end\n", "n31")
