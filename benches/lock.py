@@ -80,6 +80,10 @@ EDGE = 100e-12
 # would take over 80 minutes; the preset search runs the vco at the same step, so
 # the trapezoidal rule's frequency error is common to the preset and the loop
 STEP = 4e-12
+# the preset's vco points on the loop's grid, counted over PRESET_WINDOW: at 4 ps a period near a
+# whole number of steps (9.60 GHz is 26.04 steps) beats with the grid over about 25 periods, and
+# the vco bench's 7-period window read one point at fast 12 MHz apart between its halves
+PRESET_WINDOW = (2e-9, 8e-9)
 # divider preparation: powered up with its clock held apart, then static
 DIVIDER_PARTS = ("xdivider", "xfbdiv4")
 DIVIDER_STATE_TIME = 20e-9
@@ -434,6 +438,12 @@ def top_deck(corner, preset, start, reference, t_close, t_stop, out, vectors, n=
                        parents=["vco", "divider", "pll_top"])
 
 
+def loop_grid():
+    """vco bench points from here on at the loop's time step, counted over PRESET_WINDOW."""
+    vco_bench.STEP = STEP
+    vco_bench.SETTLE, vco_bench.STOP = PRESET_WINDOW
+
+
 def preset_for(corner, target, point=None):
     """Band and control voltage for the target from this corner's loaded VCO.
 
@@ -646,7 +656,7 @@ def main():
 
     # band and control voltage for each mode from this corner's vco, at the loop's time step;
     # the two searches share the points they both count
-    vco_bench.STEP = STEP
+    loop_grid()
     counted = {}
 
     def point(code, vctrl):

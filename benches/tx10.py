@@ -204,7 +204,7 @@ def main():
     vco_bench.PINS.update(vco_bench.start_pins(corner))
 
     # preset from this corner's vco at the loop's time step
-    vco_bench.STEP = lock.STEP
+    lock.loop_grid()
     code, vctrl, kvco = lock.preset_for(corner, target)
     preset = (code, vctrl)
 

@@ -299,6 +299,21 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   error to 22.84 ps, still with the feedback's own start in it. Fix: the trim counts the tank's differential zero
   crossings and averages vctrl over the last 12 ns of a 36 ns open-loop run, takes the start error's sign from that
   figure, and the closed run closes at the end of that window and counts the tank over it (preset_error_mhz).
+- lock bench, first guess at N = 31 with the re-centred filter. Symptom: "partial loop, every first guess failed":
+  the unheated partial loop's operating point failed at 0, +4, -4, +10 and -10 mV from the N = 31 preset (gmin
+  stepping, source stepping and the transient operating point, trouble named at the VCO core's pair), 50 to 66 s
+  each, where N = 30 held. Cause: Newton's path through the detector side's latches (pfd, lock detector, the
+  reference's div4), as found first in the tx10 bench; the trouble is only named at the core. Fix: the detector side
+  is solved alone first (the guess deck without the oscillator side) and the guess starts from its node voltages,
+  then plain, then shunted (lock.first_guess, shared with tx10): 1 to 4 s at typical for both modes.
+- lock bench, phase-step agreement on the re-centred loop. Symptom: agree_phase_typ 22.2% against 20 (freq 11.3%) in
+  the first lock run on the re-centred filter, with the model's gain taken as the chord over +-100 ps (220 uA at the
+  band's count); 15.3% on the earlier filter. Cause: the transistor loop's vctrl rises to 30.4 mV within about 30 ns
+  of closure, where the linear model with that gain peaks at 25.5 mV; with the lower R1 and half the C2 the first
+  cycles' proportional step (about Icp x 100 ps x f_ref x R1, 29 mV) carries more of the response, and the later
+  response (after 60 ns) matched either gain within 1 mV. Fix: the comparison takes the model's own gain, the chord
+  near lock (244 uA at that count), as the model bench's bandwidth and the settle bench's comparison do (design review
+  R27): 11.5% and 14.1% on the same run's records; the chord over +-100 ps is printed beside it.
 - whole loop, partial operating point at some presets. Symptom: the partial loop's operating point failed at a
   trimmed vctrl of 0.549 V and passed at 0.556 V, and with other cells the other way round; the same deck fails every
   time, so it is not chance. Cause: Newton's path through the VCO core's pair. Fix: first guesses in turn, a solution
