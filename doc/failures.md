@@ -314,6 +314,12 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   response (after 60 ns) matched either gain within 1 mV. Fix: the comparison takes the model's own gain, the chord
   near lock (244 uA at that count), as the model bench's bandwidth and the settle bench's comparison do (design review
   R27): 11.5% and 14.1% on the same run's records; the chord over +-100 ps is printed beside it.
+- lock bench at fast, preset point on the grid's beat. Symptom: at fast the N = 30 preset search stopped at band 13,
+  0.45 V: "frequency still moving by 11.98 MHz from 0.7 to 1.4 ns". Cause: the preset's vco points run at the loop's
+  4 ps step, where a period near a whole number of steps (9.60 GHz is 26.04 steps) beats with the grid over about 25
+  periods, and the vco bench's 7-period window (0.7 to 1.4 ns) saw a part of one beat in each half (the same beat that
+  the vco bench's early offset met at 4 ps). Fix: the lock and tx10 benches count their preset points over 2 to 8 ns,
+  about 60 periods, each half more than a beat; the tank trim takes out what is left.
 - whole loop, partial operating point at some presets. Symptom: the partial loop's operating point failed at a
   trimmed vctrl of 0.549 V and passed at 0.556 V, and with other cells the other way round; the same deck fails every
   time, so it is not chance. Cause: Newton's path through the VCO core's pair. Fix: first guesses in turn, a solution
