@@ -47,7 +47,7 @@ class AtTemperature:
     def deck(self, title, body, parents=()):
         return self.corner.deck(title, f".temp {self.temp:g}\n{body}", parents)
 
-    def run(self, name, text, timeout=1800):
+    def run(self, name, text, timeout=None):
         return self.corner.run(self.prefix + name, text, timeout)
 
     def run_many(self, jobs):

@@ -140,7 +140,7 @@ class LoopCorner(spice.Corner):
 
     unloaded = None
 
-    def run(self, name, text, timeout=1800):
+    def run(self, name, text, timeout=None):
         if name.startswith("supply_state_loaded"):
             text = settled_supply(text, self.unloaded)
         return super().run(name, text, timeout)
@@ -507,7 +507,7 @@ CLOSED_VECTORS = ["v(xtop.ref)", "v(xtop.fb)", *TANK, "v(xtop.vctrl)", "v(xtop.x
 def closed_run(corner, name, preset, start, reference, t_stop, n=N_DIV):
     """One closed-loop run, closed at T_CLOSE; returns its folder and waveforms."""
     text = top_deck(corner, preset, start, reference, T_CLOSE, t_stop, "out.txt", CLOSED_VECTORS, n)
-    folder = corner.run(name, text, timeout=4 * 3600)
+    folder = corner.run(name, text)
     return folder, spice.read_wrdata(folder / "out.txt")
 
 

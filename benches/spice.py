@@ -71,8 +71,11 @@ class Corner:
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
-    def run(self, name, text, timeout=1800):
-        """Runs one deck in its own folder; returns that folder."""
+    def run(self, name, text, timeout=None):
+        """Runs one deck in its own folder; returns that folder. A run has no time limit of its
+        own unless one is given: the bench's time-out in the configuration bounds it (signoff
+        stops the command's whole process group). A limit in seconds here stopped runs that
+        were sound but slowed by CI's shared cores (ldo_vco at fast, 1800 s)."""
         folder = self.dir / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("\n".join(self.spiceinit) + "\n")
@@ -423,25 +426,36 @@ def shunted_state(corner, name, text):
     return read_raw_point(folder / "state.raw")
 
 
+def start_order(holds, first):
+    """holds with the start labelled first moved to the front, the rest in their order."""
+    return sorted(holds, key=lambda hold: hold[0] != first)
+
+
 def run_started(corner, name, build, holds):
     """Runs the deck build(held) for each (label, held) of holds in turn until one runs, and
     returns its folder; a run after the first takes the label into its folder's name. A held
     of None is the deck's own shunted operating point (shunted_state of the deck that the
-    previous start built), and its run keeps a RUN_SHUNT on every node. Every failure is
-    kept, and all of them are raised if none runs."""
+    previous start built, or of the deck with no start held when it comes first), and its run
+    keeps a RUN_SHUNT on every node. The start that last ran at this corner is tried first
+    (corner.start_ran): a failed start costs a whole operating point search (about 240 s of
+    a spur mismatch sample's run under CI's load, twice a run). Every failure is kept, and all
+    of them are raised if none runs."""
     failures = []
     previous = None
+    holds = start_order(holds, getattr(corner, "start_ran", None))
     for k, (label, held) in enumerate(holds):
         try:
             if held is None:
                 if previous is None:
-                    raise BenchError(f"{name}: a shunted start needs a deck before it")
+                    previous = build({})
                 held = shunted_state(corner, name, previous)
                 text = with_shunt(build(held), RUN_SHUNT)
             else:
                 text = build(held)
             previous = text
-            return corner.run(name if k == 0 else f"{name}_{label}", text)
+            folder = corner.run(name if label == "held" else f"{name}_{label}", text)
+            corner.start_ran = label
+            return folder
         except BenchError as exc:
             failures.append(f"{label}: {str(exc).splitlines()[0]}")
             print(f"# {name}: the {label} start failed, {len(holds) - k - 1} left", flush=True)

@@ -18,10 +18,11 @@ band's (b3 b2) count.
 Start: Newton misses this deck's operating point from its own guess and from
 hints (bandgap at fast), so each run starts from a plain operating point with the
 supply blocks' nodes held by .ic at spice.supply_state's values (and, where that
-stops, without the kit devices' own inner nodes, then with none: spice.run_started) and vcp, vctrl and
-the filter's zero node at the control voltage, all released at the first time
-point. Those blocks come first in both decks, so a mismatch sample draws them
-alike in both. The
+stops, without the kit devices' own inner nodes, then with none, then from the deck's
+own shunted operating point: spice.run_started, whose second run begins with the start
+that ran in the first) and vcp, vctrl and the filter's zero node at the control voltage,
+all released at the first time point. Those blocks come first in both decks, so a
+mismatch sample draws them alike in both. The
 reference rests at its mean level until its first edge, so that refbuf's coupling
 capacitor starts near its periodic charge.
 

@@ -117,6 +117,32 @@ def test_the_shunted_start_solves_the_previous_deck_and_holds_its_answer(tmp_pat
     assert corner.texts[3].index("rshunt") < corner.texts[3].index(".control")
 
 
-def test_a_shunted_start_first_has_no_deck_to_solve(tmp_path):
-    with pytest.raises(spice.BenchError, match="needs a deck before it"):
-        spice.run_started(ShuntCorner(tmp_path), "deck", build, [("shunted", None)])
+def test_a_shunted_start_first_solves_the_deck_with_no_start_held(tmp_path):
+    corner = ShuntCorner(tmp_path)
+    assert spice.run_started(corner, "deck", build, [("shunted", None)]) == "deck_shunted"
+    assert ".ic \n" in corner.texts[0] and "rshunt=1e9" in corner.texts[0]
+    assert "out=0.7" in corner.texts[1]
+
+
+def test_the_start_that_ran_is_tried_first_at_the_next_run():
+    holds = [("held", {"a": 1}), ("circuit", {"b": 2}), ("free", {})]
+    corner = FakeCorner(failing={"{'a': 1}"})
+    assert spice.run_started(corner, "one", str, holds) == "one_circuit"
+    assert corner.start_ran == "circuit"
+    corner.names.clear()
+    assert spice.run_started(corner, "two", str, holds) == "two_circuit"
+    assert corner.names == ["two_circuit"]
+    # it stays first only while it runs: the others follow in their own order
+    corner.failing = {"{'a': 1}", "{'b': 2}"}
+    corner.names.clear()
+    assert spice.run_started(corner, "three", str, holds) == "three_free"
+    assert corner.names == ["three_circuit", "three", "three_free"]
+    assert corner.start_ran == "free"
+
+
+def test_start_order_moves_one_label_and_keeps_the_rest():
+    holds = [("held", 1), ("circuit", 2), ("free", 3), ("shunted", None)]
+    assert [h[0] for h in spice.start_order(holds, "free")] == ["free", "held", "circuit", "shunted"]
+    assert [h[0] for h in spice.start_order(holds, "shunted")] == ["shunted", "held", "circuit", "free"]
+    assert spice.start_order(holds, None) == holds
+    assert spice.start_order(holds, "nokit") == holds

@@ -760,3 +760,17 @@ the same gates (45 devices); the notes below are of its development runs in a cl
   patch shows the cold start locking as usual (22.07 us), so no part of it waits on a time-out. Fix: none; the time
   is the bench's own.
 
+
+## CI run of commit 603641e
+
+- spur bench, one mismatch sample at typical. Symptom: sample 3 had not finished after its 30 minutes, so
+  ref_spur_mismatch had no value; the other ten runs took 18 to 25 minutes. Cause: in that sample Newton gave NaN
+  in the self-heated bandgap from the held, circuit and free starts of both its runs (about 240, 200 and 100 s
+  under CI's load each), and only the shunted start ran; each run went through every failing start again. Fix:
+  spice.run_started tries first the start that last ran at the corner, so the sample's second run begins shunted;
+  the bench's time-out is 45 minutes.
+- ldo_vco bench at fast. Symptom: "ripple: ngspice ran past 1800 s", so ripple_dj and ldo_psrr had no value at
+  fast; the quiet and ripple runs at slow and typical took 1457 to 1521 s. Cause: a limit in seconds inside the
+  bench's own runner (spice.Corner.run), below what a sound run takes on CI's shared cores. Fix: a run has no limit
+  of its own; the bench's time-out in the configuration bounds it (signoff stops the command's process group), and
+  that time-out is 60 minutes.
