@@ -28,8 +28,11 @@ vb_cml_dev_mv (largest deviation of vb_cml from the unloaded supply operating po
 every run); the lock detector's flag read as the logic reads it (pherr_held_high over
 the phase runs' last 50 cycles, pherr_closure_high just after closure and pherr_step_high
 after the frequency step, each beside the largest error of those periods);
-freq_vctrl_step_mv and freq_settle_ns (the frequency run's vctrl step and its settling
-to 10%); phase_step_err_pct and freq_step_err_pct (the linear model against the N = 31
+freq_vctrl_step_mv and freq_settle_ns (the frequency run's vctrl step by its end and its
+settling to 10%, printed only where the run settles: at 0.3 us after the step it has not
+in any run so far), freq_model_step_mv and freq_model_settle_ns (the same step settled
+and its settling to 10% in the linear model that freq_step_err_pct compares with the
+run); phase_step_err_pct and freq_step_err_pct (the linear model against the N = 31
 runs' vctrl with the model's own detector-and-pump gain, the charge slope near lock:
 model_icp_ua; beside them the same with the chord over +-100 ps, model_icp_chord_ua,
 phase_step_err_chord_pct and freq_step_err_chord_pct) and wall_s.
@@ -646,6 +649,27 @@ def frequency_run_figures(run):
     return step, settle
 
 
+# the model's frequency step is followed this far: several times the filter zero's time
+# constant (R1 C1, about 0.42 us), on a grid fine beside the loop's 2 to 3 MHz
+MODEL_SETTLE_SPAN = 20e-6
+MODEL_SETTLE_STEP = 2e-9
+
+
+def model_frequency_settling(icp, kvco, filt, n=N_DIV):
+    """The model's vctrl step for the frequency run's reference step, settled (V), and its
+    settling to within 10% of it (s). The whole-loop run (0.3 us after its step) is too
+    short for this: its vctrl has moved about 60 mV of the 67 at typical while the zero's
+    slow tail still carries the phase error. The model is the one that the run's
+    freq_step_err_pct compares."""
+    t = np.arange(0.0, MODEL_SETTLE_SPAN, MODEL_SETTLE_STEP)
+    v = response.frequency_step(t, FREQ_STEP * F_REF, icp, kvco, n, filt)
+    final = FREQ_STEP * F_REF * n / kvco
+    if not np.isfinite(v[-1]) or abs(v[-1] - final) > 0.01 * abs(final):
+        raise ValueError(f"the model's frequency step ends at {v[-1] * 1e3:.3g} mV, not its "
+                         f"settled {final * 1e3:.3g} mV, after {MODEL_SETTLE_SPAN * 1e6:g} us")
+    return final, cp_bench.settling_time(t, v, 0.0, final, 0.1 * abs(final))
+
+
 def main():
     corner = LoopCorner()
     started = time.time()
@@ -721,6 +745,10 @@ def main():
     phase_pct, freq_pct = step_errors(means, start_errors, icp_lock, m31["kvco"], filter_at(m31["vctrl"]))
     phase_chord, freq_chord = step_errors(means, start_errors, icp_chord, m31["kvco"], filter_at(m31["vctrl"]))
     freq_step, freq_settle = frequency_run_figures(freq_run)
+    try:
+        model_step, model_settle = model_frequency_settling(icp_lock, m31["kvco"], filter_at(m31["vctrl"]))
+    except ValueError as exc:
+        raise spice.BenchError(f"model frequency step: {exc}") from exc
 
     spice.figure("phase_err_ps", max(run["err"] for run in phase_runs.values()) * 1e12)
     spice.figure("preset_error_mhz", max(abs(run["preset_error"]) for run in results.values()) / 1e6)
@@ -746,6 +774,8 @@ def main():
         print("# frequency run: vctrl not within 10% of its step by the end of the run", flush=True)
     else:
         spice.figure("freq_settle_ns", freq_settle * 1e9)
+    spice.figure("freq_model_step_mv", model_step * 1e3)
+    spice.figure("freq_model_settle_ns", model_settle * 1e9)
 
     # the lock detector as the logic reads it: each phase run's held cycles (expected low) and
     # its first periods after closure, and the frequency run after its step, each reading

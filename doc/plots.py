@@ -1,10 +1,11 @@
 """Generates the datasheet's PNGs in doc/ (not run in CI; needs doc/requirements.txt):
 tuning.png from tests/cases/vco_table_{typ,slow,fast}.csv (vco bench tables, their first
-line names the run), lock_transient.png from a lock bench run's lock_closed/cycles.csv, and
+line names the run), lock_transient.png from a lock bench run's folder (its lock_closed_n31 and
+lock_closed_n30 cycles.csv), and
 phase_noise_sources.png from the printed figures of a vco_pn bench run (its command.log).
 
     python3 doc/plots.py tuning
-    python3 doc/plots.py lock PATH/lock_closed/cycles.csv --run "NAME OF THE RUN"
+    python3 doc/plots.py lock PATH/spec/lock/typ --run "NAME OF THE RUN"
     python3 doc/plots.py phase-noise PATH/command.log --run "NAME OF THE RUN"
 """
 
@@ -98,39 +99,52 @@ def tuning():
     save(figure, "tuning.png")
 
 
-def lock(path, run):
+CYCLE_HEADER = "t_ref,t_fb_minus_t_ref,vctrl_cycle_mean,c1_cycle_mean"
+
+
+def read_cycles(path):
+    """(time ns, error ps, vctrl V, C1 V) of a closed run's cycles.csv."""
     path = pathlib.Path(path)
     if not path.exists():
         raise PlotError(f"{path} not found")
     header = path.read_text().splitlines()[0].strip()
-    if header != "t_ref,t_fb_minus_t_ref,vctrl_cycle_mean":
-        raise PlotError(f"{path}: header '{header}', expected t_ref,t_fb_minus_t_ref,vctrl_cycle_mean")
+    if header != CYCLE_HEADER:
+        raise PlotError(f"{path}: header '{header}', expected {CYCLE_HEADER}")
     data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
-    if data.shape[1] != 3 or data.shape[0] <= lock_bench.HELD_CYCLES or not np.all(np.isfinite(data)):
+    if data.shape[1] != 4 or data.shape[0] <= lock_bench.HELD_CYCLES or not np.all(np.isfinite(data)):
         raise PlotError(f"{path}: {data.shape[0]} rows of {data.shape[1]} finite columns, "
-                        f"expected more than {lock_bench.HELD_CYCLES} rows of 3")
-    time_ns = data[:, 0] * 1e9
-    error_ps = data[:, 1] * 1e12
-    vctrl = data[:, 2]
-    held = slice(-lock_bench.HELD_CYCLES, None)
-    worst = np.max(np.abs(error_ps[held]))
+                        f"expected more than {lock_bench.HELD_CYCLES} rows of 4")
+    return data[:, 0] * 1e9, data[:, 1] * 1e12, data[:, 2], data[:, 3]
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True,
+
+def lock(folder, run):
+    """Both modes' closed runs of one lock bench run (lock_closed_n31, lock_closed_n30 in folder)."""
+    folder = pathlib.Path(folder)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True,
                                          gridspec_kw={"height_ratios": [2, 1]})
-    top.plot(time_ns, error_ps, ".-", ms=3, lw=0.8, color="tab:blue")
+    held = slice(-lock_bench.HELD_CYCLES, None)
+    worst = {}
+    for n, color in ((31, "tab:blue"), (30, "tab:orange")):
+        time_ns, error_ps, vctrl, c1 = read_cycles(folder / f"lock_closed_n{n}" / "cycles.csv")
+        worst[n] = np.max(np.abs(error_ps[held]))
+        # the first cycle is the open loop's, before closure: the plot starts at closure
+        shown = time_ns >= lock_bench.T_CLOSE * 1e9
+        top.plot(time_ns[shown], error_ps[shown], ".-", ms=2.5, lw=0.8, color=color,
+                 label=f"N = {n}: {worst[n]:.1f} ps")
+        bottom.plot(time_ns[shown], (vctrl[shown] - c1[shown][-1]) * 1e3, color=color, lw=1)
+        bottom.plot(time_ns[shown], (c1[shown] - c1[shown][-1]) * 1e3, color=color, lw=1, ls="--")
+        start, end = time_ns[held][0], time_ns[-1]
     for level in (-LOCK_LIMIT_PS, LOCK_LIMIT_PS):
         top.axhline(level, color="tab:red", ls="--", lw=0.8)
     for axis in (top, bottom):
-        axis.axvspan(time_ns[held][0], time_ns[-1], color="0.85")
-        axis.axvline(lock_bench.T_CLOSE * 1e9, color="0.3", ls=":", lw=0.8)
+        axis.axvspan(start, end, color="0.88")
         axis.grid(alpha=0.3)
     top.set_ylabel("t_fb - t_ref (ps)")
-    top.set_title(f"Whole loop on transistors, N = {lock_bench.N_DIV}: phase error per reference cycle\n"
-                  f"{run}\nlargest |error| over the last {lock_bench.HELD_CYCLES} cycles "
-                  f"(shaded) {worst:.1f} ps, limit {LOCK_LIMIT_PS} ps", fontsize=9)
-    bottom.plot(time_ns, vctrl, color="tab:green", lw=1)
-    bottom.set_ylabel("vctrl, cycle mean (V)")
-    bottom.set_xlabel("time (ns); dotted: loop closed")
+    top.legend(fontsize=8, title="largest over the shaded cycles", title_fontsize=8)
+    top.set_title("Whole loop on transistors: phase error per reference cycle from closure\n"
+                  f"{run}; limit {LOCK_LIMIT_PS} ps over the last {lock_bench.HELD_CYCLES} cycles", fontsize=9)
+    bottom.set_ylabel("mV from final C1")
+    bottom.set_xlabel("time (ns); solid: vctrl, dashed: C1 node (cycle means)")
     figure.tight_layout()
     save(figure, "lock_transient.png")
 

@@ -326,3 +326,27 @@ def test_a_guess_that_fails_every_way_fails(monkeypatch, tmp_path):
     # a deck with no control section can't take the shunt: that fails
     with pytest.raises(spice.BenchError):
         lock.first_guess(corner, "title\nop\n.end\n", "n31")
+
+
+def test_model_frequency_settling_of_a_resistor_loop():
+    # C1 so large that Z is R1 alone: vctrl rises as 1 - exp(-t / tau), tau = N / (Icp KVCO R1),
+    # and enters 10% of its step at tau ln 10 (108.5 ns and 250 ns here)
+    from model import loop
+    icp, kvco, r1 = 193e-6, 296e6, 5e3
+    filt = loop.Filter(r1=r1, c1=1e-3, c2=0.0, r3=0.0, c3=0.0)
+    step, settle = lock.model_frequency_settling(icp, kvco, filt)
+    assert step == pytest.approx(lock.FREQ_STEP * lock.F_REF * lock.N_DIV / kvco, rel=1e-9)
+    tau = lock.N_DIV / (icp * kvco * r1)
+    assert settle == pytest.approx(tau * np.log(10), abs=2 * lock.MODEL_SETTLE_STEP)
+    # twice the pump current settles in half the time
+    _, faster = lock.model_frequency_settling(2 * icp, kvco, filt)
+    assert faster == pytest.approx(settle / 2, abs=2 * lock.MODEL_SETTLE_STEP)
+
+
+def test_model_frequency_settling_refuses_a_loop_that_has_not_settled():
+    from model import loop
+    filt = loop.Filter(r1=1.0, c1=1e-3, c2=0.0, r3=0.0, c3=0.0)
+    with pytest.raises(ValueError, match="not its settled"):
+        lock.model_frequency_settling(193e-6, 296e6, filt)
+    with pytest.raises(ValueError):
+        lock.model_frequency_settling(193e-6, 0.0, loop.FIRST_CUT)

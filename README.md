@@ -174,13 +174,14 @@ Two commands do all the set-up and the work:
 
 `make vco CORNER=slow` runs one bench at one corner (`make logic` the logic's bench, `make flow` the logic through
 the kit's stock OpenROAD flow); `make layout` draws the first CML 2/3 cell into build/gds (with the kit's klayout in
-`$PYTHON_EXE`); `make signoff` runs every bench at every corner; `make crossings` runs the block benches once at the
+`$PYTHON_EXE`); `make lock-corners` runs the whole transistor loop at slow and fast (both modes, outside CI,
+about 40 minutes on three cores); `make signoff` runs every bench at every corner; `make crossings` runs the block benches once at the
 crossing corners outside CI and writes doc/crossings.md. CI (`.ci/run`) installs Icarus Verilog if it is missing,
 runs `make test`, draws the cell (`make layout`), runs `signoff run signoff/div23_cml.toml` (the drawn cell alone:
 DRC, LVS, extraction, its speed at every corner, its layout fault) and `signoff run signoff/mbato_synth.toml` (the
 synthesizer) whole, and prints `signoff/pending`. The Python packages (numpy, scipy, pytest, cocotb) come from
 requirements.txt; the datasheet's plots need matplotlib as well (`pip install -r doc/requirements.txt`, then
-`python3 doc/plots.py tuning`, `lock CSV --run NAME` or `phase-noise LOG --run NAME`); they are not made in CI.
+`python3 doc/plots.py tuning`, `lock FOLDER --run NAME` or `phase-noise LOG --run NAME`); they are not made in CI.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, ngspice 45 with the IHP SG13G2 kit
 under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`) and OpenROAD-flow-scripts (`$FLOW_HOME`). Only a

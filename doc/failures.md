@@ -320,6 +320,16 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   periods, and the vco bench's 7-period window (0.7 to 1.4 ns) saw a part of one beat in each half (the same beat that
   the vco bench's early offset met at 4 ps). Fix: the lock and tx10 benches count their preset points over 2 to 8 ns,
   about 60 periods, each half more than a beat; the tank trim takes out what is left.
+- lock bench at slow, N = 30. Symptom: 32.66 ps in the last 50 cycles against the 25 that lock_typ sets at
+  typical (N = 31 at slow 15.78 ps; `make lock-corners` on commit c8dcecc, 2026-12-22, a development run outside
+  CI). Cause: the slow tail of the 100 ps start step. The error decays without overshoot, -80 ps at 98 ns, -41 at
+  192, -20 at 267, -5.5 at 360 ns (about 0.14 us a factor of e), and enters the window (from 216 ns) near 33 ps;
+  the filter's C1 node moves 6 mV over the run (598 to 592 mV; +5.4 mV at N = 31, whose start step has the other
+  sign), the charge that the step leaves on C1 and that only the zero's time constant (R1 C1, 0.42 us) gives back;
+  at slow the loop's gain is lowest (model bandwidth 1.72 MHz in its lowest band), and the settle bench's
+  behavioural run at slow gives 23.99 ps for N = 31 (lock_settle). The tank's residual at closure, 0.44 MHz,
+  is too small to carry it (1.7 mV at the band's 253 MHz/V). Fix: none yet; listed as case_lock_slow_n30 in
+  signoff/pending.
 - whole loop, partial operating point at some presets. Symptom: the partial loop's operating point failed at a
   trimmed vctrl of 0.549 V and passed at 0.556 V, and with other cells the other way round; the same deck fails every
   time, so it is not chance. Cause: Newton's path through the VCO core's pair. Fix: first guesses in turn, a solution
