@@ -784,3 +784,13 @@ the same gates (45 devices); the notes below are of its development runs in a cl
   bench's own runner (spice.Corner.run), below what a sound run takes on CI's shared cores. Fix: a run has no limit
   of its own; the bench's time-out in the configuration bounds it (signoff stops the command's process group), and
   that time-out is 60 minutes.
+
+## CI run of commit 7768a3b
+
+- settle bench at typical and fast, time-out. Symptom: neither had finished after its 45 minutes, so lock_settle,
+  agree_phase and agree_freq had no value there; at slow its closed run alone took 1660 s. Cause: with every run of
+  the phase started at once (signoff run -j 32, a load of about 50 on 8 cores), each bench shares the cores until
+  about the end of the phase (50 minutes in this run and in that of 603641e), so a time-out of four times a bench's
+  time alone is no bound for a sound run. Fix: the longer benches (vco, vco_pn, tx10, settle, div, spur, cp,
+  ldo_vco) have 70 minutes; the spur sample and ldo_vco runs that had timed out in the run of 603641e finished
+  here (spur typ sample 3 began its second run at the shunted start that had run in its first).
