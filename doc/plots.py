@@ -122,15 +122,20 @@ def lock(folder, run):
     folder = pathlib.Path(folder)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True,
                                          gridspec_kw={"height_ratios": [2, 1]})
-    held = slice(-lock_bench.HELD_CYCLES, None)
-    worst = {}
+    # cycles.csv leaves out the run's last reference edge (its vctrl mean has no cycle after it),
+    # so the bench's last 50 errors are the table's last 49 and that edge: the legend gives the
+    # bench's own figure from its command.log
+    held = slice(-(lock_bench.HELD_CYCLES - 1), None)
+    printed = read_figures(folder / "command.log")
     for n, color in ((31, "tab:blue"), (30, "tab:orange")):
         time_ns, error_ps, vctrl, c1 = read_cycles(folder / f"lock_closed_n{n}" / "cycles.csv")
-        worst[n] = np.max(np.abs(error_ps[held]))
+        name = f"phase_err_n{n}_ps"
+        if name not in printed:
+            raise PlotError(f"{folder / 'command.log'}: no {name}")
         # the first cycle is the open loop's, before closure: the plot starts at closure
         shown = time_ns >= lock_bench.T_CLOSE * 1e9
         top.plot(time_ns[shown], error_ps[shown], ".-", ms=2.5, lw=0.8, color=color,
-                 label=f"N = {n}: {worst[n]:.1f} ps")
+                 label=f"N = {n}: {printed[name]:.2f} ps")
         bottom.plot(time_ns[shown], (vctrl[shown] - c1[shown][-1]) * 1e3, color=color, lw=1)
         bottom.plot(time_ns[shown], (c1[shown] - c1[shown][-1]) * 1e3, color=color, lw=1, ls="--")
         start, end = time_ns[held][0], time_ns[-1]
@@ -140,7 +145,7 @@ def lock(folder, run):
         axis.axvspan(start, end, color="0.88")
         axis.grid(alpha=0.3)
     top.set_ylabel("t_fb - t_ref (ps)")
-    top.legend(fontsize=8, title="largest over the shaded cycles", title_fontsize=8)
+    top.legend(fontsize=8, title="largest over the last 50 cycles (shaded)", title_fontsize=8)
     top.set_title("Whole loop on transistors: phase error per reference cycle from closure\n"
                   f"{run}; limit {LOCK_LIMIT_PS} ps over the last {lock_bench.HELD_CYCLES} cycles", fontsize=9)
     bottom.set_ylabel("mV from final C1")

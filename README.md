@@ -21,12 +21,11 @@ frequency synthesizer application", section 3.1.3).
 
 Figures come from transistor-level schematics with estimated wire loads, from the first CML 2/3 cell's extraction
 where a bench holds that cell (div, lock, tx10, settle), or from the loop model fitted to them at the same corner
-(model rows). Phase noise and jitter are estimates from simulated sensitivities and device noise. Every figure comes
-from the `.ci/run` of commit 8423623 on a clean clone with an empty HOME and ../shared beside it on 2026-12-21
-(130 minutes in all: `make test` 679 passed; `signoff run signoff/div23_cml.toml` SIGNOFF PASS, run beside the
-synthesizer's; `signoff run signoff/mbato_synth.toml` SIGNOFF OPEN, 100 minutes for its benches and 30 for its
-three faults, each caught). Status is signoff's; the one specification row not met in that run, loop_bw_max, is met by the re-centred filter in
-development runs (below) and has left `signoff/pending`; the cases still open stand there.
+(model rows). Phase noise and jitter are estimates from simulated sensitivities and device noise. Every figure of
+the table comes from the `.ci/run` of commit e82ebb4 on a clean clone with an empty HOME and ../shared beside it on
+2026-12-22 (51 minutes in all: `make test` 737 passed; `signoff run signoff/div23_cml.toml` SIGNOFF PASS;
+`signoff run signoff/mbato_synth.toml` SIGNOFF PASS, 38.9 minutes for its benches and 11.7 for its three
+faults, each caught). Status is signoff's; the cases still open stand in `signoff/pending`.
 
 | row | limit | typ | slow | fast | unit | status |
 |---|---|---|---|---|---|---|
@@ -34,28 +33,28 @@ development runs (below) and has left `signoff/pending`; the cases still open st
 | f_high | at least 9.97 | 10.37 | 10.2 | 10.54 | GHz | met on the schematic |
 | band_overlap | at least 30 | 160.7 | 131.1 | 196.1 | % | met on the schematic |
 | kvco_flat | at most 1.5 (stretch) | 1.213 | 1.249 | 1.092 |  | met on the schematic (stretch) |
-| loop_bw_min | at least 1.5 | 2.605 | 2.284 | 2.792 | MHz | met on the schematic |
-| loop_bw_max | at most 3 | 3.427 | 3.18 | 3.425 | MHz | missed on the schematic |
-| phase_margin | at least 55 | 62.73 | 62.03 | 63.22 | deg | met on the schematic |
-| jitter | at most 1.5 | 0.34 | 0.4242 | 0.2443 | ps | met on the schematic |
-| jitter_stretch | at most 1.2 (stretch) | 0.34 | 0.4242 | 0.2443 | ps | met on the schematic (stretch) |
-| cold_start | at most 25 | 21.8 | 21.6 | 21.64 | us | met on the schematic |
+| loop_bw_min | at least 1.5 | 2.003 | 1.724 | 2.011 | MHz | met on the schematic |
+| loop_bw_max | at most 3 | 2.657 | 2.25 | 2.548 | MHz | met on the schematic |
+| phase_margin | at least 55 | 68.92 | 69.44 | 66.74 | deg | met on the schematic |
+| jitter | at most 1.5 | 0.3411 | 0.4366 | 0.2597 | ps | met on the schematic |
+| jitter_stretch | at most 1.2 (stretch) | 0.3411 | 0.4366 | 0.2597 | ps | met on the schematic (stretch) |
+| cold_start | at most 25 | 21.93 | 22.07 | 21.95 | us | met on the schematic |
 | vco_phase_noise | at most -102 | -102.1 | -102.7 | -103.7 | dBc/Hz | met on the schematic |
-| ref_spur | at most -42 | -94.86 | -96.67 | -94.85 | dBc | met on the schematic |
-| ref_spur_mismatch | at most -42 | -103.6 to -92.55 (8) |  |  | dBc | met on the schematic |
-| ref_spur_stretch | at most -45 (stretch) | -94.86 | -96.67 | -94.85 | dBc | met on the schematic (stretch) |
+| ref_spur | at most -42 | -89.34 | -91.04 | -89.38 | dBc | met on the schematic |
+| ref_spur_mismatch | at most -42 | -98.02 to -86.74 (8) |  |  | dBc | met on the schematic |
+| ref_spur_stretch | at most -45 (stretch) | -89.34 | -91.04 | -89.38 | dBc | met on the schematic (stretch) |
 | ripple_dj | at most 1.5 | 0.2636 | 0.3188 | 0.248 | ps | met on the schematic |
-| ldo_psrr |  (stretch) | 25.17 | 16.63 | 34.51 | dB | measured on the schematic (stretch) |
+| ldo_psrr | (stretch) | 25.17 | 16.63 | 34.51 | dB | measured on the schematic (stretch) |
 | div_fmax | at least 9.97 | 12.5 | 10.48 | 12.5 | GHz | met on the schematic |
 | div_fmax_margin | at least 10.97 (stretch) | 12.5 | 10.48 | 12.5 | GHz | missed on the schematic (stretch) |
-| lock_typ | at most 25 | 22.84 |  |  | ps | met on the schematic |
-| lock_settle | at most 25 | 18.86 | 24.1 | 19.23 | ps | met on the schematic |
+| lock_typ | at most 25 | 18.42 |  |  | ps | met on the schematic |
+| lock_settle | at most 25 | 19.12 | 23.99 | 20.16 | ps | met on the schematic |
 | lock_tx10 | at most 0 | 0 | 0 | 0 |  | met on the schematic |
-| power | at most 60 | 56.54 |  |  | mW | met on the schematic |
-| agree_phase_typ | at most 20 | 19.36 |  |  | % | met on the schematic |
-| agree_freq_typ | at most 20 | 11.17 |  |  | % | met on the schematic |
-| agree_phase | at most 20 | 6.871 | 9.1 | 11.59 | % | met on the schematic |
-| agree_freq | at most 20 | 14.82 | 14.59 | 17.51 | % | met on the schematic |
+| power | at most 60 | 56.53 |  |  | mW | met on the schematic |
+| agree_phase_typ | at most 20 | 13.29 |  |  | % | met on the schematic |
+| agree_freq_typ | at most 20 | 14.71 |  |  | % | met on the schematic |
+| agree_phase | at most 20 | 12.82 | 12.46 | 18.06 | % | met on the schematic |
+| agree_freq | at most 20 | 16.42 | 14.37 | 19.51 | % | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  |  | met |
 | logic_reset | at most 0 | 0 |  |  |  | met |
 | logic_setup | at least 0 | 1.909 |  |  | ns | met |
@@ -68,29 +67,72 @@ development runs (below) and has left `signoff/pending`; the cases still open st
 | hbt_avalanche | at most 0 | 0 | 0 | 0 |  | met on the schematic |
 | vco_temp_hold | at least 0 | 141.7 | 80.15 | 146.6 | mV | met on the schematic |
 | cp_mismatch | at most 5 | 1.145 | 1.345 | 0.8831 | % | met on the schematic |
-| pfd_pulse_up | at least 150 | 278.6 | 385.2 | 198.5 | ps | met on the schematic |
-| pfd_pulse_dn | at least 150 | 282.7 | 389.5 | 202 | ps | met on the schematic |
-| cp_enable_charge | at most 3.5 | 0.2305 | 0.23 | 0.1786 | fC | met on the schematic |
-| cp_closure_charge | at most 3.5 | 0.1038 | 0.4308 | 0.1451 | fC | met on the schematic |
-| cp_park_error | at most 30 | 7.585 | 11.33 | 6.061 | mV | met on the schematic |
-| cp_park_settle | at most 2 | 1.23 | 1.688 | 0.9329 | us | met on the schematic |
+| pfd_pulse_up | at least 150 | 278.7 | 385.2 | 198.3 | ps | met on the schematic |
+| pfd_pulse_dn | at least 150 | 282.6 | 389.6 | 201.9 | ps | met on the schematic |
+| cp_enable_charge | at most 3.5 | 0.2304 | 0.2184 | 0.1781 | fC | met on the schematic |
+| cp_closure_charge | at most 3.5 | 0.1047 | 0.4333 | 0.1438 | fC | met on the schematic |
+| cp_park_error | at most 30 | 7.605 | 11.46 | 6.063 | mV | met on the schematic |
+| cp_park_settle | at most 2 | 1.343 | 1.857 | 1.012 | us | met on the schematic |
 | outbuf_swing | at least 200 | 266.2 | 240.5 | 293.6 | mV | met on the schematic |
 | supply_start | at most 2 | 1.318 | 1.786 | 0.9583 | us | met on the schematic |
-| vb_cml_hold | at most 10 | 1.94 |  |  | mV | met on the schematic |
+| vb_cml_hold | at most 10 | 1.951 |  |  | mV | met on the schematic |
 | lockdet_quiet | at most 0 | 0 | 0 | 0 |  | met on the schematic |
 | lockdet_detect | at most 0 | 0 | 0 | 0 |  | met on the schematic |
+| preset_error | at most 0.5 | 0.3833 |  |  | MHz | met on the schematic |
+| supply_vbg | 1.16 to 1.24 | 1.204 | 1.214 | 1.199 | V | met on the schematic |
+| supply_vreg | 2.45 to 2.55 | 2.502 | 2.523 | 2.489 | V | met on the schematic |
 
 Stretch rows gate nothing; div_fmax_margin (10% over the range's top) is missed at slow, 10.48 against 10.97 GHz.
 
-Since that run (development runs in a clone on 2026-12-22, not CI): the lock detector is a second cell of 45
-devices (180 before, design review R28) that samples dn on up's rising edge delayed 93 to 179 ps over the corners
-and up on dn's, from the same gates, so the pfd's delay and reset pulse (199 to 385 ps, above the sample delay by
-107 ps or more) drop out; lockdet_quiet and lockdet_detect read 0 at typ, slow and fast, a late error is never
-flagged up to 140 to 260 ps and always from 160 to 280 ps, an early one never up to 120 to 220 ps and always from
-140 to 240 ps (fast to slow), and the bench takes 108 to 114 CPU seconds a corner (139 at typ before). The supply
-bench's levels are rows (design review R29): supply_vbg 1.204, 1.214, 1.199 V (1.16 to 1.24) and supply_vreg
-2.502, 2.523, 2.489 V (2.45 to 2.55) at typ, slow, fast. The whole loop (lock, tx10) has not been run with the new
-detector, so the power and lock figures above are still those of the first one.
+The whole transistor loop locks in both modes at typical, with the drawn cell's extraction and the second lock
+detector in the loop (same run). Each mode takes its own band and control point from the bench's own VCO sweep at
+the loop's 4 ps step (N = 31: band 4 at 0.551 V, 296 MHz/V; N = 30: band 9 at 0.601 V, 262 MHz/V), trims them in
+a 36 ns open-loop run on the tank's zero crossings and the mean vctrl over its last 12 ns (design review R24), and
+closes at the end of that window with the feedback about 100 ps off, on the side the trim's residual gives:
+
+| mode | phase error, last 50 cycles | start error | preset residual (tank, trim window) | power | pherr held / just after closure |
+|---|---|---|---|---|---|
+| N = 31, 9.92 GHz | 18.42 ps | -101.8 ps | +0.298 MHz | 56.24 mW | 0 of the held cycles / 0 (errors to 102 ps) |
+| N = 30, 9.60 GHz | 18.16 ps | +101.9 ps | -0.085 MHz | 56.53 mW | 0 / 0 (errors to 101 ps) |
+
+A third run at N = 31 starts with no phase error (-2.0 ps) and steps the reference by 0.2% at 61 ns; in its 0.31
+us after the step vctrl rises by 60.1 mV and the phase error reaches 197 ps, where the detector flags 8 of its
+periods (its threshold at typical lies between 200 and 220 ps). The run is too short for that step to settle;
+the linear model that it is compared with gives the settled step as 67.0 mV and its settling to 10% as 0.62 us.
+The three runs ran side by side in 24.5 minutes (each closed run about 25 minutes); vb_cml stays within 1.95
+mV and vb_vco within 0.12 mV. The model is compared with the N = 31 runs at the detector and pump's gain near lock
+(243.9 uA at the band's count, as the model bench takes it): 13.29% for the phase step and 14.71% for the frequency
+step (8.35% and 12.05% with the chord over +-100 ps, 220.1 uA, printed beside them).
+
+Lock at slow and fast (design review R26; development runs outside CI, both modes):
+
+| corner | N = 31 | N = 30 | preset residual, worst run | power, worse mode | agreement, phase / frequency | run |
+|---|---|---|---|---|---|---|
+| slow | 15.78 ps | 32.66 ps, over the 25 that lock_typ sets at typical | 0.441 MHz (N = 30) | 47.5 mW | 9.63% / 14.72% | `make lock-corners` on commit c8dcecc, 27 minutes |
+| fast | 18.66 ps | 11.95 ps | 0.188 MHz (N = 31) | 67.1 mW | 10.65% / 18.06% | `signoff sim signoff/mbato_synth.toml lock --corner fast` on commit 87d1a36, 39 minutes |
+
+At slow the N = 30 error still falls through the window without overshoot: the slow tail of its start step, whose
+charge on the filter's C1 comes back through the zero's 0.42 us (failure notes, whole loop; `case_lock_slow_n30`
+in `signoff/pending`). The power row is set at typical; at fast the IP draws 67.1 mW. The first `make lock-corners`
+run stopped at fast in the preset search, on a 4 ps grid beat at 9.60 GHz; the preset points are since counted
+over 2 to 8 ns (failure notes, whole loop), and the fast run above is the run after that repair. At slow the
+detector, whose threshold there is 260 to 280 ps, flags none of the frequency run's periods (errors to 226 ps);
+at fast it flags 15 (errors to 180 ps, threshold 140 to 160 ps).
+
+The lock detector (design review R28) samples dn on up's rising edge delayed 128, 179 and 93 ps at typical, slow
+and fast, and up on dn's, from the same gates, so the pfd's delay and reset pulse (279, 385 and 199 ps) drop out:
+a late error is never flagged up to 200, 260, 140 ps and always from 220, 280, 160 ps, an early one never up to
+180, 220, 120 ps and always from 200, 240, 140 ps; lockdet_quiet and lockdet_detect read 0 at every corner, in
+13.1, 12.2 and 14.3 uA (same run). The supply bench's levels are rows (R29): vbg 1.204, 1.214, 1.199 V and vreg
+2.502, 2.523, 2.489 V.
+
+The model's bandwidth uses the detector and pump's gain near lock (the charge slope over +-10 ps), which the cp
+bench measures at each band count and at vcp 0.3, 0.6 and 0.9 V: 1.24 to 1.32, 1.22 to 1.31 and 1.20 to 1.25
+times the pump's dc current of the same state at typical, slow and fast (R27). On it the filter is re-centred (R1
+4.16 kohm, C1 101 pF, C2 1.55 pF, the pump unchanged): 2.00 to 2.66, 1.72 to 2.25 and 2.01 to 2.55 MHz with at
+least 68.9, 69.4 and 66.7 degrees, Icp x KVCO spread 1.31, 1.28, 1.26 (same run). The vco bench also counts codes
+0, 7 and 15 settled, 40 to 60 ns after the kick (R25): the early count is off by -1.05, +0.87 and -3.10 MHz at
+most, and the model takes the settled table. The settling runs (behavioural oscillator and dividers fitted at the corner) agree with the model within 12.8, 12.5 and 18.1% for the phase step and 16.4, 14.4 and 19.5% for the frequency step; at fast the latter has 0.49 points in hand.
 
 The drawn first CML 2/3 cell (`signoff/div23_cml.toml`, the same CI run: zero DRC errors, an LVS match, cell_fmax
 13, 11 and at least 14 GHz at typical, slow and fast, the layout fault caught) is 132.1 x 119.1 um
@@ -98,54 +140,35 @@ The drawn first CML 2/3 cell (`signoff/div23_cml.toml`, the same CI run: zero DR
 line, five to ten times the schematic's estimates, so the loop's configuration gives the cell its layout and every
 bench that holds it simulates the extraction. The divider chain then divides from 9.0 GHz, the first step, up to
 10.48 GHz at slow (0.28 GHz over the VCO's top there) and to the top step, 12.5 GHz, at typical and fast. The div
-bench starts cml2cmos's AC-coupled gates where a running chain leaves them: started at the held state's static
-levels, their offset settled for some 12 ns and made the first step miscount (failure notes, divider).
-
-The whole transistor loop starts, acquires and holds lock at typical with the drawn cell: 22.84 ps over the last 50
-reference cycles, 56.54 mW, vb_cml within 1.94 mV; the bench took 3761 s in that run (2792 s in the CI run of commit
-75a8907), against its time-out of 70 minutes then, raised to 95 after that run. It starts the loop from a plain
-operating point with every node held by .ic and released at t = 0, the values taken from three partial solutions in
-the same bench (failure notes, whole loop), trims the control voltage from an open-loop run's feedback periods
-between 18 and 34 ns, closes the loop at 22 ns with the feedback 100 ps off, and holds 50 cycles from 120 ns after
-closure; a second run from the same preset takes a 0.2% reference step. The model is compared with both runs with
-the detector and pump's gain over +-100 ps, where the two runs work (220.1 uA at the preset's count; 243.9 uA near
-lock): 19.36% and 11.17% (20.20% and 13.90% with the gain near lock; failure notes, loop model). The ten-cycle runs
-on transistors (tx10) count no bad cycle at any corner: the count is now each feedback period over the tank's mean
-period, since a count of tank crossings read 32 wherever a feedback edge fell on a crossing.
-
-The model's bandwidth uses the detector and pump's gain near lock (the charge slope over +-10 ps), measured by the cp
-bench at each band count and at vcp 0.3, 0.6 and 0.9 V and taken at each control point: 1.20 to 1.32 times the
-pump's dc current of the same state over the three corners. With the dc current the model missed the settling run's
-phase step by 32 to 44%, with the gain near lock it agrees within 7 to 12% (failure notes, loop model). With that gain
-the filter of the CI run above reached 3.62 MHz; the filter is re-centred (R1 4.16k, C1 101 pF, C2 1.55 pF, the pump
-unchanged) and the model bench gives 2.00 to 2.66, 1.72 to 2.25 and 2.01 to 2.55 MHz with 68.9, 69.4 and 66.7
-degrees at typical, slow and fast (development runs on 2026-12-22 in a clone; a CI run is to confirm them).
+bench starts cml2cmos's AC-coupled gates where a running chain leaves them (failure notes, divider). The ten-cycle
+runs on transistors (tx10) count no bad cycle at any corner.
 
 Operating points: the spur and settle benches try up to four starts in turn (every node held at the supply's
-solution, the circuit's nodes only, none, and the deck's own solution found with a 1 Gohm shunt), since Newton's path
-through the self-heated bandgap is chaotic from one deck to the next; the spur bench also moves its offset once where
-the drift check fails (failure notes). The regulator's rejection at 10 MHz is 16.6 dB at slow with the VCO's real
-load, under the 20 dB that the architecture budgets (`case_ldo_rejection_slow`); ripple_dj holds there with a factor
-of 4.7 in hand. The logic routes through the stock flow with 1.909 ns of setup slack at slow and 0.108 ns of hold
-slack at fast (5% derate), 0 violations, on a 268.9 um square die. The macro takes the controller's ldo_en and
-bias_en on pins of their own; the whole-loop benches drive both from the start.
+solution, the circuit's nodes only, none, and the deck's own solution found with a 1 Gohm shunt), since Newton's
+path through the self-heated bandgap is chaotic from one deck to the next, and a bench's later runs begin with the
+start that last ran. The regulator's rejection at 10 MHz is 16.6 dB at slow with the VCO's real load, under the 20
+dB that the architecture budgets (`case_ldo_rejection_slow`); ripple_dj holds there with a factor of 4.7 in hand.
+The logic routes through the stock flow with 1.909 ns of setup slack at slow and 0.108 ns of hold slack at fast
+(5% derate), 0 violations, on a 268.9 um square die. The macro takes the controller's ldo_en and bias_en on pins
+of their own; the whole-loop benches drive both from the start.
 
-Run time (design review R20, open): that CI run took 130 minutes against the 75 aimed at, on a machine that ran
-every bench about 1.5 times slower than in the run of commit 75a8907 (85 minutes). signoff starts the benches in the
-order of the specification's rows, eight at a time, so the lock bench, the long pole (62.8 minutes there, its two
-0.30 us closed runs at 4 ps most of it), starts as the 27th simulation, 37 minutes in, after the vco (20 to 23
-minutes a corner), model (29 to 31), vco_pn (11 to 22), spur (4 to 10, eleven runs) and ldo_vco (13 to 17) benches;
-the model bench repeats the vco bench's band sweep and the vco_pn bench's impulse-sensitivity runs, since benches
-share no results. The faults then take 30 minutes, most of it the model bench again at three corners. Every other
-bench runs at a lower scheduling priority (nice 10). After that run the longer benches' time-outs were raised to
-about 1.5 times their longest corner there (lock 95, model 55, tx10 55, vco and vco_pn 40, settle 40, div and
-ldo_vco 30, cp 25 minutes); every other bench had at least 45% of its time-out in hand.
+Run time (design review R20): the CI run above took 51 minutes in all on 8 cores against the 75 aimed at: `make test` and the drawn cell's own
+run about 3 minutes, the synthesizer's benches 38.9 minutes and its three faults 11.7. signoff starts every run of
+the phase at once (`signoff run -j 32`) and the lock bench, at full priority with its three closed runs side by
+side, took 24.5 minutes of its 55; the other benches run at nice 10 and share the cores under a load of about 50
+until near the phase's end (model 38 to 39 minutes a corner, vco 34 to 36, settle 34 to 35, tx10 33.5 to 34 at
+typ and slow, div 27 to 31, vco_pn 20 to 28, ldo_vco 24 to 28, the eleven spur runs 15 to 24), and their time-outs
+(70 minutes for the longer ones) stand past it. The two CI runs before it failed on time-outs set as a multiple of
+a bench's time alone, which does not bound a bench that shares the cores so (603641e: a spur mismatch sample, and
+a 1800 s limit inside the benches' own runner at ldo_vco fast; 7768a3b: the settle bench at typ and fast; failure
+notes). Alone at typical, in development profiling runs on 2026-12-22 of earlier commits, no bench but the settle
+bench (10.5 minutes of wall time for 6.1 CPU minutes, on a machine not otherwise idle) took over 10 minutes.
 
 Crossing runs outside CI (`make crossings`, doc/crossings.md) ran the supply, op, cp, outbuf, div and lockdet
 benches at slow-cold, fast-hot at low supply, and slow and fast with the opposite passives, on the schematic cell
-before the drawn cell went in. The lock detector, supply and output buffer met their rows wherever they ran; the
-pump's mismatch misses at slow with bcs passives (9.9%), and four benches stopped in ngspice at slow with bcs passives
-or at fast and hot; each is a case in `signoff/pending`.
+before the drawn cell went in and with the first lock detector. The lock detector, supply and output buffer met
+their rows wherever they ran; the pump's mismatch misses at slow with bcs passives (9.9%), and four benches stopped
+in ngspice at slow with bcs passives or at fast and hot; each is a case in `signoff/pending`.
 
 Block figures at typical, from the vco, cp, supply and div benches of the CI run of commit 7575ea9 (the drawn cell came later):
 

@@ -153,10 +153,10 @@ A smaller reference swing than 0 to 1.2 V has not been simulated.
 ### Sources of the figures
 
 The row tables below come from the CI run (`.ci/run` on a clean clone, `signoff run signoff/mbato_synth.toml`)
-of commit 8423623 on 2026-12-21, whose benches gave a value for every row. Its verdict was SIGNOFF OPEN: every row met but
-loop_bw_max, which is open in `signoff/pending`; the drawn cell's own run gave SIGNOFF PASS.
+of commit e82ebb4 on 2026-12-22. Its verdict was SIGNOFF PASS, every row met (div_fmax_margin, a stretch row, missed) and its three faults caught; the drawn cell's own run gave SIGNOFF PASS.
 The later sections (tuning, lock transient, phase noise, regulator, power and area) name their own runs, some of
-them earlier CI runs of 7575ea9 and 75a8907 on the schematic cell. The source column says what was simulated:
+them earlier CI runs of 7575ea9 and 75a8907 on the schematic cell, and the lock at slow and fast from development
+runs outside CI. The source column says what was simulated:
 
 - schematic: transistor-level SPICE of the kit's devices with junction areas and estimated wire loads, ngspice 45;
 - model: the loop model (linear loop, noise sum, edge-by-edge model) fitted at that corner to block benches of the
@@ -175,28 +175,28 @@ Margin is the distance from the limit, positive when the row is met. Stretch row
 | f_high: highest output frequency | at least 9.97 GHz | 10.37 | 10.2 | 10.54 | 0.2312 GHz at slow | schematic, vco |
 | band_overlap: smallest overlap of adjacent bands, share of the step | at least 30% | 160.7 | 131.1 | 196.1 | 101.1 points at slow | schematic, vco |
 | kvco_flat (stretch): KVCO max/min inside a band | at most 1.5 | 1.213 | 1.249 | 1.092 | 0.2514 at slow | schematic, vco |
-| loop_bw_min: smallest closed-loop bandwidth | at least 1.5 MHz | 2.605 | 2.284 | 2.792 | 0.7841 MHz at slow | model, model |
-| loop_bw_max: largest closed-loop bandwidth | at most 3.0 MHz | 3.427 | 3.18 | 3.425 | -0.4272 MHz at typ, **not met** | model, model |
-| phase_margin: smallest phase margin | at least 55 deg | 62.73 | 62.03 | 63.22 | 7.031 deg at slow | model, model |
-| jitter: 10 kHz to 100 MHz at 9.92 GHz, estimate | at most 1.5 ps rms | 0.34 | 0.4242 | 0.2443 | 1.076 ps at slow | model, model |
-| jitter_stretch (stretch), estimate | at most 1.2 ps rms | 0.34 | 0.4242 | 0.2443 | 0.7758 ps at slow | model, model |
-| cold_start: enable to lock, RTL against the edge model | at most 25 us | 21.8 | 21.6 | 21.64 | 3.2 us at typ | model and RTL, model |
+| loop_bw_min: smallest closed-loop bandwidth | at least 1.5 MHz | 2.003 | 1.724 | 2.011 | 0.2236 MHz at slow | model, model |
+| loop_bw_max: largest closed-loop bandwidth | at most 3.0 MHz | 2.657 | 2.25 | 2.548 | 0.3433 MHz at typ | model, model |
+| phase_margin: smallest phase margin | at least 55 deg | 68.92 | 69.44 | 66.74 | 11.74 deg at fast | model, model |
+| jitter: 10 kHz to 100 MHz at 9.92 GHz, estimate | at most 1.5 ps rms | 0.3411 | 0.4366 | 0.2597 | 1.063 ps rms at slow | model, model |
+| jitter_stretch (stretch), estimate | at most 1.2 ps rms | 0.3411 | 0.4366 | 0.2597 | 0.7634 ps rms at slow | model, model |
+| cold_start: enable to lock, RTL against the edge model | at most 25 us | 21.93 | 22.07 | 21.95 | 2.925 us at slow | model and RTL, model |
 | vco_phase_noise: at 1 MHz from 9.92 GHz, estimate | at most -102 dBc/Hz | -102.1 | -102.7 | -103.7 | 0.133 dB at typ | schematic, vco_pn |
-| ref_spur: reference spur | at most -42 dBc | -94.86 | -96.67 | -94.85 | 52.85 dB at fast | schematic, spur |
-| ref_spur_mismatch: 8 fixed seeds at typ | at most -42 dBc | 8 fixed seeds: -103.6 to -92.55 |  |  | 50.55 dB at the worst seed | schematic, spur |
-| ref_spur_stretch (stretch) | at most -45 dBc | -94.86 | -96.67 | -94.85 | 49.85 dB at fast | schematic, spur |
-| ripple_dj: deterministic jitter, 50 mV pp at 10 MHz on vdd33 | at most 1.5 ps pp | 0.2636 | 0.3188 | 0.248 | 1.181 ps at slow | schematic, ldo_vco |
+| ref_spur: reference spur | at most -42 dBc | -89.34 | -91.04 | -89.38 | 47.34 dB at typ | schematic, spur |
+| ref_spur_mismatch: 8 fixed seeds at typ | at most -42 dBc | 8 fixed seeds: -98.02 to -86.74 |  |  | 44.74 dB at the worst seed (6) | schematic, spur |
+| ref_spur_stretch (stretch) | at most -45 dBc | -89.34 | -91.04 | -89.38 | 44.34 dB at typ | schematic, spur |
+| ripple_dj: deterministic jitter, 50 mV pp at 10 MHz on vdd33 | at most 1.5 ps pp | 0.2636 | 0.3188 | 0.248 | 1.181 ps pp at slow | schematic, ldo_vco |
 | ldo_psrr (stretch, no limit): regulator rejection at 10 MHz |  | 25.17 | 16.63 | 34.51 | below the architecture's 20 dB budget at slow (`case_ldo_rejection_slow`) | schematic, ldo_vco |
 | div_fmax: divider chain, N = 30 and 31 | at least 9.97 GHz | 12.5 | 10.48 | 12.5 | 0.51 GHz at slow | schematic, div |
 | div_fmax_margin (stretch) | at least 10.97 GHz | 12.5 | 10.48 | 12.5 | -0.49 GHz at slow, **not met** | schematic, div |
-| lock_typ: largest phase error over the last 50 reference cycles, whole loop | at most 25 ps | 22.84 | (typ only) | (typ only) | 2.165 ps at typ | schematic, lock |
-| lock_settle: the same with behavioural oscillator and dividers | at most 25 ps | 18.86 | 24.1 | 19.23 | 0.9045 ps at slow | schematic and fitted behavioural blocks, settle |
+| lock_typ: largest phase error over the last 50 reference cycles, whole loop | at most 25 ps | 18.42 | (typ only) | (typ only) | 6.577 ps at typ | schematic, lock |
+| lock_settle: the same with behavioural oscillator and dividers | at most 25 ps | 19.12 | 23.99 | 20.16 | 1.014 ps at slow | schematic and fitted behavioural blocks, settle |
 | lock_tx10: bad cycles of ten on transistors, started in lock | at most 0 | 0 | 0 | 0 | met | schematic, tx10 |
-| power: both supplies in lock, regulator included | at most 60 mW | 56.54 | (typ only) | (typ only) | 3.458 mW at typ | schematic, lock |
-| agree_phase_typ: model against the whole loop, phase step | at most 20% | 19.36 | (typ only) | (typ only) | 0.6356 points at typ | model against schematic, lock |
-| agree_freq_typ: the same, 0.2% reference step | at most 20% | 11.17 | (typ only) | (typ only) | 8.829 points at typ | model against schematic, lock |
-| agree_phase: model against the settling run, phase step | at most 20% | 6.871 | 9.1 | 11.59 | 8.413 points at fast | model against schematic, settle |
-| agree_freq: the same, 0.2% reference step | at most 20% | 14.82 | 14.59 | 17.51 | 2.494 points at fast | model against schematic, settle |
+| power: both supplies in lock, regulator included | at most 60 mW | 56.53 | (typ only) | (typ only) | 3.471 mW at typ | schematic, lock |
+| agree_phase_typ: model against the whole loop, phase step | at most 20% | 13.29 | (typ only) | (typ only) | 6.711 points at typ | model against schematic, lock |
+| agree_freq_typ: the same, 0.2% reference step | at most 20% | 14.71 | (typ only) | (typ only) | 5.287 points at typ | model against schematic, lock |
+| agree_phase: model against the settling run, phase step | at most 20% | 12.82 | 12.46 | 18.06 | 1.942 points at fast | model against schematic, settle |
+| agree_freq: the same, 0.2% reference step | at most 20% | 16.42 | 14.37 | 19.51 | 0.4916 points at fast | model against schematic, settle |
 | logic_bench: failed cases of the self-checking bench | at most 0 | 0 | (no corner) | (no corner) | met | RTL, logic |
 | logic_reset: outputs unknown after reset | at most 0 | 0 | (no corner) | (no corner) | met | RTL in Icarus, logic |
 | logic_setup, logic_hold: slack at the flow's slow and fast corners, 5% derate | at least 0 ns | setup 1.909 (slow), hold 0.1077 (fast) |  |  | met | routed logic, flow |
@@ -214,21 +214,17 @@ Rows that the project holds beside the specification, from its design review. Al
 | hbt_avalanche: npn13G2 with reversed base current | at most 0 | 0 | 0 | 0 | met | op |
 | vco_temp_hold: vctrl inside 0.3 to 0.9 V after -40 to 105 C, band held | at least 0 mV | 141.7 | 80.15 | 146.6 | 80.15 mV at slow | drift |
 | cp_mismatch: up/dn mismatch, vcp 0.3 to 0.9 V | at most 5% | 1.145 | 1.345 | 0.8831 | 3.655 points at slow | cp |
-| pfd_pulse_up / dn: reset pulse | at least 150 ps | 278.6 / 282.7 | 385.2 / 389.5 | 198.5 / 202 | 48.45 ps at fast | cp |
-| cp_enable_charge: net charge after enable | at most 3.5 fC | 0.2305 | 0.23 | 0.1786 | 3.27 fC at typ | cp |
-| cp_closure_charge: the same with hold released | at most 3.5 fC | 0.1038 | 0.4308 | 0.1451 | 3.069 fC at slow | cp |
-| cp_park_error: vcp with hold set, from 0.6 V | at most 30 mV | 7.585 | 11.33 | 6.061 | 18.67 mV at slow | cp |
-| cp_park_settle: park from vcp 0.3 and 0.9 V | at most 2 us | 1.23 | 1.688 | 0.9329 | 0.3117 us at slow | cp |
+| pfd_pulse_up / dn: reset pulse | at least 150 ps | 278.7 / 282.6 | 385.2 / 389.6 | 198.3 / 201.9 | 48.33 ps at fast | cp |
+| cp_enable_charge: net charge after enable | at most 3.5 fC | 0.2304 | 0.2184 | 0.1781 | 3.27 fC at typ | cp |
+| cp_closure_charge: the same with hold released | at most 3.5 fC | 0.1047 | 0.4333 | 0.1438 | 3.067 fC at slow | cp |
+| cp_park_error: vcp with hold set, from 0.6 V | at most 30 mV | 7.605 | 11.46 | 6.063 | 18.54 mV at slow | cp |
+| cp_park_settle: park from vcp 0.3 and 0.9 V | at most 2 us | 1.343 | 1.857 | 1.012 | 0.1428 us at slow | cp |
 | outbuf_swing: per side into 100 fF at 9.97 GHz | at least 200 mV | 266.2 | 240.5 | 293.6 | 40.5 mV at slow | outbuf |
 | supply_start: bandgap, bias and regulator within 1% after enable | at most 2 us | 1.318 | 1.786 | 0.9583 | 0.2138 us at slow | supply |
-| vb_cml_hold: vb_cml deviation in the whole loop | at most 10 mV | 1.94 | (typ only) | (typ only) | 8.06 mV at typ | lock |
+| vb_cml_hold: vb_cml deviation in the whole loop | at most 10 mV | 1.951 | (typ only) | (typ only) | 8.049 mV at typ | lock |
 | lockdet_quiet: flags at 0 and +-100 ps | at most 0 | 0 | 0 | 0 | met | lockdet |
 | lockdet_detect: missed flags at +-400 ps | at most 0 | 0 | 0 | 0 | met | lockdet |
-
-Rows added after that run, from development runs in a clone on 2026-12-22 (not CI):
-
-| row | limit | typ | slow | fast | worst margin | bench |
-|---|---|---|---|---|---|---|
+| preset_error: tank frequency less the target over the trim window, each closed run | at most 0.5 MHz | 0.3833 | (typ only) | (typ only) | 0.1167 MHz at typ | lock |
 | supply_vbg: bandgap output after the cold start | 1.16 to 1.24 V | 1.204 | 1.214 | 1.199 | 0.026 V at slow | supply |
 | supply_vreg: regulator output after the cold start | 2.45 to 2.55 V | 2.502 | 2.523 | 2.489 | 0.027 V at slow | supply |
 
@@ -236,14 +232,14 @@ Rows added after that run, from development runs in a clone on 2026-12-22 (not C
 
 The first CML 2/3 cell (div23_cml) is drawn from the kit's cells and PCells by layout/div23_cml.py and judged alone
 in its own configuration (`signoff/div23_cml.toml`) on its capacitance-only extraction, driven as in the first
-divider position (divbuf from 100 ohm a side, bandgap and bias) and loaded by the second cell. A development
-`signoff run signoff/div23_cml.toml` on 2026-12-21 ended SIGNOFF PASS: zero DRC errors, an LVS match, cell_fmax
+divider position (divbuf from 100 ohm a side, bandgap and bias) and loaded by the second cell. Its
+`signoff run signoff/div23_cml.toml` in the CI run of commit e82ebb4 ended SIGNOFF PASS: zero DRC errors, an LVS match, cell_fmax
 13.0, 11.0 and at least 14.0 GHz (the top step) at typ, slow and fast against 9.97 (stretch 10.97) GHz, and the
 layout fault (a tail emitter left open) caught by LVS. The extraction carries 419 fF of wiring in all, 14 to 21 fF on
 each latch node and 15 to 16 fF on each clock line, where the schematic had estimated 1 to 3 fF. The loop's
 configuration simulates this extraction in every bench that holds the cell; in the divider chain at slow it divides
 from 9.0 GHz up to 10.48 GHz (N = 31) and 11.5 GHz (N = 30), and to the top step, 12.5 GHz, at typical and fast (CI
-run of commit 8423623).
+run of commit e82ebb4).
 
 ![div23_cml layout](div23_cml_layout.png)
 
@@ -277,7 +273,7 @@ static output holds pherr for the clk80 cycle. 45 devices, about 3 fF on up and 
 | feedback early: never flagged up to / always flagged from | 180 / 200 ps | 220 / 240 ps | 120 / 140 ps | lockdet |
 | supply current in the bench | 13.1 uA | 12.2 uA | 14.3 uA | lockdet |
 
-From development runs of the lockdet bench in a clone on 2026-12-22 (not CI). The late side reads 20 to 40 ps above
+From the lockdet bench in the CI run of commit e82ebb4. The late side reads 20 to 40 ps above
 the early one: in this bench up rises 7 to 13 ps after dn at zero error, and its feedback edge reaches the pfd up to 7 to 8 ps
 off the reference's (error_skew_ps). The brackets come from the ramps; at typ the +200 ps case flags (pherr_p200 1)
 while the late ramp read 200 ps quiet, so that threshold lies within this skew of 200 ps.
@@ -286,15 +282,33 @@ while the late ramp read 200 ps quiet, so that threshold lies within this skew o
 
 ![Lock transient](lock_transient.png)
 
-The whole loop on transistors at typ with N = 31, from a development run of the lock bench at typ, 2026-12-21
-(`signoff sim signoff/mbato_synth.toml lock --corner typ` on a development copy of commit 1a87684 with its cells
-unchanged, 3111 s; the plot is made from its lock_closed/cycles.csv). The run preset band 4 at vctrl 0.552 V from
-its own VCO sweep, started the loop from a held operating point, and closed it at 22 ns with the feedback about
-100 ps late. The error falls through zero at about 160 ns and ends at -21.1 ps, the largest over the last 50
-reference cycles (shaded) against the row's 25 ps. The run printed the CI run's figures again: phase_err_ps 21.12,
-power_mw 56.54, vb_cml_dev_mv 2.14, phase_step_err_pct 20.83 and freq_step_err_pct 12.34. The slope inside the
-window comes from the oscillator still settling its last megahertz after its start (the held window's feedback ran
-1.73 MHz fast), which the model does not carry.
+The whole loop on transistors at typ in both modes, from the lock bench of the CI run of commit e82ebb4 (the plot
+is made from its lock_closed_n31 and lock_closed_n30 cycles.csv by doc/plots.py). Each mode preset its band
+and control point from the run's own VCO sweep (N = 31: band 4 at 0.551 V; N = 30: band 9 at 0.601 V), trimmed it
+on the tank in a 36 ns open-loop run, started the loop from a held operating point and closed it at 36 ns with the
+feedback about 100 ps off (late at N = 30, early at N = 31, the side the trim's residual gives). The N = 31
+error rises through -18 ps at the start of the last 50 reference cycles (shaded) to +4 ps at the end; the N = 30
+error crosses zero near 270 ns and ends near -17 ps: 18.42 and 18.16 ps at most over those cycles against 25 ps. The lower panel gives vctrl (solid) and the filter's C1 node (dashed)
+against C1's final value: vctrl carries the proportional step through R1 at once, and C1 moves a few millivolts
+over the run as the zero's 0.42 us time constant gives back the charge that the start step left on it.
+
+| figure, typ | N = 31 (9.92 GHz) | N = 30 (9.60 GHz) |
+|---|---|---|
+| band, preset vctrl, KVCO there | 4, 0.551 V, 296 MHz/V | 9, 0.601 V, 262 MHz/V |
+| tank residual over the trim window (preset_error) | +0.298 MHz | -0.085 MHz |
+| start error at the first reference edge after closure | -101.8 ps | +101.9 ps |
+| largest phase error over the last 50 cycles (lock_typ) | 18.42 ps | 18.16 ps |
+| power, both supplies, last 50 cycles | 56.24 mW | 56.53 mW |
+| pherr high over the held cycles / just after closure | 0 / 0 | 0 / 0 |
+
+The lock at slow and fast, from development runs outside CI: 15.78 ps (N = 31) and 32.66 ps (N = 30, over the
+limit that lock_typ sets at typical; case_lock_slow_n30) at slow, 47.5 mW (`make lock-corners` on commit
+c8dcecc); 18.66 and 11.95 ps at fast, 67.1 mW (`signoff sim signoff/mbato_synth.toml lock --corner fast` on
+commit 87d1a36).
+
+The bench's third run steps the reference by 0.2% at N = 31: in the 0.31 us after the step vctrl moves 60.1 mV
+and the error reaches 197 ps; the linear model, which agrees with that run within 14.71%, settles the step at
+67.0 mV and within 10% of it in 0.62 us.
 
 ## Phase noise and jitter
 
@@ -309,7 +323,7 @@ the carrier beyond a white approximation.
 | figure (estimate, 9.92 GHz, schematic) | typ | slow | fast | run |
 |---|---|---|---|---|
 | VCO phase noise at 1 MHz | -102.13 dBc/Hz | -102.70 dBc/Hz | -103.67 dBc/Hz | CI 7575ea9, vco_pn |
-| integrated jitter, 10 kHz to 100 MHz, closed loop | 0.34 ps rms | 0.42 ps rms | 0.24 ps rms | CI 7575ea9, model |
+| integrated jitter, 10 kHz to 100 MHz, closed loop, re-centred filter | 0.34 ps rms | 0.44 ps rms | 0.26 ps rms | CI e82ebb4, model |
 
 ![VCO phase noise by source](phase_noise_sources.png)
 
@@ -349,7 +363,7 @@ noiseless; no figure with a stated reference profile has been computed yet.
 | regulator rejection at 10 MHz, vdd33 to vreg | 25.3 dB | | | CI 7575ea9, supply |
 | start-up: bandgap, bias and vreg within 1% of final after enable, from a discharged state | 1.32 us | 1.79 us | 0.96 us | CI 7575ea9, supply |
 | unit tail current; icp_ref sink | 254.4 uA; 20.0 uA | | | CI 7575ea9, supply |
-| vbg; vreg after the cold start (rows supply_vbg, supply_vreg) | 1.204 V; 2.502 V | 1.214 V; 2.523 V | 1.199 V; 2.489 V | development runs in a clone, 2026-12-22, supply |
+| vbg; vreg after the cold start (rows supply_vbg, supply_vreg) | 1.204 V; 2.502 V | 1.214 V; 2.523 V | 1.199 V; 2.489 V | CI e82ebb4, supply |
 
 The crossing runs outside CI (`make crossings`, doc/crossings.md, not a sign-off) ran the supply bench at four
 more corners: vreg 2.480 to 2.536 V under 5.0 to 6.1 mA of load, regulator quiescent current 195 to 255 uA and
@@ -362,7 +376,7 @@ The regulator's noise does enter the phase-noise estimate, where it is the large
 
 | block | current | power | run |
 |---|---|---|---|
-| whole IP in lock, both supplies, regulator included | | 56.5 mW at typ | CI 7575ea9, lock (limit 60 mW) |
+| whole IP in lock, both supplies, regulator included | | 56.24 mW (N = 31) and 56.53 mW (N = 30) at typ; 47.5 mW at slow, 67.1 mW at fast (worse mode) | CI e82ebb4, lock (limit 60 mW at typ); slow and fast: development runs on c8dcecc and 87d1a36 |
 | divider chain (two CML cells, converters, two TSPC cells) at 9.92 GHz | 5.80 mA from vdd33, 0.75 mA from vdd | 19.1 mW and 0.9 mW at 3.3 V and 1.2 V | CI 7575ea9, div, typ |
 | refbuf at 320 MHz | 48.5 uA (slow 43.7, fast 53.6) | 0.058 mW at typ | signoff run on commit 8ecc142, cp |
 | pfd at zero phase error | 140.8 uA (slow 130.6, fast 152.2) | 0.169 mW at typ | signoff run on commit 8ecc142, cp |
@@ -370,12 +384,12 @@ The regulator's noise does enter the phase-noise estimate, where it is the large
 | bandgap, bias, ldo, VCO core, bank and varactor ladder, outbuf, divbuf, lockdet, div4, controller | not measured by block | in the total | |
 
 Power is current times the corner's supply. refbuf, pfd, cp and bias have not changed since 8ecc142. The power of
-the whole IP has been measured at typical only, as the specification sets it.
+the whole IP is a row at typical only, as the specification sets it; at fast it is 67.1 mW.
 
 ## Area
 
 The drawn div23_cml cell measures 132.1 x 119.1 um; signoff reports div23_cml.area_um2 = 15723 um2 (development
-`signoff run signoff/div23_cml.toml`, 2026-12-21). The 48 um resistors hanging below the latches set its height.
+`signoff run signoff/div23_cml.toml`, 2026-12-21, and the same in the CI run of commit e82ebb4). The 48 um resistors hanging below the latches set its height.
 
 Every other block is given as the sum of its device areas from the schematics, by doc/areas.py. That sum counts
 the MOS gate area (W x L x m), the rppd body (W x L x (bends + 1) x m), the cap_cmim plate (W x L x m) and the
@@ -421,13 +435,10 @@ violations.
 ## Not yet measured or not met
 
 Every row that is not met is listed in `signoff/pending` with its reason and best figure, and CI prints that list.
-In the CI run of commit 8423623:
+In the CI run of commit e82ebb4:
 
-- loop_bw_max is not met: 3.43 MHz against 3.0 MHz at most (typical and fast). Since then the model takes the
-  detector and pump's gain of each count at each control point and the filter is re-centred (R1 4.16k, C1 101 pF,
-  C2 1.55 pF): model bench development runs on 2026-12-22 give 2.00 to 2.66, 1.72 to 2.25 and 2.01 to 2.55 MHz with
-  66.7 to 69.4 degrees at typical, slow and fast (failure notes, loop model); a CI run is to confirm them;
 - div_fmax_margin (stretch) is missed at slow, 10.48 against 10.97 GHz;
+- the whole loop at slow holds 32.66 ps for N = 30 (development run, case_lock_slow_n30);
 - the crossing cases found outside CI (`make crossings`) and the regulator's rejection at slow are listed as cases
   in the same file;
 - the VCO's own settling after its start is not yet in the edge model that the cold-start figure uses.
