@@ -78,6 +78,8 @@ meas tran t_drop when v(vreg)=$&target cross=last
 meas tran vin_drop find v(vdd33) at=t_drop
 let dropout_mv = (vin_drop - target) * 1e3
 echo "dropout_mv = $&dropout_mv"
+let vdd33_min = vin_drop
+echo "vdd33_min_v = $&vdd33_min"
 meas tran vbg_at_drop find v(vbg) at=t_drop
 
 * supply rejection from vdd33; 20 points a decade from 10 kHz

@@ -81,7 +81,7 @@ VECTORS = ["v(vbg)", "v(vreg)", "v(vb_cml)", "v(vb_vco)", "i(vicp)", "i(vunc)", 
 # the cells carry .nodeset hints for the operating point; this cold start from
 # zero overrides them, else the first time point starts from the hints
 COLD = [("xbandgap", "en33 s x pg b e e2 k c1 c2"), ("xbias", "c vr vref nr nd ga gb og pd"),
-        ("xldo", "en33 vc vcf nb tail m y x g fb vref")]
+        ("xldo", "en33 vc vcf nb tail m y x g fb vref dmp")]
 COLD_PORTS = "vbg vreg vb_cml vb_vco"
 
 

@@ -32,7 +32,10 @@ xpass vreg g vdd33 vdd33 sg13_hv_pmos w=1500u l=1u ng=150 as=510p ad=510p ps=300
 xra vreg fb vss rppd w=10u l=430.5u ; 11.2k, 2.50 v from 1.204 v
 xcff vreg fb cap_cmim w=90u l=90u ; 12 pF feed-forward, zero at 1.2 MHz
 xrb fb vss vss rppd w=10u l=400u ; 10.4k, 116 uA
-* output capacitor
+* output capacitor: 200 pF direct, the core's decoupling up to the carrier's harmonics, and 150 pF
+* behind 75 ohm, which damps the resonance of the loop's inductive output impedance (about 2.3 uH
+* at typical) with the direct capacitors (undamped: a 196 ohm peak and 15.4 dB of rejection at
+* 10 MHz at slow, regulator bench)
 xco1 vreg vss cap_cmim w=130u l=130u ; 25 pF
 xco2 vreg vss cap_cmim w=130u l=130u ; 25 pF
 xco3 vreg vss cap_cmim w=130u l=130u ; 25 pF
@@ -41,11 +44,19 @@ xco5 vreg vss cap_cmim w=130u l=130u ; 25 pF
 xco6 vreg vss cap_cmim w=130u l=130u ; 25 pF
 xco7 vreg vss cap_cmim w=130u l=130u ; 25 pF
 xco8 vreg vss cap_cmim w=130u l=130u ; 25 pF
+xcd1 vreg dmp cap_cmim w=130u l=130u ; 25 pF, damped
+xcd2 vreg dmp cap_cmim w=130u l=130u ; 25 pF, damped
+xcd3 vreg dmp cap_cmim w=130u l=130u ; 25 pF, damped
+xcd4 vreg dmp cap_cmim w=130u l=130u ; 25 pF, damped
+xcd5 vreg dmp cap_cmim w=130u l=130u ; 25 pF, damped
+xcd6 vreg dmp cap_cmim w=130u l=130u ; 25 pF, damped
+xrd dmp vss vss rppd w=20u l=5.8u ; 75 ohm, under the resonance's sqrt(L/C) of about 107 ohm at typical
 cw_g g vss 5f ; wide pass gate
 cw_x x vss 2f ; local node
 cw_y y vss 2f ; local node
 cw_fb fb vss 2f ; local node
 cw_vreg vreg vss 50f ; route to the vco
+cw_dmp dmp vss 5f ; local node
 * operating-point hints: newton misses the high-gain loops from a cold guess
-.nodeset v(en33)=3.3 v(vc)=1.85 v(vcf)=1.85 v(nb)=0.84 v(tail)=0.31 v(m)=2.0 v(y)=0.88 v(x)=0.88 v(g)=2.05 v(fb)=1.2 v(vref)=1.2 v(vreg)=2.5
+.nodeset v(en33)=3.3 v(vc)=1.85 v(vcf)=1.85 v(nb)=0.84 v(tail)=0.31 v(m)=2.0 v(y)=0.88 v(x)=0.88 v(g)=2.05 v(fb)=1.2 v(vref)=1.2 v(vreg)=2.5 v(dmp)=0
 .ends ldo
