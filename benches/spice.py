@@ -9,6 +9,7 @@ raises, so a bench that cannot simulate exits non-zero.
 
 import os
 import pathlib
+import re
 import subprocess
 import time
 import concurrent.futures
@@ -267,22 +268,92 @@ def supply_state(corner, loads=None, tag=""):
         body += "xload vreg 0 0 rppd w=1u l=1.8u\n"
     control = "\n".join([".control", "set filetype=ascii", "op", "write state.raw", ".endc"])
     name = ("supply_state_loaded" if loads else "supply_state") + tag
+    folder = None
     try:
         folder = corner.run(name, corner.deck("supply operating point, every node", body + control))
     except BenchError:
-        if not loads:
-            raise
-        # Newton from its own guess misses the loaded point at some temperatures (the
-        # bandgap's core at -40 C); the unloaded point is the guess then
-        unloaded, _ = supply_state(corner, tag=tag)
-        items = [f"v({node})={value:.6f}" for node, value in unloaded.items() if node not in ("vdd33", "vdd")]
-        hints = "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
-        folder = corner.run(name + "_guessed",
-                            corner.deck("supply operating point, every node", body + hints + "\n" + control))
+        if loads:
+            # Newton from its own guess misses the loaded point at some temperatures (the
+            # bandgap's core at -40 C); the unloaded point is the guess then
+            unloaded, _ = supply_state(corner, tag=tag)
+            items = [f"v({node})={value:.6f}" for node, value in unloaded.items() if node not in ("vdd33", "vdd")]
+            hints = "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
+            try:
+                folder = corner.run(name + "_guessed",
+                                    corner.deck("supply operating point, every node", body + hints + "\n" + control))
+            except BenchError:
+                folder = None
+    if folder is None:
+        # Newton's path through the self-heated bandgap is chaotic from one deck to the next;
+        # the blocks' own cold start reaches the same point
+        text = corner.deck("supply operating point by a cold start, every node",
+                           power_up_cards(corner.netlist.read_text(), loads) + POWER_UP_CONTROL)
+        folder = corner.run(name + "_powered", text)
     values = read_raw_point(folder / "state.raw")
+    # the cold start's enable and its source are not nodes of the decks that take this state
+    for node in ("en", "enp"):
+        values.pop(node, None)
     if not 0.9 < values.get("vbg", 0.0) < 1.5:
         raise BenchError(f"supply operating point: vbg = {values.get('vbg')}")
     return values, -read_raw_current(folder / "state.raw", "vpumpref")
+
+
+# the supply blocks' cold start, as the supply bench makes it: vdd33 up in 0.2 us, vdd there
+# from the start, the enables at 0.3 us through 1 kohm with a 100 ps edge, steps of at most
+# 0.5 ns; the loads ramped in over 3 to 4 us; the state is read at POWER_UP_END, four times the
+# slowest start of the supply bench (1.8 us at slow) after the loads are in
+POWER_UP_END = 12e-6
+POWER_UP_CONTROL = "\n".join([".control", "set filetype=ascii", f"tran 10n {POWER_UP_END:g} 0 0.5n uic",
+                               "write state.raw", ".endc"])
+SUPPLY_CELLS = (("xbandgap", "bandgap"), ("xbias", "bias"), ("xldo", "ldo"))
+SUPPLY_PORTS = ("vbg", "vreg", "vb_cml", "vb_vco", "vpark", "icp_ref", "icp_diode")
+
+
+def nodeset_nodes(text, cell):
+    """Inner node names (ports left out) that the .nodeset hints inside subcircuit cell of a
+    netlist text name."""
+    inside, nodes, ports, found = False, [], set(), False
+    for raw in text.splitlines():
+        line = raw.strip().lower()
+        if line.startswith(".subckt"):
+            words = line.split()
+            inside = len(words) > 1 and words[1] == cell.lower()
+            if inside:
+                found = True
+                ports = {word for word in words[2:] if "=" not in word}
+        elif line.startswith(".ends"):
+            inside = False
+        elif inside and line.startswith(".nodeset"):
+            nodes += [node for node in re.findall(r"v\(([^)\s]+)\)", line) if node not in ports]
+    if not found:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    return nodes
+
+
+def power_up_cards(netlist_text, loads=None):
+    """supply_cards with the supplies, the enables and the loads switched on in turn from a
+    discharged state: every node that a cell's .nodeset names, and the blocks' outputs, held
+    at zero by .ic for the first time point (uic), so that the hints do not start the run."""
+    loads = loads or {}
+    lines = ["vsupply33 vdd33 0 pwl(0 0 0.2u {vdd33})",
+             "vsupply vdd 0 {vdd}",
+             "vsupply_en enp 0 pwl(0 0 0.3u 0 0.3001u {vdd})",
+             "ren enp en 1k"]
+    lines += [f"{inst} {ports} {cell}" for inst, ports, cell in (
+        ("xbandgap", "vdd33 0 en vbg", "bandgap"),
+        ("xbias", "vdd33 0 vbg en icp_ref vb_cml vb_vco vpark", "bias"),
+        ("xldo", "vdd33 0 vbg en vreg", "ldo"))]
+    lines += ["vpumpref icp_ref icp_diode 0",
+              "xpumpref icp_diode icp_diode vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u"]
+    for k, (node, amps) in enumerate(loads.items()):
+        lines.append(f"iload_{k} {node} 0 pwl(0 0 3u 0 4u {amps:.6e})")
+    if not loads:
+        lines.append("xload vreg 0 0 rppd w=1u l=1.8u")
+    held = [f"{inst}.{node}" for inst, cell in SUPPLY_CELLS for node in nodeset_nodes(netlist_text, cell)]
+    held += [node for node in SUPPLY_PORTS if node not in held]
+    for k in range(0, len(held), 8):
+        lines.append(".ic " + " ".join(f"v({node})=0" for node in held[k:k + 8]))
+    return "\n".join(lines) + "\n"
 
 
 RESISTORS = ("rppd", "rsil", "rhigh")

@@ -146,3 +146,44 @@ def test_start_order_moves_one_label_and_keeps_the_rest():
     assert [h[0] for h in spice.start_order(holds, "shunted")] == ["shunted", "held", "circuit", "free"]
     assert spice.start_order(holds, None) == holds
     assert spice.start_order(holds, "nokit") == holds
+
+
+SUPPLY_CELLS = """
+.subckt bandgap vdd33 vss en vbg
+xq1 c1 b e vss npn13G2 Nx=1
+.nodeset v(c1)=1.17 v(b)=1.04 v(vbg)=1.2
+.ends bandgap
+.subckt bias vdd33 vss vbg en icp_ref vb_cml vb_vco vpark
+.nodeset v(vr)=1.2 v(vb_cml)=0.9
+.ends bias
+.subckt ldo vdd33 vss vbg en vreg
+.nodeset v(g)=2.05 v(vreg)=2.5 v(dmp)=0
+.ends ldo
+.subckt other a b
+.nodeset v(z)=1
+.ends other
+"""
+
+
+def test_nodeset_nodes_are_the_cells_inner_hints_without_its_ports():
+    assert spice.nodeset_nodes(SUPPLY_CELLS, "bandgap") == ["c1", "b"]
+    assert spice.nodeset_nodes(SUPPLY_CELLS, "ldo") == ["g", "dmp"]
+    assert "z" not in spice.nodeset_nodes(SUPPLY_CELLS, "bias")
+
+
+def test_nodeset_nodes_of_a_missing_cell_fails():
+    with pytest.raises(spice.BenchError):
+        spice.nodeset_nodes(SUPPLY_CELLS, "nokit_cell")
+
+
+def test_power_up_holds_inner_nodes_and_outputs_at_zero_and_ramps_the_loads_in():
+    text = spice.power_up_cards(SUPPLY_CELLS, {"vreg": 5.3e-3, "vb_cml": 2e-4})
+    held = " ".join(line for line in text.splitlines() if line.startswith(".ic"))
+    for node in ("xbandgap.c1", "xbandgap.b", "xbias.vr", "xldo.g", "xldo.dmp", "vbg", "vreg", "vb_cml"):
+        assert f"v({node})=0" in held
+    assert "xbandgap.vbg" not in held and "xldo.vreg" not in held
+    assert "iload_0 vreg 0 pwl(0 0 3u 0 4u 5.300000e-03)" in text
+    assert "iload_1 vb_cml 0 pwl(0 0 3u 0 4u 2.000000e-04)" in text
+    assert "pwl(0 0 0.2u {vdd33})" in text and "xload" not in text
+    assert "xbias vdd33 0 vbg en icp_ref" in text and "ren enp en 1k" in text
+    assert "xload vreg 0 0 rppd" in spice.power_up_cards(SUPPLY_CELLS)
