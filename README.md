@@ -22,10 +22,12 @@ frequency synthesizer application", section 3.1.3).
 Figures come from transistor-level schematics with estimated wire loads, from the first CML 2/3 cell's extraction
 where a bench holds that cell (div, lock, tx10, settle), or from the loop model fitted to them at the same corner
 (model rows). Phase noise and jitter are estimates from simulated sensitivities and device noise. Every figure of
-the table comes from the `.ci/run` of commit e82ebb4 on a clean clone with an empty HOME and ../shared beside it on
-2026-12-22 (51 minutes in all: `make test` 737 passed; `signoff run signoff/div23_cml.toml` SIGNOFF PASS;
-`signoff run signoff/mbato_synth.toml` SIGNOFF PASS, 38.9 minutes for its benches and 11.7 for its three
-faults, each caught). Status is signoff's; the cases still open stand in `signoff/pending`.
+the table comes from the `.ci/run` of commit adc57ae on a clean clone with an empty HOME and ../shared beside it on
+2026-12-22 (60 minutes in all: `make test` 740 passed; `signoff run signoff/div23_cml.toml` SIGNOFF PASS;
+`signoff run signoff/mbato_synth.toml` SIGNOFF PASS, 50 of 50 items, 44.6 minutes for its benches and 14.7 for its
+three faults, each caught). Sections below that name the CI run of commit e82ebb4 describe the design before the
+regulator's damped output capacitors; of the rows, only those of the benches that hold the VCO's supply moved, by
+the amounts in the table (lock_typ 18.42 to 18.43 ps, vco_phase_noise -102.13 to -102.07 dBc/Hz at typ). Status is signoff's; the cases still open stand in `signoff/pending`.
 
 | row | limit | typ | slow | fast | unit | status |
 |---|---|---|---|---|---|---|
@@ -36,25 +38,25 @@ faults, each caught). Status is signoff's; the cases still open stand in `signof
 | loop_bw_min | at least 1.5 | 2.003 | 1.724 | 2.011 | MHz | met on the schematic |
 | loop_bw_max | at most 3 | 2.657 | 2.25 | 2.548 | MHz | met on the schematic |
 | phase_margin | at least 55 | 68.92 | 69.44 | 66.74 | deg | met on the schematic |
-| jitter | at most 1.5 | 0.3411 | 0.4366 | 0.2597 | ps | met on the schematic |
-| jitter_stretch | at most 1.2 (stretch) | 0.3411 | 0.4366 | 0.2597 | ps | met on the schematic (stretch) |
-| cold_start | at most 25 | 21.93 | 22.07 | 21.95 | us | met on the schematic |
-| vco_phase_noise | at most -102 | -102.1 | -102.7 | -103.7 | dBc/Hz | met on the schematic |
+| jitter | at most 1.5 | 0.3419 | 0.4365 | 0.2603 | ps | met on the schematic |
+| jitter_stretch | at most 1.2 (stretch) | 0.3419 | 0.4365 | 0.2603 | ps | met on the schematic (stretch) |
+| cold_start | at most 25 | 22.06 | 21.71 | 21.95 | us | met on the schematic |
+| vco_phase_noise | at most -102 | -102.1 | -102.8 | -103.7 | dBc/Hz | met on the schematic |
 | ref_spur | at most -42 | -89.34 | -91.04 | -89.38 | dBc | met on the schematic |
 | ref_spur_mismatch | at most -42 | -98.02 to -86.74 (8) |  |  | dBc | met on the schematic |
 | ref_spur_stretch | at most -45 (stretch) | -89.34 | -91.04 | -89.38 | dBc | met on the schematic (stretch) |
-| ripple_dj | at most 1.5 | 0.2636 | 0.3188 | 0.248 | ps | met on the schematic |
-| ldo_psrr | (stretch) | 25.17 | 16.63 | 34.51 | dB | measured on the schematic (stretch) |
+| ripple_dj | at most 1.5 | 0.2259 | 0.2891 | 0.2291 | ps | met on the schematic |
+| ldo_psrr | (stretch) | 27.52 | 24.00 | 33.46 | dB | measured on the schematic (stretch) |
 | div_fmax | at least 9.97 | 12.5 | 10.48 | 12.5 | GHz | met on the schematic |
 | div_fmax_margin | at least 10.97 (stretch) | 12.5 | 10.48 | 12.5 | GHz | missed on the schematic (stretch) |
-| lock_typ | at most 25 | 18.42 |  |  | ps | met on the schematic |
-| lock_settle | at most 25 | 19.12 | 23.99 | 20.16 | ps | met on the schematic |
+| lock_typ | at most 25 | 18.43 |  |  | ps | met on the schematic |
+| lock_settle | at most 25 | 19.08 | 24.06 | 20.12 | ps | met on the schematic |
 | lock_tx10 | at most 0 | 0 | 0 | 0 |  | met on the schematic |
 | power | at most 60 | 56.53 |  |  | mW | met on the schematic |
 | agree_phase_typ | at most 20 | 13.29 |  |  | % | met on the schematic |
-| agree_freq_typ | at most 20 | 14.71 |  |  | % | met on the schematic |
-| agree_phase | at most 20 | 12.82 | 12.46 | 18.06 | % | met on the schematic |
-| agree_freq | at most 20 | 16.42 | 14.37 | 19.51 | % | met on the schematic |
+| agree_freq_typ | at most 20 | 14.72 |  |  | % | met on the schematic |
+| agree_phase | at most 20 | 12.45 | 11.86 | 17.81 | % | met on the schematic |
+| agree_freq | at most 20 | 16.41 | 14.38 | 19.47 | % | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  |  | met |
 | logic_reset | at most 0 | 0 |  |  |  | met |
 | logic_setup | at least 0 | 1.909 |  |  | ns | met |
@@ -65,7 +67,7 @@ faults, each caught). Status is signoff's; the cases still open stand in `signof
 | cml2cmos_duty_high | at most 60 | 54.82 | 54.57 | 54.8 | % | met on the schematic |
 | divbuf_load | at most 30 | 7.909 | 8.435 | 7.385 | fF | met on the schematic |
 | hbt_avalanche | at most 0 | 0 | 0 | 0 |  | met on the schematic |
-| vco_temp_hold | at least 0 | 141.7 | 80.15 | 146.6 | mV | met on the schematic |
+| vco_temp_hold | at least 0 | 141.7 | 80.16 | 146.6 | mV | met on the schematic |
 | cp_mismatch | at most 5 | 1.145 | 1.345 | 0.8831 | % | met on the schematic |
 | pfd_pulse_up | at least 150 | 278.7 | 385.2 | 198.3 | ps | met on the schematic |
 | pfd_pulse_dn | at least 150 | 282.6 | 389.6 | 201.9 | ps | met on the schematic |
@@ -74,13 +76,22 @@ faults, each caught). Status is signoff's; the cases still open stand in `signof
 | cp_park_error | at most 30 | 7.605 | 11.46 | 6.063 | mV | met on the schematic |
 | cp_park_settle | at most 2 | 1.343 | 1.857 | 1.012 | us | met on the schematic |
 | outbuf_swing | at least 200 | 266.2 | 240.5 | 293.6 | mV | met on the schematic |
-| supply_start | at most 2 | 1.318 | 1.786 | 0.9583 | us | met on the schematic |
+| supply_start | at most 2 | 1.316 | 1.784 | 0.9593 | us | met on the schematic |
 | vb_cml_hold | at most 10 | 1.951 |  |  | mV | met on the schematic |
 | lockdet_quiet | at most 0 | 0 | 0 | 0 |  | met on the schematic |
 | lockdet_detect | at most 0 | 0 | 0 | 0 |  | met on the schematic |
-| preset_error | at most 0.5 | 0.3833 |  |  | MHz | met on the schematic |
+| preset_error | at most 0.5 | 0.3826 |  |  | MHz | met on the schematic |
 | supply_vbg | 1.16 to 1.24 | 1.204 | 1.214 | 1.199 | V | met on the schematic |
 | supply_vreg | 2.45 to 2.55 | 2.502 | 2.523 | 2.489 | V | met on the schematic |
+| ldo_headroom | at most 3.135 | 2.562 | 2.608 | 2.529 | V | met on the schematic |
+| ldo_quiescent | at most 300 | 223.5 | 192.5 | 263.6 | uA | met on the schematic |
+| ldo_rejection | at least 20 | 27.12 | 23.22 | 30.95 | dB | met on the schematic |
+| ldo_dropout | (stretch) | 85.8 | 112.3 | 65.57 | mV | measured on the schematic (stretch) |
+| ldo_load_regulation | (stretch) | 0.2284 | 0.3087 | 0.1914 | mV/mA | measured on the schematic (stretch) |
+| ldo_line_regulation | (stretch) | 0.8364 | 1.285 | 0.6697 | mV/V | measured on the schematic (stretch) |
+| ldo_rejection_min | (stretch) | 26.77 | 22.11 | 27.4 | dB | measured on the schematic (stretch) |
+| ldo_zout_peak | (stretch) | 80.26 | 96.21 | 66.46 | ohm | measured on the schematic (stretch) |
+| ldo_noise | (stretch) | 155.3 | 168.3 | 142.1 | uV | measured on the schematic (stretch) |
 
 Stretch rows gate nothing; div_fmax_margin (10% over the range's top) is missed at slow, 10.48 against 10.97 GHz.
 
@@ -132,7 +143,7 @@ times the pump's dc current of the same state at typical, slow and fast (R27). O
 4.16 kohm, C1 101 pF, C2 1.55 pF, the pump unchanged): 2.00 to 2.66, 1.72 to 2.25 and 2.01 to 2.55 MHz with at
 least 68.9, 69.4 and 66.7 degrees, Icp x KVCO spread 1.31, 1.28, 1.26 (same run). The vco bench also counts codes
 0, 7 and 15 settled, 40 to 60 ns after the kick (R25): the early count is off by -1.05, +0.87 and -3.10 MHz at
-most, and the model takes the settled table. The settling runs (behavioural oscillator and dividers fitted at the corner) agree with the model within 12.8, 12.5 and 18.1% for the phase step and 16.4, 14.4 and 19.5% for the frequency step; at fast the latter has 0.49 points in hand.
+most, and the model takes the settled table. The settling runs (behavioural oscillator and dividers fitted at the corner) agree with the model within 12.4, 11.9 and 17.8% for the phase step and 16.4, 14.4 and 19.5% for the frequency step; at fast the latter has 0.53 points in hand (CI run of commit adc57ae).
 
 The drawn first CML 2/3 cell (`signoff/div23_cml.toml`, the same CI run: zero DRC errors, an LVS match, cell_fmax
 13, 11 and at least 14 GHz at typical, slow and fast, the layout fault caught) is 132.1 x 119.1 um
@@ -146,19 +157,27 @@ runs on transistors (tx10) count no bad cycle at any corner.
 Operating points: the spur and settle benches try up to four starts in turn (every node held at the supply's
 solution, the circuit's nodes only, none, and the deck's own solution found with a 1 Gohm shunt), since Newton's
 path through the self-heated bandgap is chaotic from one deck to the next, and a bench's later runs begin with the
-start that last ran. The regulator's rejection at 10 MHz is 16.6 dB at slow with the VCO's real load, under the 20
-dB that the architecture budgets (`case_ldo_rejection_slow`); ripple_dj holds there with a factor of 4.7 in hand.
+start that last ran; where Newton misses the supply blocks' loaded operating point from both of its guesses, the
+benches take it from those blocks' own cold start. The regulator's rejection at 10 MHz was 16.6 dB at slow with the
+VCO's real load (CI run of commit e82ebb4), under the 20 dB that the architecture budgets. The regulator bench
+(benches/ldo.cir, a plain deck) found the cause: the loop's output impedance peaked where it meets the 200 pF of
+output capacitors, 196 ohm at 10 MHz at slow. 150 pF more behind 75 ohm damp it (failure notes, supply and bias):
+the rejection at 10 MHz is now 23.2 dB at slow with an electronic load (row ldo_rejection) and 24.0 dB with the
+VCO (ldo_psrr), ripple_dj 0.289 ps there. The same bench gives the regulator's dropout at 6 mA (86, 112 and 66 mV
+at typ, slow, fast), load regulation (0.19 to 0.31 mV/mA), line regulation (0.67 to 1.28 mV/V), output noise (142
+to 168 uV rms over 10 kHz to 10 MHz) and load steps, tabled in the datasheet.
 The logic routes through the stock flow with 1.909 ns of setup slack at slow and 0.108 ns of hold slack at fast
 (5% derate), 0 violations, on a 268.9 um square die. The macro takes the controller's ldo_en and bias_en on pins
 of their own; the whole-loop benches drive both from the start.
 
-Run time (design review R20): the CI run above took 51 minutes in all on 8 cores against the 75 aimed at: `make test` and the drawn cell's own
-run about 3 minutes, the synthesizer's benches 38.9 minutes and its three faults 11.7. signoff starts every run of
-the phase at once (`signoff run -j 32`) and the lock bench, at full priority with its three closed runs side by
-side, took 24.5 minutes of its 55; the other benches run at nice 10 and share the cores under a load of about 50
+Run time (design review R20): the CI run above took 60 minutes in all on 8 cores against the 75 aimed at: `make test` and the drawn cell's own
+run about 3 minutes, the synthesizer's benches 44.6 minutes and its three faults 14.7; the lock bench, at full
+priority with its three closed runs side by side, took 28.3 minutes of its 55. In the CI run of commit e82ebb4
+(51 minutes) signoff started every run of the phase at once (`signoff run -j 32`) and the lock bench took 24.5
+minutes; the other benches run at nice 10 and share the cores under a load of about 50
 until near the phase's end (model 38 to 39 minutes a corner, vco 34 to 36, settle 34 to 35, tx10 33.5 to 34 at
 typ and slow, div 27 to 31, vco_pn 20 to 28, ldo_vco 24 to 28, the eleven spur runs 15 to 24), and their time-outs
-(70 minutes for the longer ones) stand past it. The two CI runs before it failed on time-outs set as a multiple of
+(70 minutes for the longer ones) stand past it. The CI run of commit 3b44a6d failed where Newton missed two supply operating points, and the two CI runs before that of e82ebb4 failed on time-outs set as a multiple of
 a bench's time alone, which does not bound a bench that shares the cores so (603641e: a spur mismatch sample, and
 a 1800 s limit inside the benches' own runner at ldo_vco fast; 7768a3b: the settle bench at typ and fast; failure
 notes). Alone at typical, in development profiling runs on 2026-12-22 of earlier commits, no bench but the settle
@@ -217,7 +236,7 @@ in `signoff/pending`, which CI prints.
 |---|---|
 | `cells/` | one block a file; `vco`, `divider` and `pll_top` are parents included by the decks |
 | `models/` | the coil's pi model and the settling run's behavioural oscillator |
-| `benches/` | bench scripts run by signoff (`vco`, `vco_pn`, `outbuf`, `div`, `cp`, `supply`, `op`, `lockdet`, `drift`, `spur`, `settle`, `tx10`, `ldo_vco`, `loop_model` as bench `model`, `lock`, `logic`; `cell` for the drawn cell), the crossing configuration and development benches |
+| `benches/` | bench scripts run by signoff (`vco`, `vco_pn`, `outbuf`, `div`, `cp`, `supply`, `op`, `lockdet`, `drift`, `spur`, `settle`, `tx10`, `ldo_vco`, `loop_model` as bench `model`, `lock`, `logic`; `cell` for the drawn cell), the regulator's plain deck `ldo.cir`, the crossing configuration and development benches |
 | `layout/` | the drawing script of the first CML 2/3 cell (klayout.db with the kit's cells and PCells) and its plot |
 | `flow/` | the logic through the kit's stock ORFS flow (`run.sh`, `config.mk`, constraints) and the `flow` bench |
 | `measure/` | edge, frequency, phase-error, power, band, impulse-sensitivity, spur and time-interval-error measurements |

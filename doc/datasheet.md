@@ -153,7 +153,11 @@ A smaller reference swing than 0 to 1.2 V has not been simulated.
 ### Sources of the figures
 
 The row tables below come from the CI run (`.ci/run` on a clean clone, `signoff run signoff/mbato_synth.toml`)
-of commit e82ebb4 on 2026-12-22. Its verdict was SIGNOFF PASS, every row met (div_fmax_margin, a stretch row, missed) and its three faults caught; the drawn cell's own run gave SIGNOFF PASS.
+of commit adc57ae on 2026-12-22. Its verdict was SIGNOFF PASS, every row met (div_fmax_margin, a stretch row, missed) and its three faults caught; the drawn cell's own run gave SIGNOFF PASS.
+Sections that name the CI run of commit e82ebb4 describe the design before the regulator's damped output
+capacitors; the rows of the benches that hold the VCO's supply moved with them by the amounts in the tables
+(lock_typ 18.42 to 18.43 ps, vco_phase_noise -102.13 to -102.07 dBc/Hz, ripple_dj at slow 0.319 to 0.289 ps), the
+others not at all.
 The later sections (tuning, lock transient, phase noise, regulator, power and area) name their own runs, some of
 them earlier CI runs of 7575ea9 and 75a8907 on the schematic cell, and the lock at slow and fast from development
 runs outside CI. The source column says what was simulated:
@@ -178,25 +182,25 @@ Margin is the distance from the limit, positive when the row is met. Stretch row
 | loop_bw_min: smallest closed-loop bandwidth | at least 1.5 MHz | 2.003 | 1.724 | 2.011 | 0.2236 MHz at slow | model, model |
 | loop_bw_max: largest closed-loop bandwidth | at most 3.0 MHz | 2.657 | 2.25 | 2.548 | 0.3433 MHz at typ | model, model |
 | phase_margin: smallest phase margin | at least 55 deg | 68.92 | 69.44 | 66.74 | 11.74 deg at fast | model, model |
-| jitter: 10 kHz to 100 MHz at 9.92 GHz, estimate | at most 1.5 ps rms | 0.3411 | 0.4366 | 0.2597 | 1.063 ps rms at slow | model, model |
-| jitter_stretch (stretch), estimate | at most 1.2 ps rms | 0.3411 | 0.4366 | 0.2597 | 0.7634 ps rms at slow | model, model |
-| cold_start: enable to lock, RTL against the edge model | at most 25 us | 21.93 | 22.07 | 21.95 | 2.925 us at slow | model and RTL, model |
-| vco_phase_noise: at 1 MHz from 9.92 GHz, estimate | at most -102 dBc/Hz | -102.1 | -102.7 | -103.7 | 0.133 dB at typ | schematic, vco_pn |
+| jitter: 10 kHz to 100 MHz at 9.92 GHz, estimate | at most 1.5 ps rms | 0.3419 | 0.4365 | 0.2603 | 1.064 ps rms at slow | model, model |
+| jitter_stretch (stretch), estimate | at most 1.2 ps rms | 0.3419 | 0.4365 | 0.2603 | 0.7635 ps rms at slow | model, model |
+| cold_start: enable to lock, RTL against the edge model | at most 25 us | 22.06 | 21.71 | 21.95 | 2.938 us at typ | model and RTL, model |
+| vco_phase_noise: at 1 MHz from 9.92 GHz, estimate | at most -102 dBc/Hz | -102.1 | -102.8 | -103.7 | 0.066 dB at typ | schematic, vco_pn |
 | ref_spur: reference spur | at most -42 dBc | -89.34 | -91.04 | -89.38 | 47.34 dB at typ | schematic, spur |
 | ref_spur_mismatch: 8 fixed seeds at typ | at most -42 dBc | 8 fixed seeds: -98.02 to -86.74 |  |  | 44.74 dB at the worst seed (6) | schematic, spur |
 | ref_spur_stretch (stretch) | at most -45 dBc | -89.34 | -91.04 | -89.38 | 44.34 dB at typ | schematic, spur |
-| ripple_dj: deterministic jitter, 50 mV pp at 10 MHz on vdd33 | at most 1.5 ps pp | 0.2636 | 0.3188 | 0.248 | 1.181 ps pp at slow | schematic, ldo_vco |
-| ldo_psrr (stretch, no limit): regulator rejection at 10 MHz |  | 25.17 | 16.63 | 34.51 | below the architecture's 20 dB budget at slow (`case_ldo_rejection_slow`) | schematic, ldo_vco |
+| ripple_dj: deterministic jitter, 50 mV pp at 10 MHz on vdd33 | at most 1.5 ps pp | 0.2259 | 0.2891 | 0.2291 | 1.211 ps pp at slow | schematic, ldo_vco |
+| ldo_psrr (stretch, no limit): regulator rejection at 10 MHz, with the VCO's load |  | 27.52 | 24.00 | 33.46 | 4.00 dB over the architecture's 20 dB at slow | schematic, ldo_vco |
 | div_fmax: divider chain, N = 30 and 31 | at least 9.97 GHz | 12.5 | 10.48 | 12.5 | 0.51 GHz at slow | schematic, div |
 | div_fmax_margin (stretch) | at least 10.97 GHz | 12.5 | 10.48 | 12.5 | -0.49 GHz at slow, **not met** | schematic, div |
-| lock_typ: largest phase error over the last 50 reference cycles, whole loop | at most 25 ps | 18.42 | (typ only) | (typ only) | 6.577 ps at typ | schematic, lock |
-| lock_settle: the same with behavioural oscillator and dividers | at most 25 ps | 19.12 | 23.99 | 20.16 | 1.014 ps at slow | schematic and fitted behavioural blocks, settle |
+| lock_typ: largest phase error over the last 50 reference cycles, whole loop | at most 25 ps | 18.43 | (typ only) | (typ only) | 6.567 ps at typ | schematic, lock |
+| lock_settle: the same with behavioural oscillator and dividers | at most 25 ps | 19.08 | 24.06 | 20.12 | 0.9448 ps at slow | schematic and fitted behavioural blocks, settle |
 | lock_tx10: bad cycles of ten on transistors, started in lock | at most 0 | 0 | 0 | 0 | met | schematic, tx10 |
 | power: both supplies in lock, regulator included | at most 60 mW | 56.53 | (typ only) | (typ only) | 3.471 mW at typ | schematic, lock |
-| agree_phase_typ: model against the whole loop, phase step | at most 20% | 13.29 | (typ only) | (typ only) | 6.711 points at typ | model against schematic, lock |
-| agree_freq_typ: the same, 0.2% reference step | at most 20% | 14.71 | (typ only) | (typ only) | 5.287 points at typ | model against schematic, lock |
-| agree_phase: model against the settling run, phase step | at most 20% | 12.82 | 12.46 | 18.06 | 1.942 points at fast | model against schematic, settle |
-| agree_freq: the same, 0.2% reference step | at most 20% | 16.42 | 14.37 | 19.51 | 0.4916 points at fast | model against schematic, settle |
+| agree_phase_typ: model against the whole loop, phase step | at most 20% | 13.29 | (typ only) | (typ only) | 6.714 points at typ | model against schematic, lock |
+| agree_freq_typ: the same, 0.2% reference step | at most 20% | 14.72 | (typ only) | (typ only) | 5.285 points at typ | model against schematic, lock |
+| agree_phase: model against the settling run, phase step | at most 20% | 12.45 | 11.86 | 17.81 | 2.191 points at fast | model against schematic, settle |
+| agree_freq: the same, 0.2% reference step | at most 20% | 16.41 | 14.38 | 19.47 | 0.5274 points at fast | model against schematic, settle |
 | logic_bench: failed cases of the self-checking bench | at most 0 | 0 | (no corner) | (no corner) | met | RTL, logic |
 | logic_reset: outputs unknown after reset | at most 0 | 0 | (no corner) | (no corner) | met | RTL in Icarus, logic |
 | logic_setup, logic_hold: slack at the flow's slow and fast corners, 5% derate | at least 0 ns | setup 1.909 (slow), hold 0.1077 (fast) |  |  | met | routed logic, flow |
@@ -212,7 +216,7 @@ Rows that the project holds beside the specification, from its design review. Al
 | cml2cmos_duty_low / high: converter output duty | 40 to 60% | 52 / 54.82 | 48.75 / 54.57 | 52.3 / 54.8 | 5.175 points at typ | div |
 | divbuf_load: capacitance on each side of the tank at 9.97 GHz | at most 30 fF | 7.909 | 8.435 | 7.385 | 21.56 fF at slow | div |
 | hbt_avalanche: npn13G2 with reversed base current | at most 0 | 0 | 0 | 0 | met | op |
-| vco_temp_hold: vctrl inside 0.3 to 0.9 V after -40 to 105 C, band held | at least 0 mV | 141.7 | 80.15 | 146.6 | 80.15 mV at slow | drift |
+| vco_temp_hold: vctrl inside 0.3 to 0.9 V after -40 to 105 C, band held | at least 0 mV | 141.7 | 80.16 | 146.6 | 80.16 mV at slow | drift |
 | cp_mismatch: up/dn mismatch, vcp 0.3 to 0.9 V | at most 5% | 1.145 | 1.345 | 0.8831 | 3.655 points at slow | cp |
 | pfd_pulse_up / dn: reset pulse | at least 150 ps | 278.7 / 282.6 | 385.2 / 389.6 | 198.3 / 201.9 | 48.33 ps at fast | cp |
 | cp_enable_charge: net charge after enable | at most 3.5 fC | 0.2304 | 0.2184 | 0.1781 | 3.27 fC at typ | cp |
@@ -220,13 +224,16 @@ Rows that the project holds beside the specification, from its design review. Al
 | cp_park_error: vcp with hold set, from 0.6 V | at most 30 mV | 7.605 | 11.46 | 6.063 | 18.54 mV at slow | cp |
 | cp_park_settle: park from vcp 0.3 and 0.9 V | at most 2 us | 1.343 | 1.857 | 1.012 | 0.1428 us at slow | cp |
 | outbuf_swing: per side into 100 fF at 9.97 GHz | at least 200 mV | 266.2 | 240.5 | 293.6 | 40.5 mV at slow | outbuf |
-| supply_start: bandgap, bias and regulator within 1% after enable | at most 2 us | 1.318 | 1.786 | 0.9583 | 0.2138 us at slow | supply |
+| supply_start: bandgap, bias and regulator within 1% after enable | at most 2 us | 1.316 | 1.784 | 0.9593 | 0.2163 us at slow | supply |
 | vb_cml_hold: vb_cml deviation in the whole loop | at most 10 mV | 1.951 | (typ only) | (typ only) | 8.049 mV at typ | lock |
 | lockdet_quiet: flags at 0 and +-100 ps | at most 0 | 0 | 0 | 0 | met | lockdet |
 | lockdet_detect: missed flags at +-400 ps | at most 0 | 0 | 0 | 0 | met | lockdet |
-| preset_error: tank frequency less the target over the trim window, each closed run | at most 0.5 MHz | 0.3833 | (typ only) | (typ only) | 0.1167 MHz at typ | lock |
+| preset_error: tank frequency less the target over the trim window, each closed run | at most 0.5 MHz | 0.3826 | (typ only) | (typ only) | 0.1174 MHz at typ | lock |
 | supply_vbg: bandgap output after the cold start | 1.16 to 1.24 V | 1.204 | 1.214 | 1.199 | 0.026 V at slow | supply |
-| supply_vreg: regulator output after the cold start | 2.45 to 2.55 V | 2.502 | 2.523 | 2.489 | 0.027 V at slow | supply |
+| supply_vreg: regulator output after the cold start | 2.45 to 2.55 V | 2.502 | 2.523 | 2.489 | 0.02667 V at slow | supply |
+| ldo_headroom: lowest vdd33 with vreg within 1% at 6 mA | at most 3.135 V | 2.562 | 2.608 | 2.529 | 0.5273 V at slow | ldo |
+| ldo_quiescent: regulator's own current at 6 mA | at most 300 uA | 223.5 | 192.5 | 263.6 | 36.43 uA at fast | ldo |
+| ldo_rejection: vdd33 to vreg at 10 MHz, 6 mA electronic load | at least 20 dB | 27.12 | 23.22 | 30.95 | 3.222 dB at slow | ldo |
 
 ### Drawn cell
 
@@ -322,31 +329,32 @@ the carrier beyond a white approximation.
 
 | figure (estimate, 9.92 GHz, schematic) | typ | slow | fast | run |
 |---|---|---|---|---|
-| VCO phase noise at 1 MHz | -102.13 dBc/Hz | -102.70 dBc/Hz | -103.67 dBc/Hz | CI 7575ea9, vco_pn |
+| VCO phase noise at 1 MHz | -102.07 dBc/Hz | -102.81 dBc/Hz | -103.69 dBc/Hz | CI adc57ae, vco_pn |
 | integrated jitter, 10 kHz to 100 MHz, closed loop, re-centred filter | 0.34 ps rms | 0.44 ps rms | 0.26 ps rms | CI e82ebb4, model |
 
 ![VCO phase noise by source](phase_noise_sources.png)
 
-The plot shows the estimate by source at 1 MHz and the total at 100 kHz, 1 MHz and 10 MHz, from a development
-run of the vco_pn bench at typ on the working tree of commit 1a87684, 2026-12-21 (`signoff sim
-signoff/mbato_synth.toml vco_pn --corner typ`, 353 s). The oscillator cells are those of 7575ea9, and the run
-gives the CI run's -102.13 dBc/Hz at 1 MHz, with -73.6 dBc/Hz at 100 kHz and -128.8 dBc/Hz at 10 MHz, in band 5
-at vctrl 0.667 V (9.917 GHz). The sources are grouped by block:
+The plot shows the estimate by source at 1 MHz and the total at 100 kHz, 1 MHz and 10 MHz, from the vco_pn bench at
+typ in the CI run of commit adc57ae (1364 s under CI's load): -102.07 dBc/Hz at 1 MHz, with -73.5 dBc/Hz at
+100 kHz and -128.7 dBc/Hz at 10 MHz, in band 5 at vctrl 0.667 V (9.917 GHz). The sources are grouped by block:
 
 | source | devices | share at 1 MHz, typ |
 |---|---|---|
-| regulator | the regulator's output noise, its reference included, through the pushing of vreg | 54.1% |
-| bias | the bias block's vb_vco output noise, through the tail's pushing | 23.3% |
-| tail | the core's tail transistors, their degeneration and RC noise filter, the base decoupling capacitors | 8.5% |
-| core | the cross-coupled pair | 4.8% |
-| varactor | varactor slices, coupling capacitors, ladder and tap capacitors | 4.7% |
-| base | the pair's base bias resistors and divider | 2.3% |
+| regulator | the regulator's output noise, its reference included, through the pushing of vreg | 55.0% |
+| bias | the bias block's vb_vco output noise, through the tail's pushing | 22.2% |
+| tail | the core's tail transistors, their degeneration and RC noise filter, the base decoupling capacitors | 8.3% |
+| varactor | varactor slices, coupling capacitors, ladder and tap capacitors | 5.2% |
+| core | the cross-coupled pair | 4.7% |
+| base | the pair's base bias resistors and divider | 2.2% |
 | coil | the coil's series loss | 1.8% |
 | bank | switched bank, drivers and fixed capacitor | 0.4% |
 | loads | outbuf, divbuf and the first divider cell's clock input | 0.1% |
 | control | the bench's rppd and cap_cmim source network on vctrl | 0.0% |
 
-The regulator and the tail's bias set the row's margin, 0.13 dB at typical.
+The regulator and the tail's bias set the row's margin, 0.066 dB at typical. The bench's pushing gains come from
+small current steps into each node followed over a few nanoseconds, so they carry the supply's impedance at tens
+of megahertz: with the regulator's damped capacitors the vreg gain read 16.9 against 14.4 MHz/V, and the estimate
+moved from -102.13 (CI run of commit e82ebb4) to -102.07 dBc/Hz (failure notes, supply and bias).
 
 The jitter estimate adds, as uncorrelated sources through the loop model's transfers at the band and control
 voltage for 9.92 GHz, the free-running VCO (from the vco_pn estimate), the pump's current noise, the bandgap's
@@ -369,8 +377,38 @@ The crossing runs outside CI (`make crossings`, doc/crossings.md, not a sign-off
 more corners: vreg 2.480 to 2.536 V under 5.0 to 6.1 mA of load, regulator quiescent current 195 to 255 uA and
 rejection at 10 MHz of 21.3 to 28.8 dB.
 
-Dropout, load regulation and the regulator's output noise density have not been measured in any recorded run.
-The regulator's noise does enter the phase-noise estimate, where it is the largest share at typical.
+The regulator bench (benches/ldo.cir, bandgap and regulator on one vdd33 with an electronic load; CI run of
+commit adc57ae, about 30 s a corner alone) gives the figures that a user of the regulator expects; the architecture's
+headroom, quiescent current and rejection at 10 MHz are project rows (ldo_headroom, ldo_quiescent, ldo_rejection),
+the others are printed. Its time-domain figures come from one cold start; vdd33 and the load are ramped and
+stepped in it, so load and line regulation and dropout are read from slow ramps and held levels, not from .dc
+sweeps (failure notes, supply and bias).
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| vreg at 6 mA, corner's vdd33 | 2.5008 V | 2.5206 V | 2.4888 V |
+| regulator's own current at 6 mA of load (row: at most 300 uA); bandgap's current | 224 uA; 51.9 uA | 192 uA; 53.8 uA | 264 uA; 51.7 uA |
+| load regulation, 1 to 8 mA (levels held 2 us) | 0.23 mV/mA | 0.31 mV/mA | 0.19 mV/mA |
+| vreg at no load less vreg at 1 mA | 1.7 mV | 2.8 mV | 1.2 mV |
+| line regulation, vdd33 3.135 to 3.465 V, bandgap included | 0.84 mV/V | 1.28 mV/V | 0.67 mV/V |
+| lowest vdd33 with vreg within 1% at 6 mA (row: at most 3.135 V) | 2.562 V | 2.608 V | 2.529 V |
+| dropout at 6 mA: that vdd33 less vreg there | 86 mV | 112 mV | 66 mV |
+| rejection, vdd33 to vreg, at 100 kHz / 1 MHz / 10 MHz / 100 MHz (row at 10 MHz: at least 20 dB) | 40.4 / 31.1 / 27.1 / 41.3 dB | 36.7 / 31.2 / 23.2 / 40.0 dB | 43.2 / 30.9 / 30.9 / 40.2 dB |
+| lowest rejection, 10 kHz to 1 GHz | 26.8 dB | 22.1 dB | 27.4 dB |
+| output impedance at 10 kHz / 1 MHz / 10 MHz | 0.25 / 14.5 / 80 ohm | 0.39 / 21.1 / 79 ohm | 0.18 / 10.1 / 55 ohm |
+| output impedance's peak (frequency) | 80 ohm (10 MHz) | 96 ohm (7.9 MHz) | 66 ohm (14.1 MHz) |
+| output noise density at 10 kHz / 100 kHz / 1 MHz / 10 MHz | 330 / 191 / 75 / 12 nV/rtHz | 410 / 229 / 66 / 9 nV/rtHz | 263 / 157 / 79 / 10 nV/rtHz |
+| output noise, 10 kHz to 10 MHz | 155 uV rms | 168 uV rms | 142 uV rms |
+| load step 5.5 to 6 mA in 10 ns: dip; left 200 ns later | 22.4 mV; 2.1 mV | 26.9 mV; 4.7 mV | 18.8 mV; 1.3 mV |
+| load step 6 to 1 mA in 10 ns: rise | 341 mV | 414 mV | 267 mV |
+| load step 1 to 6 mA in 10 ns: dip | 259 mV | 309 mV | 221 mV |
+
+The loop's output impedance rises like an inductance of about 2.3 uH (typical) and peaks where it meets the output
+capacitors. With the 200 pF alone the peak reached 196 ohm at 10 MHz at slow and the rejection there fell to
+15.4 dB; the 150 pF behind 75 ohm damp it (failure notes, supply and bias: the attempts and their figures). A 5 mA
+load release in 10 ns lifts vreg by 341 mV at typical and 414 mV at slow: the pass device's gate slews back
+slowly. The noise figures are .noise estimates of the bandgap and regulator; the regulator's noise enters the
+phase-noise estimate, where it is the largest share at typical.
 
 ## Power
 
@@ -411,7 +449,7 @@ holds), from the schematics in cells/ (`python3 doc/areas.py`):
 | div23_tspc | 2 | 9 | 0 | 0 | 0 | 9 |
 | div4 | 2 | 2 | 0 | 0 | 0 | 2 |
 | divbuf | 1 | 0 | 742 | 1314 | 1 | 2057 |
-| ldo | 1 | 1650 | 9207 | 164493 | 0 | 175350 |
+| ldo | 1 | 1650 | 9323 | 265893 | 0 | 276866 |
 | lockdet | 1 | 5 | 0 | 0 | 0 | 5 |
 | lpf | 1 | 0 | 31 | 68760 | 0 | 68791 |
 | outbuf | 1 | 0 | 204 | 1340 | 2 | 1547 |
@@ -421,10 +459,11 @@ holds), from the schematics in cells/ (`python3 doc/areas.py`):
 | vco_core | 1 | 12900 | 214 | 1028 | 3 | 14145 |
 | vco_varactor | 1 | 48 | 5944 | 60920 | 0 | 66912 |
 | divider, own devices | 1 | 0 | 4 | 0 | 0 | 4 |
-| pll_top, every instance | | 17599 | 20806 | 315236 | 21 | 353662 |
+| pll_top, every instance | | 17599 | 20922 | 416636 | 21 | 455178 |
 
-The macro's device areas add up to about 0.35 mm2. About half of that is the regulator, whose 200 pF output
-capacitor (eight 130 by 130 um MIM plates) alone is 0.135 mm2, and the filter's 101 pF C1 is 0.067 mm2. The
+The macro's device areas add up to about 0.46 mm2. About 60% of that is the regulator, whose output capacitors
+(200 pF direct and 150 pF behind the damping resistor, fourteen 130 by 130 um MIM plates) alone are 0.237 mm2, and
+the filter's 101 pF C1 is 0.067 mm2. The
 div23_cml row is the sum of its schematic's devices; drawn, the cell takes 15723 um2 (above), 61 times that sum,
 which shows how far the other rows stand below their footprints.
 
@@ -435,15 +474,14 @@ violations.
 ## Not yet measured or not met
 
 Every row that is not met is listed in `signoff/pending` with its reason and best figure, and CI prints that list.
-In the CI run of commit e82ebb4:
+In the CI run of commit adc57ae:
 
 - div_fmax_margin (stretch) is missed at slow, 10.48 against 10.97 GHz;
 - the whole loop at slow holds 32.66 ps for N = 30 (development run, case_lock_slow_n30);
-- the crossing cases found outside CI (`make crossings`) and the regulator's rejection at slow are listed as cases
-  in the same file;
+- the crossing cases found outside CI (`make crossings`) are listed as cases in the same file; the regulator's
+  rejection at slow, once such a case, is now met (ldo_rejection);
 - the VCO's own settling after its start is not yet in the edge model that the cold-start figure uses.
 
-Not measured in any recorded run, and not rows: the regulator's dropout, load regulation and output noise
-density; the power of each block other than the divider, refbuf, pfd and cp; the jitter with a stated reference
+Not measured in any recorded run, and not rows: the power of each block other than the divider, refbuf, pfd and cp; the jitter with a stated reference
 noise profile; the IP's response to a reference swing below 0 to 1.2 V; and a netlist that joins the controller
 to the analog macro.

@@ -62,6 +62,36 @@ Each note gives the symptom, its cause and the fix, under the block where it was
   Cause: vbg and vreg were printed with no row. Fix: rows supply_vbg (1.16 to 1.24 V) and supply_vreg (2.45 to
   2.55 V) on the bench's steady levels, and a test in which a latched waveform reads 2.10 V while its start time
   stays short.
+- regulator bench, dropout by .dc. Symptom: at fast, a .dc sweep of the regulator's input down from 3.465 V read a
+  dropout of 995 mV: vreg fell 25 mV for the first 6 mV of the sweep. Cause: the sweep jumped to a second solution
+  in which vbg sat at 1.08 to 1.13 V, although the bandgap had its own fixed supply, and jumped back below 3.12 V.
+  Fix: vdd33 ramped in a transient (0.05 V/us, then 0.01 V/us below 2.9 V), bandgap and regulator on it together.
+- regulator bench, operating points at slow. Symptom: the transient's operating point failed at slow ("timestep
+  too small", singular matrix at the bandgap's npn), after the first operating point and the .ac and .noise ones
+  had converged in the same deck. Cause: Newton's path through the self-heated bandgap, as in the operating-point
+  note above. Fix: the time-domain figures come from one cold start with every node at zero (uic); the bench also
+  prints vreg at 6 mA in that run less its operating point (-0.003, -0.076, -0.004 mV at typ, slow, fast).
+- regulator bench, load regulation by a ramp. Symptom: a 0.5 mA/us ramp of the load read vreg 4 mV low at 1 mA and
+  gave a negative load regulation. Cause: at light load the pass device's small transconductance makes the loop
+  slow, and vreg lags the ramp for microseconds after the load leaves zero. Fix: load levels held 2 us or more.
+- ldo, rejection dip near 10 MHz. Symptom: 15.4 dB from vdd33 to vreg at 10 MHz at slow with an electronic load
+  (16.6 dB in the ldo_vco bench with the VCO, CI run of commit e82ebb4), under the architecture's 20 dB. Cause,
+  from the regulator bench: the loop's output impedance rises like an inductance (about 2.3 uH at typical) and
+  resonates with the 200 pF of output capacitors; the peak is 196 ohm at 10 MHz at slow against the capacitors' 80
+  ohm (170 ohm at 12.6 MHz at typical, 136 ohm at 17.8 MHz at fast), and the rejection's minimum sits on it.
+  Attempts, in development .ac runs of bandgap and regulator under the bench's 6 mA load: (1) six of the eight
+  output capacitors behind 75 ohm: 21.3 dB at 10 MHz at slow and a 101 ohm peak; but the vco_pn bench's pushing
+  gains, taken over a few nanoseconds after small current steps, rose (vreg 14.4 to 19.6 MHz/V, tail base 207 to
+  235 MHz/V at typical), its phase-noise estimate at typical moved from -102.13 to -101.33 dBc/Hz, past
+  vco_phase_noise, and the ldo_vco bench's loaded supply operating point at slow failed Newton with the added node;
+  reverted. (2) 150 pF more, behind 75 ohm, the 200 pF kept direct: 24.0 dB at slow with the reference from an
+  ideal source, at about 0.1 mm2 more. (3) 100 pF more, direct: 22.3 dB at 10 MHz but a 19.0 dB minimum at
+  7.9 MHz; the dip moves and stays. The gate and compensation capacitors alone (8 pF to 12 pF on the gate, 15 pF
+  to 20 pF of cascode compensation, the feed-forward at 6 or 24 pF) left 14.6 to 19.2 dB. Attempt 3 and the
+  capacitor changes ran at slow only, with the reference from an ideal source. Fix: attempt 2. In development runs
+  on commit 3b44a6d the regulator bench gives 23.2 dB at 10 MHz at slow (lowest over 10 kHz to 1 GHz 22.1 dB, peak
+  96 ohm), the ldo_vco bench 24.0 dB at slow with the VCO, and the vco_pn bench's estimate at typical -102.07
+  dBc/Hz (vreg pushing 16.9 MHz/V); the rejection is now a project row, ldo_rejection (at least 20 dB).
 
 ## Oscillator (vco_core, vco_bank, vco_varactor, outbuf, divbuf)
 
@@ -794,3 +824,15 @@ the same gates (45 devices); the notes below are of its development runs in a cl
   time alone is no bound for a sound run. Fix: the longer benches (vco, vco_pn, tx10, settle, div, spur, cp,
   ldo_vco) have 70 minutes; the spur sample and ldo_vco runs that had timed out in the run of 603641e finished
   here (spur typ sample 3 began its second run at the shunted start that had run in its first).
+
+## CI run of commit 3b44a6d
+
+- settle bench at slow and drift bench at typical, supply operating point. Symptom: both stopped with "Transient op
+  failed, timestep too small" in the supply blocks' loaded operating point (settle: after Newton from its own guess
+  and from the unloaded point; drift: at -40 C), so lock_settle, agree_phase and agree_freq at slow and
+  vco_temp_hold at typical had no value; every other bench met its rows. Cause: the regulator's damped output
+  capacitors (supply and bias, rejection dip) add a node, and Newton's path through the self-heated bandgap is
+  chaotic from one netlist to the next, as in the operating-point notes. Fix: where Newton misses the point from
+  both guesses, spice.supply_state runs the supply blocks' own cold start (the supply bench's power-up, loads
+  ramped in over 3 to 4 us, state read at 12 us). In development runs on commit adc57ae the drift bench at typical
+  took it at 105 C and met vco_temp_hold (141.7 mV), and the settle bench at slow took it for its loaded point.

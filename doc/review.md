@@ -22,9 +22,9 @@ Each finding of the design review, with the test or run that shows it and where 
 | R15 HBTs in avalanche | `op` bench, row `hbt_avalanche` (`hbt_reversed` at most 0) at every corner | met: 0 at typical, slow, fast; vco_core's pair keeps Vce 2.0 V behind a 1.5 kohm feed with -0.3% base current |
 | R16 cml2cmos stops at slow and cold | `div` bench at every corner; crossing runs outside CI | met at the three corners (N = 31 at fast and hot is listed); slow-cold divides to 12.0 GHz with duty 49.5 to 54.4% on the schematic cell (crossing runs); with the drawn first cell's extraction the div bench divides from its first step, 9.0 GHz, to 12.5, 10.48 and 12.5 GHz at typical, slow and fast, duty 48.75 to 54.82% (CI run of commit e82ebb4) |
 | R17 modulus return | `div` bench, rows `div_fmax` and `div_vco_top` at N = 30 and 31 | met: with the drawn first cell, fmax 12.5, 10.48, 12.5 GHz against the VCO's tops, 2.13, 0.28 and 1.95 GHz over them at typical, slow, fast (CI run of commit e82ebb4) |
-| R18 phase-noise row without margin | `vco_pn` bench prints each source's share | met with little margin: -102.13, -102.70, -103.67 dBc/Hz at 1 MHz at typical, slow, fast (estimates from the ISF and .noise); 30 pF taps on a 10 kohm ladder and a feed-forward capacitor across the regulator's upper divider resistor; the regulator path (54% at typical) and the tail's bias (23%) come first |
+| R18 phase-noise row without margin | `vco_pn` bench prints each source's share | met with little margin: -102.07, -102.81, -103.69 dBc/Hz at 1 MHz at typical, slow, fast (estimates from the ISF and .noise, CI run of commit adc57ae; -102.13 at typical before the regulator's damped capacitors); 30 pF taps on a 10 kohm ladder and a feed-forward capacitor across the regulator's upper divider resistor; the regulator path (55% at typical) and the tail's bias (22%) come first |
 | R19 bank settles slower than the wait | `vco` bench prints `band_settle_ns` at every corner (the change 8 to 7, which flips every bit and clears b3) | met: 24.8, 35.0, 18.0 ns at typical, slow, fast (CI run of commit e82ebb4) against the sequencer's 250 ns wait (20 clk80 cycles, rtl/pll_ctrl.sv) |
-| R20 CI time budget | wall times printed by the `lock` bench and every bench's `# run NAME: s` lines | met in the CI run of commit e82ebb4: 51 minutes in all on 8 cores against 75 (the synthesizer's benches 38.9 minutes at signoff run -j 32, its three faults 11.7, the drawn cell's run and the tests about 3). The lock bench, at full priority with its three closed runs side by side, took 24.5 minutes of its 55; every other bench runs at nice 10 and, sharing the cores, until near the phase's end (model 38 to 39 minutes a corner, vco 34 to 36, settle 34 to 35). The CI runs of 603641e and 7768a3b failed on time-outs set at a multiple of a bench's time alone (failure notes); the longer benches' time-outs are now 70 minutes and the benches' own runner has no limit in seconds |
+| R20 CI time budget | wall times printed by the `lock` bench and every bench's `# run NAME: s` lines | met in the CI run of commit adc57ae: 60 minutes in all on 8 cores against 75 (the synthesizer's benches 44.6 minutes at signoff run -j 32, its three faults 14.7, the drawn cell's run and the tests about 3), the lock bench 28.3 minutes of its 55; in that of e82ebb4, 51 minutes, the lock bench 24.5 minutes; every other bench runs at nice 10 and, sharing the cores, until near the phase's end (model 38 to 39 minutes a corner, vco 34 to 36, settle 34 to 35). The CI runs of 603641e and 7768a3b failed on time-outs set at a multiple of a bench's time alone (failure notes); the longer benches' time-outs are now 70 minutes and the benches' own runner has no limit in seconds |
 | R21 varactor taps settle slower than the search | `vco` bench prints tap_settle_ns; `model` cold start with the measured tap settling | taps within 3 mV in 1.78, 2.35, 1.33 us at typical, slow, fast with a 10 kohm ladder (no precharge switch); the sequencer now waits 2.5 us before the first count |
 | R22 op row could never read 0 | `op` bench counts only devices over 1 uA below -1% | met: 0 at every corner; cmos2cml's pair is cascoded and sits at Vce 1.1 to 1.6 V |
 | R23 park at half of vdd | `cp` bench park rows | met: vpark is vbg/2 from the bias block, and vcp parks within 7.6, 11.5, 6.1 mV of 0.6 V at typical, slow, fast (CI run of commit e82ebb4) |
