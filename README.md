@@ -163,7 +163,7 @@ VCO's real load (CI run of commit e82ebb4), under the 20 dB that the architectur
 (benches/ldo.cir, a plain deck) found the cause: the loop's output impedance peaked where it meets the 200 pF of
 output capacitors, 196 ohm at 10 MHz at slow. 150 pF more behind 75 ohm damp it (failure notes, supply and bias):
 the rejection at 10 MHz is now 23.2 dB at slow with an electronic load (row ldo_rejection) and 24.0 dB with the
-VCO (ldo_psrr), ripple_dj 0.289 ps there. The same bench gives the regulator's dropout at 6 mA (86, 112 and 66 mV
+VCO (ldo_psrr), ripple_dj 0.289 ps there (CI run of commit adc57ae, as the figures that follow). The same bench gives the regulator's dropout at 6 mA (86, 112 and 66 mV
 at typ, slow, fast), load regulation (0.19 to 0.31 mV/mA), line regulation (0.67 to 1.28 mV/V), output noise (142
 to 168 uV rms over 10 kHz to 10 MHz) and load steps, tabled in the datasheet.
 The logic routes through the stock flow with 1.909 ns of setup slack at slow and 0.108 ns of hold slack at fast

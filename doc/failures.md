@@ -74,6 +74,10 @@ Each note gives the symptom, its cause and the fix, under the block where it was
 - regulator bench, load regulation by a ramp. Symptom: a 0.5 mA/us ramp of the load read vreg 4 mV low at 1 mA and
   gave a negative load regulation. Cause: at light load the pass device's small transconductance makes the loop
   slow, and vreg lags the ramp for microseconds after the load leaves zero. Fix: load levels held 2 us or more.
+- regulator bench, left out of CI. Symptom: the CI run of commit e8ee495 passed with the note "not run, as no row
+  uses them: ldo", so none of the bench's figures reached the run. Cause: signoff runs only the benches that a row
+  reads. Fix: rows on the bench's figures: ldo_headroom, ldo_quiescent and ldo_rejection with the architecture's
+  limits, the others as stretch rows.
 - ldo, rejection dip near 10 MHz. Symptom: 15.4 dB from vdd33 to vreg at 10 MHz at slow with an electronic load
   (16.6 dB in the ldo_vco bench with the VCO, CI run of commit e82ebb4), under the architecture's 20 dB. Cause,
   from the regulator bench: the loop's output impedance rises like an inductance (about 2.3 uH at typical) and
@@ -836,3 +840,8 @@ the same gates (45 devices); the notes below are of its development runs in a cl
   both guesses, spice.supply_state runs the supply blocks' own cold start (the supply bench's power-up, loads
   ramped in over 3 to 4 us, state read at 12 us). In development runs on commit adc57ae the drift bench at typical
   took it at 105 C and met vco_temp_hold (141.7 mV), and the settle bench at slow took it for its loaded point.
+- supply operating point by a cold start, first cut. Symptom: the cold start stopped at 0.365 us ("timestep too
+  small" at an npn of the bias block) in the drift bench at typical, 105 C. Cause: the enables were the 1.2 V supply
+  itself, ramped in 10 ns, with steps up to 10 ns; the supply bench, which starts cleanly at every corner, holds
+  vdd from the start and raises en through 1 kohm with a 100 ps edge, at steps of at most 0.5 ns. Fix: the same
+  sources and step limit as the supply bench.
