@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/mbato_synth.toml
 CORNER ?= typ
 
-.PHONY: setup test lock lock-corners logic flow layout vco cp outbuf supply div op signoff crossings clean
+.PHONY: setup test lock lock-corners logic flow layout vco cp outbuf supply div op signoff crossings cost clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -35,6 +35,14 @@ flow: setup
 vco cp outbuf supply div op: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# one bench at one corner with its cost: the bench's wall and CPU (its own and its ngspice runs'),
+# as the README's per-bench table gives them
+BENCH ?= vco
+cost: setup
+	rm -rf build/cost/$(BENCH)-$(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/cost/$(BENCH)-$(CORNER)
+	$(PYTHON) benches/cost.py build/cost/$(BENCH)-$(CORNER)
+
 CROSSING_BENCHES ?= supply cp div op outbuf lockdet
 CROSSING_CORNERS ?= slow_cold fast_hot_low slow_bcs fast_wcs
 
@@ -47,7 +55,7 @@ crossings: setup
 	$(PYTHON) benches/crossings_report.py build/crossings
 
 signoff: setup
-	signoff run -j 32 $(CONFIG)
+	signoff run -j 6 $(CONFIG)
 
 clean:
 	rm -rf build

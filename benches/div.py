@@ -2,8 +2,25 @@
 
 divbuf takes a differential sine of 0.4 V a side, the tank's lower swing, from 100 ohm a side,
 and clocks the chain; bandgap and bias make vb_cml; fb drives a div4 and a stand-in for the
-pfd input. One transient a ratio steps the frequency upward without a phase jump; a step
-passes when every fb period after the guard time is N input cycles.
+pfd input. One transient a ratio steps the frequency upward without a phase jump through a
+few steps (FREQUENCIES); a step passes when every fb period after the guard time is N input
+cycles. The steps hold the duty, load and current figures and give the search its bracket:
+the highest step that both ratios divided and the next one, which one of them failed. The
+bench bisects that bracket with a number of probes fixed by its width and RESOLUTION: each
+probe is one transient a ratio at one frequency, started from the held state and judged as
+the first step is, and passes when both ratios divide. fmax is the highest frequency that
+both divided, and a frequency at most RESOLUTION above it failed; when both divide the top
+step, fmax is that step, a lower bound. The bench makes one staircase and at most six probes
+a ratio.
+
+A probe costs about two steps: its operating point from the held start takes about 7 CPU
+seconds of gmin stepping at slow, where a step at 10.5 GHz takes about 12, and its counted
+periods start START later. Bisection still takes the fewest runs to the resolution: five
+probes between 10.48 and 11.0 GHz, where a staircase would take about twenty steps. Near its
+limit the chain misses a swallow now and then rather than in every period (slow, N = 31,
+development runs from the held start: at 10.9675 GHz the fourth of ten periods was 30 input
+cycles, at 10.92 GHz all ten were 31), so two counted periods can pass a frequency a few tens
+of MHz above the one at which the chain never misses.
 
 The chain has no operating point of its own: with divbuf AC-coupled the clock is balanced at
 DC, the latch loops rest in their metastable middle and the TSPC cells hold nodes that only
@@ -30,15 +47,23 @@ import vco  # noqa: E402
 from measure import edges, power  # noqa: E402
 from measure.steps import step_counts as steps_counted  # noqa: E402
 
-# steps near the vco's top frequency at the three corners (code 0, vctrl 0.9 V), which
-# the bench measures in its own run
-FREQUENCIES = (9.0, 9.6, 9.92, 9.97, 10.16, 10.32, 10.48, 11.0, 11.5, 12.0, 12.5)
-# the loop's lower output: fmax is the top of the unbroken run of passing steps from here up;
-# a failing step below it (the lowest band at slow reaches 8.97 GHz) is printed and counted
+# the steps of each ratio's transient, GHz: 9.0 releases the held start and checks the lowest
+# band at slow (8.97 GHz); 9.6 (the loop's lower output), 9.97 and 10.48 span the vco's top
+# frequency at the three corners (code 0, vctrl 0.9 V) and hold the duty, load and current
+# figures; 11.0 is 10% over the range; 12.5 the top. Every run's largest time step is a
+# twelfth of the top step's cycle, as when the staircase held eleven steps.
+FREQUENCIES = (9.0, 9.6, 9.97, 10.48, 11.0, 12.5)
+# the loop's lower output: the search starts from the unbroken run of passing steps from here
+# up; a failing step below it is printed and counted
 LOOP_LOW = 9.6
-POWER_AT = 9.92
+POWER_AT = 9.97          # GHz: the divider's current, delays and edges (the N = 31 run)
 DUTY_UP_TO = 10.48       # GHz in: cml2cmos duty at up to 2.62 GHz
 LOAD_AT = 9.97           # GHz: divbuf's load on the tank
+# GHz: the search ends with a failing frequency at most this far above fmax, a tenth of the
+# divider's smallest margin over the vco's top frequency (0.28 GHz at slow)
+RESOLUTION = 0.025
+# s, each ngspice run's time-out: a guard against a hung run, never reached by a normal one
+TIMEOUT = 3000
 AMPLITUDE = 0.4          # V a side: 0.8 V peak differential
 SOURCE_OHM = 100
 STEPS_A_CYCLE = 12       # transient steps a cycle of the highest frequency
@@ -144,12 +169,13 @@ def state_deck(corner, n31, vb, level):
     return corner.deck("divider bench: divider state", body, parents=["divider"])
 
 
-def staircase(n):
+def staircase(n, frequencies=FREQUENCIES):
     """(start time, frequency, whole input cycles) of each step, and the stop time.
 
-    Each step holds a whole number of input cycles, so every step starts at phase zero."""
+    Each step holds a whole number of input cycles, so every step starts at phase zero. A
+    probe is a staircase of one step."""
     steps, t = [], 0.0
-    for k, f_ghz in enumerate(FREQUENCIES):
+    for k, f_ghz in enumerate(frequencies):
         f = f_ghz * 1e9
         dwell = (START if k == 0 else 0.0) + GUARD + (CHECKED + 1.1) * n / f
         cycles = int(np.ceil(dwell * f))
@@ -182,23 +208,29 @@ def source_node(steps, side):
     return f"tank_{side}_{len(steps) - 1}_on"
 
 
-def main_deck(corner, n31, n, held):
-    steps, stop = staircase(n)
+def main_deck(corner, n31, n, held, frequencies=FREQUENCIES):
+    """The chain released from the held start into the steps of frequencies; with one
+    frequency (a probe) it writes fb alone."""
+    steps, stop = staircase(n, frequencies)
     step = 1.0 / (max(FREQUENCIES) * 1e9 * STEPS_A_CYCLE)
     hold = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in held.items())
+    vectors = ["v(fb)"]
+    if len(frequencies) > 1:
+        vectors += ["v(tankp)", "v(tankn)", f"v({source_node(steps, 'p')})", "v(ckp)", "v(ckn)",
+                    "v(xdivider.half_p)", "v(xdivider.half_n)",
+                    "v(xdivider.quarter_p)", "v(xdivider.quarter_n)", "v(xdivider.quarter)",
+                    "v(xdivider.eighth)", "v(xdivider.modulus_back)",
+                    "v(xdivider.modulus_second_p)", "v(xdivider.modulus_second_n)",
+                    "i(vvdd33_divider)", "i(vvdd_divider)", "v(vb_cml)"]
     body = "\n".join([
         supplies(corner), bias_block(), divider_block(n31, corner.vdd),
         tank_sources(steps, "p", 1), tank_sources(steps, "n", -1),
         hold,
         HELD_START,
         spice.control(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\nrusage traniter tranpoints trantime",
-                      ["v(fb)", "v(tankp)", "v(tankn)", f"v({source_node(steps, 'p')})", "v(ckp)", "v(ckn)",
-                       "v(xdivider.half_p)", "v(xdivider.half_n)",
-                       "v(xdivider.quarter_p)", "v(xdivider.quarter_n)", "v(xdivider.quarter)",
-                       "v(xdivider.eighth)", "v(xdivider.modulus_back)",
-                       "v(xdivider.modulus_second_p)", "v(xdivider.modulus_second_n)",
-                       "i(vvdd33_divider)", "i(vvdd_divider)", "v(vb_cml)"])])
-    return corner.deck(f"divider bench: N = {n}", body, parents=["divider"]), steps, stop
+                      vectors)])
+    title = f"divider bench: N = {n}" + (f", {frequencies[0]:.5f} GHz" if len(frequencies) == 1 else "")
+    return corner.deck(title, body, parents=["divider"]), steps, stop
 
 
 def prepare(corner, n31=0, bias=None):
@@ -270,29 +302,84 @@ def highest_passing(results, low=LOOP_LOW):
     return fmax
 
 
+def bracket(results30, results31, low=LOOP_LOW):
+    """(divided, failed) in GHz: the highest step of both ratios' unbroken runs of passing
+    steps from low up, and the step above it, which one ratio failed. failed is None when both
+    ratios divide every step (divided is then the top step, a lower bound of fmax) or when one
+    fails the step at low (divided is then 0)."""
+    frequencies = [f for f, _, _ in results30]
+    if frequencies != [f for f, _, _ in results31] or frequencies != sorted(frequencies):
+        raise spice.BenchError("the two ratios' steps differ or do not rise")
+    divided = min(highest_passing(results30, low), highest_passing(results31, low))
+    above = [f for f in frequencies if f > divided + 1e-9]
+    if divided == 0.0 or not above:
+        return divided, None
+    return divided, above[0]
+
+
+def probe_count(divided, failed, resolution=RESOLUTION):
+    """Probes that bisect (divided, failed) to at most resolution (GHz); 0 without a failed
+    frequency."""
+    if failed is None:
+        return 0
+    if not failed > divided:
+        raise spice.BenchError(f"the search bracket {divided} to {failed} GHz is empty")
+    return max(0, int(np.ceil(np.log2((failed - divided) / resolution) - 1e-9)))
+
+
+def bisect(divided, failed, count, judge):
+    """Bisection between a frequency that divided and one that failed (GHz): count probes,
+    each at the middle of the bracket that the ones before left; judge(f) is True when the
+    chain divides at f. Returns (fmax, failed, probes): the highest frequency that divided,
+    the lowest above it that failed, and each probe's (frequency, divided) in turn."""
+    probes = []
+    for _ in range(count):
+        f = 0.5 * (divided + failed)
+        passed = bool(judge(f))
+        probes.append((f, passed))
+        if passed:
+            divided = f
+        else:
+            failed = f
+    return divided, failed, probes
+
+
+def ratio_fmax(verdicts, low=LOOP_LOW):
+    """One ratio's highest frequency from low up that it divided below the lowest at which it
+    failed, over its (frequency, divided) verdicts in any order; 0 when none."""
+    failed = [f for f, passed in verdicts if not passed and f >= low - 1e-9]
+    ceiling = min(failed) if failed else np.inf
+    divided = [f for f, passed in verdicts if passed and low - 1e-9 <= f < ceiling]
+    return max(divided) if divided else 0.0
+
+
 def low_failures(results, low=LOOP_LOW):
     """Failing steps below low (GHz)."""
     return sum(1 for f_ghz, passed, _ in results if f_ghz < low - 1e-9 and not passed)
 
 
-def evaluate(corner, folder, n, steps, stop, stopped=None):
+def counted(corner, folder, n, steps, stop, stopped=None):
+    """(data, fb rising edges, step results) of a run: the fb periods of each step, printed."""
     data = spice.read_wrdata(folder / "out.txt")
-    t = data["time"]
-    vdd = corner.vdd
-    fb = edges.crossings(t, data["v(fb)"], vdd / 2)
+    fb = edges.crossings(data["time"], data["v(fb)"], corner.vdd / 2)
     results = step_counts(fb, steps, stop, n, stopped)
     if stopped is not None:
         print(f"N = {n}: ngspice stopped at {stopped * 1e9:.3f} ns (timestep too small); "
               f"the step it stopped in and every later one count as failed", file=sys.stderr)
     for f_ghz, passed, counts in results:
-        print(f"N = {n}, {f_ghz:.3f} GHz: {'pass' if passed else 'FAIL'}, counts "
+        print(f"N = {n}, {f_ghz:.5g} GHz: {'pass' if passed else 'FAIL'}, counts "
               f"{np.round(counts, 3).tolist()}", file=sys.stderr)
-    fmax = highest_passing(results)
+    return data, fb, results
+
+
+def evaluate(corner, folder, n, steps, stop, stopped=None):
+    """(step results, figures) of one ratio's staircase."""
+    data, fb, results = counted(corner, folder, n, steps, stop, stopped)
+    t = data["time"]
+    vdd = corner.vdd
     below = low_failures(results)
     if below:
         print(f"N = {n}: {below} failing step(s) below the loop's lower output, {LOOP_LOW} GHz", file=sys.stderr)
-    if all(passed for _, passed, _ in results):
-        print(f"N = {n}: no failure up to {FREQUENCIES[-1]} GHz; fmax is a lower bound", file=sys.stderr)
     # at POWER_AT: supply power of the divider, fb edges, delays
     bounds = [s[0] for s in steps[1:]] + [stop]
     k = FREQUENCIES.index(POWER_AT)
@@ -335,7 +422,7 @@ def evaluate(corner, folder, n, steps, stop, stopped=None):
     extra.update(edge_rates(t, data["v(fb)"], t0, t1, vdd))
     mi = diff("v(xdivider.modulus_second_p)", "v(xdivider.modulus_second_n)")
     extra.update(modulus_delay(t, data["v(xdivider.modulus_back)"], mi, t0, t1, vdd))
-    return fmax, extra
+    return results, extra
 
 
 def chain_delays(edge, stages):
@@ -434,23 +521,39 @@ def stopped_at(folder):
     return float(match.group(1)) if match else None
 
 
-def job(corner, n31, bias):
-    n = 30 + n31
-    held = prepare(corner, n31, bias)
-    tag = f"n{n}"
-    text, steps, stop = main_deck(corner, n31, n, held)
-    # near the chain's limit ngspice can give up on the time step (seen at 105 C); the steps
-    # it finished still count and the rest fail, so a stop can only lower fmax
+def run_stoppable(corner, tag, text):
+    """(folder, stopped) of a transient: stopped is None, or the time at which ngspice gave
+    up on the time step, with the vectors written up to there (seen at 105 C near the
+    chain's limit); the steps it finished still count and the rest fail, so a stop can only
+    lower fmax. Any other failure raises."""
     for name in ("out.txt", "ngspice.log"):
         (corner.dir / tag / name).unlink(missing_ok=True)
     try:
-        folder, stopped = corner.run(tag, text, timeout=3000), None
+        return corner.run(tag, text, timeout=TIMEOUT), None
     except spice.BenchError:
         folder = corner.dir / tag
         stopped = stopped_at(folder)
         if stopped is None:
             raise
+        return folder, stopped
+
+
+def staircase_job(corner, n31, held):
+    """(step results, figures) of one ratio's staircase from its held start."""
+    n = 30 + n31
+    text, steps, stop = main_deck(corner, n31, n, held)
+    folder, stopped = run_stoppable(corner, f"n{n}", text)
     return evaluate(corner, folder, n, steps, stop, stopped)
+
+
+def probe(corner, n31, held, f_ghz, tag):
+    """True when one ratio divides at f_ghz: one step from its held start, judged as the
+    staircase's first step."""
+    n = 30 + n31
+    text, steps, stop = main_deck(corner, n31, n, held, (f_ghz,))
+    folder, stopped = run_stoppable(corner, f"{tag}_n{n}", text)
+    _, _, results = counted(corner, folder, n, steps, stop, stopped)
+    return results[0][1]
 
 
 def vco_top(corner):
@@ -460,11 +563,11 @@ def vco_top(corner):
     return frequency / 1e9
 
 
-def summary(top, result30, result31):
-    """Figures of the two ratios: the worse of each, the margin over the vco's top frequency
-    (GHz), and the n = 31 run's current and delays at 9.92 GHz, its carrier."""
+def summary(top, fmax, result30, result31):
+    """Figures: fmax (GHz, both ratios), each ratio's own, the margin over the vco's top
+    frequency, the worse duty and load of the two ratios, and the n = 31 run's current and
+    delays at POWER_AT. resultXX: (that ratio's fmax, its staircase's figures)."""
     (f30, extra30), (f31, extra31) = result30, result31
-    fmax = min(f30, f31)
     figures = {"fmax_ghz": fmax, "fmax_n30_ghz": f30, "fmax_n31_ghz": f31,
                "vco_top_ghz": top, "top_margin_ghz": fmax - top,
                "duty_min_pct": min(extra30["duty_min_pct"], extra31["duty_min_pct"]),
@@ -476,14 +579,52 @@ def summary(top, result30, result31):
     return figures
 
 
+def search(corner, pool, held, stairs):
+    """(fmax, failed, probes, verdicts): the bisection between the highest step that both
+    ratios divided and the next, which one failed; verdicts holds each ratio's (frequency,
+    divided) over its steps and probes."""
+    verdicts = {n31: [(f, passed) for f, passed, _ in stairs[n31][0]] for n31 in (0, 1)}
+    divided, failed = bracket(stairs[0][0], stairs[1][0])
+    count = probe_count(divided, failed)
+
+    def judge(f_ghz):
+        tag = f"probe{len(verdicts[0]) - len(stairs[0][0]) + 1}"  # 1 for the first probe
+        outcome = dict(zip((0, 1), pool.map(lambda n31: probe(corner, n31, held[n31], f_ghz, tag), (0, 1))))
+        for n31, passed in outcome.items():
+            verdicts[n31].append((f_ghz, passed))
+        print(f"{tag}: {f_ghz:.5f} GHz {'divided by both ratios' if all(outcome.values()) else 'FAILED'}",
+              file=sys.stderr)
+        return all(outcome.values())
+
+    if failed is not None:
+        print(f"search: {divided} GHz divided, {failed} GHz failed; {count} probes", file=sys.stderr)
+    fmax, failed, probes = bisect(divided, failed, count, judge)
+    if failed is None and fmax > 0:
+        print(f"fmax: both ratios divide every step up to {fmax} GHz, the top step; fmax is a "
+              f"lower bound", file=sys.stderr)
+    elif failed is None:
+        print(f"fmax: a ratio fails the loop's lower output, {LOOP_LOW} GHz", file=sys.stderr)
+    else:
+        print(f"fmax: {fmax:.5f} GHz, the highest frequency that both ratios divided; "
+              f"{failed:.5f} GHz failed, {(failed - fmax) * 1e3:.1f} MHz above it", file=sys.stderr)
+    return fmax, failed, probes, verdicts
+
+
 def main():
     corner = spice.Corner()
     top = vco_top(corner)
     # the bias side without the divider is the same for both ratios
     bias = bias_state(corner, "prepare_bias", 0.0)
     with concurrent.futures.ThreadPoolExecutor(min(2, corner.jobs)) as pool:
-        result30, result31 = pool.map(lambda n31: job(corner, n31, bias), (0, 1))
-    for name, value in summary(top, result30, result31).items():
+        held = dict(zip((0, 1), pool.map(lambda n31: prepare(corner, n31, bias), (0, 1))))
+        stairs = dict(zip((0, 1), pool.map(lambda n31: staircase_job(corner, n31, held[n31]), (0, 1))))
+        fmax, failed, probes, verdicts = search(corner, pool, held, stairs)
+    figures = summary(top, fmax, (ratio_fmax(verdicts[0]), stairs[0][1]), (ratio_fmax(verdicts[1]), stairs[1][1]))
+    figures["fmax_probes"] = len(probes)
+    if failed is not None:
+        figures["fmax_failed_ghz"] = failed
+        figures["fmax_resolution_ghz"] = failed - fmax
+    for name, value in figures.items():
         spice.figure(name, value)
 
 

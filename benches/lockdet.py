@@ -5,18 +5,16 @@ through refbuf, which drives the pfd and a div4 that makes clk80 as in pll_top. 
 feedback comes the same way from a second source through a second refbuf, so both pfd
 inputs have the same edges; its edge n is offset by the phase error of cycle n (positive:
 feedback late). up, upb, dn and dnb carry the pump's switch gates and lockdet, clk80 and
-pherr a logic input each. One transient runs the cases, each CASE_CYCLES reference cycles
-so that two whole clk80 periods fall inside it whatever div4's phase, then two ramps that
-move the error by RAMP_STEP every RAMP_HOLD cycles, one late and one early, for the thresholds.
+pherr a logic input each. One transient runs the rows' cases (0 and +-100 ps must read
+quiet, +-400 ps flagged), each CASE_CYCLES reference cycles so that two whole clk80
+periods fall inside it whatever div4's phase. Nothing between +-100 and +-400 ps is run,
+since no row reads it: the detector's thresholds are not measured here.
 
 pherr is read as the logic reads it, just before each clk80 rising edge. The cell stores
 its sticky bit on clk80 delayed past the samples of the reference cycle that raised
 clk80, so the reading at edge m + 1 belongs to the four reference cycles that end with
 the edge that raised clk80 at m. A period counts for a case when all four of its cycles
-lie inside the case. A ramp's period holds at most two adjacent errors and its reading
-answers for the larger; every period read quiet lies below every period read flagged, and
-the bench prints the largest error read quiet (never flagged) and the smallest read flagged
-(always flagged) at each sign, one RAMP_STEP apart, and the threshold halfway between.
+lie inside the case.
 
 At zero error the bench also prints the cell's sample delay (up's rising edge to the
 rising edge of its delayed copy, the larger side) against the pfd's reset pulse (the
@@ -38,18 +36,14 @@ from measure import edges, power  # noqa: E402
 PERIOD = 3.125e-9
 EDGE = 100e-12
 REF_HIGH = 1.2
-RAMP = 10e-9
+SUPPLY_RAMP = 10e-9      # supplies ramped up from zero (the run starts with uic)
 FIRST_EDGE = 15e-9
 WARM_CYCLES = 6
 CASE_CYCLES = 11
 TAIL_CYCLES = 9          # readings of the last segment come two clk80 edges after it
-CASES = (0.0, 100e-12, -100e-12, 200e-12, -200e-12, 400e-12, -400e-12)
+CASES = (0.0, 100e-12, -100e-12, 400e-12, -400e-12)
 QUIET = (0.0, 100e-12, -100e-12)
 DETECT = (400e-12, -400e-12)
-RAMP_FROM = 60e-12
-RAMP_TO = 380e-12
-RAMP_STEP = 20e-12
-RAMP_HOLD = 4            # cycles at each ramp error: a clk80 period sees at most two
 CYCLE_EDGES = 4          # reference cycles in a clk80 period
 SETUP = 100e-12          # pherr read this long before the clk80 edge
 LOW, HIGH = 0.2, 0.8     # clean logic levels, fractions of vdd
@@ -64,15 +58,10 @@ def name(error):
     return f"{'p' if error > 0 else 'm'}{abs(error) * 1e12:.0f}"
 
 
-def ramp(sign):
-    count = int(round((RAMP_TO - RAMP_FROM) / RAMP_STEP)) + 1
-    return [sign * (RAMP_FROM + k * RAMP_STEP) for k in range(count) for _ in range(RAMP_HOLD)]
-
-
 def segments():
-    """(label, errors a cycle) after the warm-up: the cases, the late and early ramps, the tail."""
+    """(label, errors a cycle) after the warm-up: the cases, then the tail."""
     out = [(name(error), [error] * CASE_CYCLES) for error in CASES]
-    out += [("late", ramp(1)), ("early", ramp(-1)), ("tail", [0.0] * TAIL_CYCLES)]
+    out.append(("tail", [0.0] * TAIL_CYCLES))
     return out
 
 
@@ -95,8 +84,8 @@ def deck(vdd, errors):
     shifts = list(errors) + [0.0]
     stop = FIRST_EDGE + (len(shifts) - 0.5) * PERIOD
     return "\n".join([
-        f"vvdd vdd 0 pwl(0 0 {RAMP:g} {vdd:g})",
-        f"vsupply_lockdet vdd_lockdet 0 pwl(0 0 {RAMP:g} {vdd:g})",
+        f"vvdd vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd:g})",
+        f"vsupply_lockdet vdd_lockdet 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd:g})",
         f"vsource_ref source_ref 0 pwl({square_pwl([0.0] * len(shifts), REF_HIGH)})",
         "rsource_ref source_ref pad_ref 50",
         "cpad_ref pad_ref 0 0.5p",
@@ -194,23 +183,6 @@ def inside(readings, span, errors):
     return out
 
 
-def bracket(pairs):
-    """(largest magnitude read quiet, smallest read flagged); raises unless every quiet error
-    is below every flagged one."""
-    quiet = [abs(error) for error, level in pairs if level == 0]
-    flagged = [abs(error) for error, level in pairs if level == 1]
-    if not quiet or not flagged:
-        raise ValueError(f"{len(quiet)} quiet and {len(flagged)} flagged periods: threshold not bracketed")
-    if max(quiet) >= min(flagged):
-        raise ValueError(f"quiet at {max(quiet) * 1e12:.0f} ps but flagged at {min(flagged) * 1e12:.0f} ps")
-    return max(quiet), min(flagged)
-
-
-def threshold(pairs):
-    """Magnitude halfway between the largest error read quiet and the smallest read flagged."""
-    return 0.5 * sum(bracket(pairs))
-
-
 def pulses(t, v, level, first, end):
     """(rising edge, width) of every whole pulse of v that rises inside [first, end)."""
     rises = edges.crossings(t, v, level, rising=True)
@@ -297,11 +269,6 @@ def analyse(w, vdd, errors, spans):
     yield "sample_delay_ps", delay * 1e12
     yield "reset_pulse_ps", pulse * 1e12
     yield "sample_margin_ps", (pulse - delay) * 1e12
-    for side in ("late", "early"):
-        quiet, flagged = bracket(inside(readings, spans[side], errors))
-        yield f"quiet_{side}_ps", quiet * 1e12
-        yield f"flagged_{side}_ps", flagged * 1e12
-        yield f"threshold_{side}_ps", 0.5 * (quiet + flagged) * 1e12
 
 
 def main():

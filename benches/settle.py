@@ -37,6 +37,7 @@ from model import loop, response  # noqa: E402
 from measure import edges, phase  # noqa: E402
 import cp as cp_bench  # noqa: E402
 import div as div_bench  # noqa: E402
+import lock  # noqa: E402
 import spice  # noqa: E402
 import vco as vco_bench  # noqa: E402
 
@@ -73,14 +74,18 @@ CURVE_MARGIN = 0.05
 # bench's first steps at slow and fast)
 DIVIDER_START = 10e-9
 DIVIDER_PERIODS = 2
+# the div bench's own grid, 12 steps a cycle of 12.5 GHz, fixed here: the run's delay and edges
+# set the oscillator's, and phase_err_ps moved 0.55 ps at typical when they were read over
+# other edges of the same run (0.4 ps of delay, 0.8 ps of rise)
+DIVIDER_STEP = 1 / (12.5e9 * 12)
 
 AC_FREQUENCY = 1e6
 DRIFT_LIMIT = 1e-12
 
 # detector gain: feedback errors at the pfd after the refbufs settle, cycles a group and
 # the last cycles of each group whose charge is read; the model takes the gain at lock from
-# the first pair, the second shows how far it falls for the errors of a step
-GAIN_ERRORS = (10e-12, -10e-12, 100e-12, -100e-12)
+# the pair, the chord over +-10 ps (its gain for the errors of a step is not a row's)
+GAIN_ERRORS = (10e-12, -10e-12)
 GAIN_CYCLES = 4
 GAIN_READ = 2
 
@@ -175,7 +180,7 @@ def divider_timing(corner, frequency):
     cycles = int(np.ceil((DIVIDER_START + (DIVIDER_PERIODS + 1) * N_DIV / frequency) * frequency))
     steps = [(0.0, frequency, cycles)]
     stop = cycles / frequency
-    step = 1.0 / (max(div_bench.FREQUENCIES) * 1e9 * div_bench.STEPS_A_CYCLE)
+    step = DIVIDER_STEP
     vectors = ["v(fb)", "v(tankp)", "v(tankn)", "v(ckp)", "v(ckn)", "v(xdivider.half_p)",
                "v(xdivider.half_n)", "v(xdivider.quarter_p)", "v(xdivider.quarter_n)",
                "v(xdivider.quarter)", "v(xdivider.eighth)"]
@@ -475,8 +480,8 @@ def gain_errors():
 
 def detector_figures(t, wave, rises, errors, vdd):
     """refbuf delay at the end of the settling cycles and the detector-pump gain (A per s of
-    error) of each pair of GAIN_ERRORS, from the charge into vcp over the last GAIN_READ
-    cycles of each group against the errors measured at the pfd."""
+    error) of the pair GAIN_ERRORS, from the charge into vcp over the last GAIN_READ cycles
+    of each group against the errors measured at the pfd."""
     t_ref = edges.crossings(t, wave["v(ref)"], vdd / 2)
     t_fb = edges.crossings(t, wave["v(fb)"], vdd / 2)
     source = rises[np.clip(np.searchsorted(rises, t_ref - T_REF / 2), 0, rises.size - 1)]
@@ -497,16 +502,14 @@ def detector_figures(t, wave, rises, errors, vdd):
         bounds = starts[picked]
         charge = np.mean(cp_bench.cycle_charges(t, wave["i(vmeter)"], bounds))
         readings.append((np.mean(measured[picked][:-1]), charge))
-    gains = []
-    for (e1, q1), (e2, q2) in zip(readings[0::2], readings[1::2]):
-        if abs(e1 - e2) < 0.5 * abs(GAIN_ERRORS[0] - GAIN_ERRORS[1]):
-            raise spice.BenchError(f"detector run: errors at the pfd of {e1 * 1e12:.2f} and {e2 * 1e12:.2f} ps")
-        gains.append((q1 - q2) / (e1 - e2))
-    return float(np.mean(delay)), gains
+    (e1, q1), (e2, q2) = readings
+    if abs(e1 - e2) < 0.5 * abs(GAIN_ERRORS[0] - GAIN_ERRORS[1]):
+        raise spice.BenchError(f"detector run: errors at the pfd of {e1 * 1e12:.2f} and {e2 * 1e12:.2f} ps")
+    return float(np.mean(delay)), float((q1 - q2) / (e1 - e2))
 
 
 def detector(corner, preset):
-    """refbuf delay (s) and the detector-pump gains (A per s of error) at the lock point."""
+    """refbuf delay (s) and the detector-pump gain (A per s of error) at the lock point."""
     errors = gain_errors()
     rises, periods = reference_edges(errors.size)
     holds = start_values(corner, "detector", lambda **kw: detector_deck(corner, preset, rises, periods, errors, **kw))
@@ -687,8 +690,14 @@ def save_comparison(path, t, measured, model):
 
 
 def main():
-    corner = spice.Corner()
+    # the supply blocks' loaded operating points (the vco points' pins and each run's start)
+    # from a transient with the loads ramped in from the unloaded point, as in the whole-loop
+    # benches, 2 to 4 CPU seconds each: at slow Newton missed the detector's and the settling
+    # run's from its own guess (14 s each) and the settling run's from the unloaded point too
+    # (19 s), before the blocks' cold start found it (25 s)
+    corner = lock.LoopCorner()
     started = time.time()
+    corner.unloaded, _ = spice.supply_state(corner)
     target = N_DIV * F_REF
     stepped = target * (1 + FREQUENCY_STEP)
 
@@ -704,8 +713,7 @@ def main():
     t_close, step_at, rises, periods, t_stop = timeline()
 
     # refbuf delay and the detector-pump gain, the model's Icp, at the lock point
-    ref_delay, gains = detector(corner, preset)
-    icp = gains[0]
+    ref_delay, icp = detector(corner, preset)
 
     # the run: closure with the feedback 100 ps late, settling, lock held, reference step
     folder, wave, t_ref, t_fb = run_loop(corner, "settle", preset, phase_offset(timing, ref_delay, PHASE_STEP),
@@ -747,7 +755,6 @@ def main():
     spice.figure("f0_ghz", fit[0] / 1e9)
     spice.figure("icp_ua", icp * 1e6)
     spice.figure("icp_dc_ua", blocks["icp"] * 1e6)
-    spice.figure("icp_100ps_ua", gains[1] * 1e6)
     spice.figure("cp_mismatch_pct", blocks["mismatch"] * 100)
     spice.figure("divider_delay_ps", timing["delay"] * 1e12)
     spice.figure("fb_rise_ps", timing["rise"] * 1e12)

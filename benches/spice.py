@@ -7,9 +7,11 @@ Any ngspice error, a missing output file or a missing environment variable
 raises, so a bench that cannot simulate exits non-zero.
 """
 
+import atexit
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import time
 import concurrent.futures
@@ -27,6 +29,33 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 class BenchError(RuntimeError):
     pass
+
+
+STARTED = time.time()
+COST_LINE = "# bench cost: wall {wall:.1f} s, cpu {cpu:.1f} s"
+
+
+def cost_seconds():
+    """(wall s since this module was loaded, CPU s of this process and every child it has
+    reaped: user and system time)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (time.time() - STARTED,
+            own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+
+
+def print_cost():
+    """The bench's own cost as one comment line on stdout (signoff keeps it in the bench's
+    command.log, where benches/cost.py reads it); only under signoff, which sets SIGNOFF_DIR,
+    so that a test run's output ends with its runner's own line."""
+    if not os.environ.get("SIGNOFF_DIR"):
+        return
+    wall, cpu = cost_seconds()
+    print(COST_LINE.format(wall=wall, cpu=cpu), flush=True)
+
+
+# every command bench imports this module: its cost line closes its log, on failure too
+atexit.register(print_cost)
 
 
 def _need(name):
@@ -83,14 +112,12 @@ class Corner:
         (folder / "deck.cir").write_text(text)
         began = time.time()
         try:
-            done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, timeout=timeout,
-                                  capture_output=True, text=True)
+            log, returncode, cpu = run_counted(["ngspice", "-b", "deck.cir"], folder, timeout)
         except subprocess.TimeoutExpired as exc:
             raise BenchError(f"{name}: ngspice ran past {timeout} s") from exc
-        log = done.stdout + done.stderr
         (folder / "ngspice.log").write_text(log)
-        print(f"# run {name}: {time.time() - began:.0f} s", flush=True)
-        check_log(name, log, done.returncode)
+        print(f"# run {name}: {time.time() - began:.0f} s, cpu {cpu:.0f} s", flush=True)
+        check_log(name, log, returncode)
         return folder
 
     def run_many(self, jobs):
@@ -99,6 +126,32 @@ class Corner:
             return [self.run(name, text) for name, text in jobs]
         with concurrent.futures.ThreadPoolExecutor(self.jobs) as pool:
             return list(pool.map(lambda job: self.run(*job), jobs))
+
+
+def run_counted(command, folder, timeout=None):
+    """Runs command in folder; returns (its stdout and stderr, exit code, CPU seconds: the
+    user and system time from its own wait, so that runs side by side in threads each count
+    their own). Raises subprocess.TimeoutExpired past timeout seconds, after killing it."""
+    folder = pathlib.Path(folder)
+    out_path = folder / ".run_output"
+    with open(out_path, "w") as out:
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    began = time.time()
+    while True:
+        # no limit of its own: one blocking wait; with one, a look every half second
+        pid, status, usage = os.wait4(process.pid, 0 if timeout is None else os.WNOHANG)
+        if pid == process.pid:
+            break
+        if time.time() - began > timeout:
+            process.kill()
+            os.wait4(process.pid, 0)
+            raise subprocess.TimeoutExpired(command, timeout)
+        time.sleep(0.5)
+    # the child is reaped here, not by Popen: tell Popen so that it does not wait again
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = out_path.read_text(errors="replace")
+    out_path.unlink()
+    return text, process.returncode, usage.ru_utime + usage.ru_stime
 
 
 FATAL = ("error", "timestep too small", "aborted", "no such vector",

@@ -476,9 +476,12 @@ def write_table(path, freq):
 
 
 def main():
+    """The rows' figures from the sweep: 16 bands at five control points each, counted over
+    the sweep's early window. The early offsets, the band settling and the varactor taps are
+    not run here: the model bench runs them for its own fit and prints their figures."""
     corner = spice.Corner()
     PINS.update(start_pins(corner))
-    freq, long = sweep(corner, first=offset_jobs(corner))
+    freq, _ = sweep(corner)
     table = bands.band_table(freq, CONTROL)
     write_table(corner.dir / "vco_table.csv", freq)
     kvco = table["kvco"] * 1e3
@@ -495,18 +498,6 @@ def main():
     for code in CODES:
         middle = (freq[code][MIDDLE + 1] - freq[code][MIDDLE - 1]) / (CONTROL[MIDDLE + 1] - CONTROL[MIDDLE - 1])
         spice.figure(f"kvco_mhz_v_k{code}", middle * 1e3)
-    offsets = early_offsets(long, freq)
-    print_offsets(offsets)
-    settled_freq = freq + offset_by_code(offsets)[:, None] / 1e9
-    write_table(corner.dir / "vco_table_settled.csv", settled_freq)
-    settled = bands.band_table(settled_freq, CONTROL)
-    spice.figure("settled_f_min_ghz", settled["f_min"])
-    spice.figure("settled_f_max_ghz", settled["f_max"])
-    spice.figure("settled_overlap_min_pct", settled["overlap_min_pct"])
-    spice.figure("settled_step_moved_mhz", np.max(np.abs(settled["step"] - table["step"])) * 1e3)
-    print_settling(band_settling(corner))
-    taps, _ = tap_settling(corner)
-    spice.figure("tap_settle_ns", taps * 1e9)
 
 
 # varactor taps from a discharged start: the regulator and bias enabled as in the supply

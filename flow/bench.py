@@ -26,6 +26,8 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402,F401  (its exit line gives this bench's wall and CPU, as every bench's)
 WORK = ROOT / "build" / "flow"
 DESIGN = "pll_ctrl"
 PLATFORM = "ihp-sg13g2"

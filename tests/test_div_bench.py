@@ -117,6 +117,155 @@ def test_a_stopped_divider_fails():
     assert div.highest_passing(results) == div.FREQUENCIES[2]
 
 
+# the search: its bracket from the staircase, the count of probes, the bisection
+
+def stair(failing=()):
+    """Step results of one ratio with the given steps failing."""
+    return [(f, f not in failing, []) for f in div.FREQUENCIES]
+
+
+def test_the_steps_keep_the_largest_time_step_and_hold_the_figures_frequencies():
+    # a twelfth of the 12.5 GHz cycle, as the settle bench takes from these steps too
+    assert max(div.FREQUENCIES) == 12.5 and div.STEPS_A_CYCLE == 12
+    for f in (div.LOOP_LOW, div.POWER_AT, div.LOAD_AT, div.DUTY_UP_TO):
+        assert f in div.FREQUENCIES and f != div.FREQUENCIES[0]
+    assert list(div.FREQUENCIES) == sorted(div.FREQUENCIES)
+
+
+def test_bracket_of_a_chain_that_divides_every_step_is_the_top_alone():
+    assert div.bracket(stair(), stair()) == (12.5, None)
+
+
+def test_bracket_takes_the_ratio_that_fails_first_in_either_order():
+    early, late = stair(failing=(11.0, 12.5)), stair(failing=(12.5,))
+    assert div.bracket(early, late) == (10.48, 11.0)
+    assert div.bracket(late, early) == (10.48, 11.0)
+    assert div.bracket(stair(), late) == (11.0, 12.5)
+
+
+def test_bracket_ends_at_the_first_failure_from_the_loops_lower_output():
+    # a failure at 9.97 GHz with 10.48 passing brackets 9.6 to 9.97; 9.0 does not count
+    assert div.bracket(stair(failing=(9.0, 9.97)), stair()) == (9.6, 9.97)
+    # a failure at the loop's lower output leaves nothing to bisect
+    assert div.bracket(stair(), stair(failing=(9.6,))) == (0.0, None)
+
+
+def test_bracket_fails_on_steps_that_differ_between_the_ratios():
+    with pytest.raises(spice.BenchError):
+        div.bracket(stair(), stair()[:-1])
+    with pytest.raises(spice.BenchError):
+        div.bracket(stair()[::-1], stair()[::-1])
+
+
+def test_probe_count_halves_the_bracket_down_to_the_resolution():
+    for low, high, count in ((10.48, 11.0, 5), (11.0, 12.5, 6), (9.6, 9.97, 4), (9.97, 10.48, 5)):
+        assert div.probe_count(low, high) == count
+        assert (high - low) / 2 ** count <= div.RESOLUTION < (high - low) / 2 ** (count - 1)
+    # a bracket of exactly twice the resolution takes one probe, a coarser resolution fewer
+    assert div.probe_count(10.0, 10.0 + 2 * div.RESOLUTION) == 1
+    assert div.probe_count(10.48, 11.0, resolution=0.05) == 4
+    assert div.probe_count(12.5, None) == 0
+
+
+def test_probe_count_fails_on_an_empty_bracket():
+    for low, high in ((11.0, 11.0), (11.0, 10.48)):
+        with pytest.raises(spice.BenchError):
+            div.probe_count(low, high)
+
+
+def test_bisect_ends_within_the_resolution_below_the_chains_limit():
+    for limit in (10.5003, 10.7, 10.9987):
+        calls = []
+        fmax, failed, probes = div.bisect(10.48, 11.0, 5, lambda f: calls.append(f) or f <= limit)
+        assert len(calls) == 5 and [f for f, _ in probes] == calls
+        assert calls[0] == pytest.approx(10.74)
+        assert fmax <= limit < failed
+        assert failed - fmax == pytest.approx(0.52 / 32)
+        assert all(passed == (f <= limit) for f, passed in probes)
+
+
+def test_bisect_of_a_chain_that_fails_or_divides_every_probe_stays_at_an_end():
+    fmax, failed, _ = div.bisect(10.48, 11.0, 5, lambda f: False)
+    assert fmax == 10.48 and failed == pytest.approx(10.48 + 0.52 / 32)
+    fmax, failed, _ = div.bisect(10.48, 11.0, 5, lambda f: True)
+    assert failed == 11.0 and fmax == pytest.approx(11.0 - 0.52 / 32)
+
+
+def test_bisect_without_probes_returns_the_bracket():
+    assert div.bisect(12.5, None, 0, lambda f: 1 / 0) == (12.5, None, [])
+
+
+def test_ratio_fmax_stops_below_the_lowest_failure_in_any_order():
+    verdicts = [(9.0, False), (9.6, True), (10.48, True), (11.0, False), (10.74, True), (10.87, False),
+                (10.805, True)]
+    assert div.ratio_fmax(verdicts) == 10.805
+    assert div.ratio_fmax(verdicts[::-1]) == 10.805
+    # a pass above a failure is not fmax
+    assert div.ratio_fmax([(9.6, True), (9.97, False), (10.48, True)]) == 9.6
+    assert div.ratio_fmax([(9.6, False), (9.97, True)]) == 0.0
+    assert div.ratio_fmax([(9.6, True), (12.5, True)]) == 12.5
+
+
+class Pool:
+    def map(self, function, items):
+        return list(map(function, items))
+
+
+def test_search_judges_both_ratios_at_each_probe(monkeypatch):
+    # N = 31 fails from 10.7 GHz up, N = 30 from 10.6 GHz up: the search follows N = 30
+    limits = {0: 10.6, 1: 10.7}
+    runs = []
+
+    def probe(corner, n31, held, f_ghz, tag):
+        runs.append((tag, n31, f_ghz, held))
+        return f_ghz <= limits[n31]
+
+    monkeypatch.setattr(div, "probe", probe)
+    stairs = {0: (stair(failing=(11.0, 12.5)), {}), 1: (stair(failing=(11.0, 12.5)), {})}
+    held = {0: "held30", 1: "held31"}
+    fmax, failed, probes, verdicts = div.search(None, Pool(), held, stairs)
+    assert len(probes) == 5 and len(runs) == 10
+    assert {(n31, h) for _, n31, _, h in runs} == {(0, "held30"), (1, "held31")}
+    assert [tag for tag, _, _, _ in runs[::2]] == [f"probe{k}" for k in range(1, 6)]
+    assert fmax <= 10.6 < failed and failed - fmax <= div.RESOLUTION
+    assert div.ratio_fmax(verdicts[0]) == fmax
+    assert div.ratio_fmax(verdicts[1]) > 10.6
+    # swapped limits give the same fmax
+    limits = {0: 10.7, 1: 10.6}
+    assert div.search(None, Pool(), held, stairs)[0] == fmax
+
+
+def test_search_runs_no_probe_when_the_top_step_divides(monkeypatch):
+    monkeypatch.setattr(div, "probe", lambda *args: 1 / 0)
+    stairs = {0: (stair(), {}), 1: (stair(), {})}
+    fmax, failed, probes, _ = div.search(None, Pool(), {0: {}, 1: {}}, stairs)
+    assert (fmax, failed, probes) == (12.5, None, [])
+
+
+class DeckCorner:
+    vdd, vdd33 = 1.2, 3.3
+
+    def deck(self, title, body, parents=()):
+        return title + "\n" + body
+
+
+def test_a_probe_deck_is_one_step_with_the_staircases_time_step():
+    held = {"fb": 0.0}
+    stair_text, steps, stop = div.main_deck(DeckCorner(), 1, 31, held)
+    probe_text, probe_steps, probe_stop = div.main_deck(DeckCorner(), 1, 31, held, (10.74,))
+    tran = lambda text: [line for line in text.splitlines() if line.startswith("tran ")][0].split()
+    assert tran(probe_text)[1] == tran(stair_text)[1] == tran(probe_text)[4]
+    assert float(tran(probe_text)[1]) == pytest.approx(1 / (12.5e9 * 12), rel=1e-3)
+    assert len(probe_steps) == 1 and probe_steps[0][1] == pytest.approx(10.74e9)
+    assert probe_stop * 10.74e9 == pytest.approx(probe_steps[0][2])
+    room = probe_stop - div.START - div.GUARD
+    assert room * 10.74e9 >= (div.CHECKED + 1) * 31
+    assert len(re.findall(r"sin\(0 ", probe_text)) == 2 and ".ic v(fb)=0" in probe_text
+    wrdata = lambda text: [line for line in text.splitlines() if line.startswith("wrdata ")][0].split()[2:]
+    assert wrdata(probe_text) == ["v(fb)"]
+    assert "v(xdivider.quarter)" in wrdata(stair_text) and len(steps) == len(div.FREQUENCIES)
+
+
 # delays, edges and the modulus return
 
 def test_chain_delays_walk_back_stage_by_stage():
@@ -320,7 +469,7 @@ def test_summary_takes_the_worse_ratio_in_either_order():
     better = ratio(12.0, 48.0, 53.0, 8.0, 5.0)
     worse = ratio(10.5, 44.0, 57.0, 9.0, 6.0)
     for result30, result31 in ((better, worse), (worse, better)):
-        figures = div.summary(10.32, result30, result31)
+        figures = div.summary(10.32, 10.5, result30, result31)
         assert figures["fmax_ghz"] == 10.5
         assert figures["top_margin_ghz"] == pytest.approx(10.5 - 10.32)
         assert figures["duty_min_pct"] == 44.0
@@ -328,22 +477,25 @@ def test_summary_takes_the_worse_ratio_in_either_order():
         assert figures["divbuf_load_ff"] == 9.0
         # current comes from the n = 31 run only
         assert figures["divider_vdd33_ma"] == result31[1]["divider_vdd33_ma"]
-    assert div.summary(10.32, better, worse)["fmax_n30_ghz"] == 12.0
-    assert div.summary(10.32, ratio(12.0, 48.0, 53.0, 8.0, 5.0, 1), ratio(10.5, 44.0, 57.0, 9.0, 6.0, 2))[
+    figures = div.summary(10.32, 10.5, better, worse)
+    assert (figures["fmax_n30_ghz"], figures["fmax_n31_ghz"]) == (12.0, 10.5)
+    assert div.summary(10.32, 10.5, ratio(12.0, 48.0, 53.0, 8.0, 5.0, 1), ratio(10.5, 44.0, 57.0, 9.0, 6.0, 2))[
         "low_failures"] == 3
 
 
 def test_summary_holds_fmax_against_the_vco_top_and_goes_negative_below_it():
     result = ratio(10.16, 48.0, 53.0, 8.0, 5.0)
-    assert div.summary(10.16, result, result)["top_margin_ghz"] == pytest.approx(0.0)
-    assert div.summary(10.48, result, result)["top_margin_ghz"] == pytest.approx(10.16 - 10.48)
-    assert div.summary(9.5, result, result)["top_margin_ghz"] == pytest.approx(10.16 - 9.5)
-    assert div.summary(10.48, result, result)["vco_top_ghz"] == 10.48
+    assert div.summary(10.16, 10.16, result, result)["top_margin_ghz"] == pytest.approx(0.0)
+    assert div.summary(10.48, 10.16, result, result)["top_margin_ghz"] == pytest.approx(10.16 - 10.48)
+    assert div.summary(9.5, 10.16, result, result)["top_margin_ghz"] == pytest.approx(10.16 - 9.5)
+    assert div.summary(10.48, 10.16, result, result)["vco_top_ghz"] == 10.48
+    # fmax is the search's, both ratios together, not either ratio's own
+    assert div.summary(10.0, 10.3, ratio(11.0, 48.0, 53.0, 8.0, 5.0), result)["fmax_ghz"] == 10.3
 
 
 def test_summary_fails_on_a_missing_figure():
     with pytest.raises(KeyError):
-        div.summary(10.32, (12.0, {"duty_min_pct": 50.0}), ratio(12.0, 48.0, 53.0, 8.0, 5.0))
+        div.summary(10.32, 12.0, (12.0, {"duty_min_pct": 50.0}), ratio(12.0, 48.0, 53.0, 8.0, 5.0))
 
 
 # bias side: a bandgap that did not start is refused

@@ -97,12 +97,9 @@ def test_ideal_detector_reads_quiet_and_detect_at_every_clk80_phase(phase):
     figures = dict(lockdet.analyse(w, VDD, errors, spans))
     assert figures["false_flags"] == 0
     assert figures["missed_flags"] == 0
-    assert figures["pherr_zero_1"] == 0 and figures["pherr_p400_2"] == 1 and figures["pherr_m400_1"] == 1
-    assert figures["pherr_p200_1"] == 0 and figures["pherr_m200_2"] == 0
-    assert figures["quiet_late_ps"] == pytest.approx(240) and figures["flagged_late_ps"] == pytest.approx(260)
-    assert figures["quiet_early_ps"] == pytest.approx(240) and figures["flagged_early_ps"] == pytest.approx(260)
-    assert figures["threshold_late_ps"] == pytest.approx(250)
-    assert figures["threshold_early_ps"] == pytest.approx(250)
+    assert figures["pherr_zero_1"] == 0 and figures["pherr_p100_2"] == 0 and figures["pherr_m100_1"] == 0
+    assert figures["pherr_p400_1"] == 1 and figures["pherr_p400_2"] == 1 and figures["pherr_m400_1"] == 1
+    assert "pherr_p200_1" not in figures and "threshold_late_ps" not in figures
     assert figures["idd_lockdet_ua"] == pytest.approx(50, rel=1e-6)
     assert figures["error_skew_ps"] < 1
     assert figures["sample_delay_ps"] == pytest.approx(SAMPLE * 1e12, abs=1)
@@ -110,36 +107,30 @@ def test_ideal_detector_reads_quiet_and_detect_at_every_clk80_phase(phase):
     assert figures["sample_margin_ps"] == pytest.approx((RESET - SAMPLE) * 1e12, abs=2)
 
 
-def test_unequal_thresholds_land_on_their_own_side():
-    w, errors, spans = detector_run(150e-12, 320e-12)
+def test_unequal_thresholds_miss_on_their_own_side():
+    # late threshold above 400 ps, early below: only the late case is missed, and the other way round
+    w, errors, spans = detector_run(450e-12, 350e-12)
     figures = dict(lockdet.analyse(w, VDD, errors, spans))
-    assert (figures["quiet_late_ps"], figures["flagged_late_ps"]) == pytest.approx((140, 160))
-    assert (figures["quiet_early_ps"], figures["flagged_early_ps"]) == pytest.approx((320, 340))
-    assert figures["threshold_late_ps"] == pytest.approx(150)
-    assert figures["threshold_early_ps"] == pytest.approx(330)
-    assert figures["pherr_p200_1"] == 1 and figures["pherr_m200_1"] == 0
-    w, errors, spans = detector_run(320e-12, 150e-12)
+    assert (figures["false_flags"], figures["missed_flags"]) == (0, 2)
+    assert (figures["pherr_p400_1"], figures["pherr_p400_2"], figures["pherr_m400_1"]) == (0, 0, 1)
+    w, errors, spans = detector_run(350e-12, 450e-12)
     figures = dict(lockdet.analyse(w, VDD, errors, spans))
-    assert (figures["quiet_late_ps"], figures["flagged_late_ps"]) == pytest.approx((320, 340))
-    assert (figures["quiet_early_ps"], figures["flagged_early_ps"]) == pytest.approx((140, 160))
+    assert (figures["false_flags"], figures["missed_flags"]) == (0, 2)
+    assert (figures["pherr_p400_1"], figures["pherr_m400_1"], figures["pherr_m400_2"]) == (1, 0, 0)
 
 
 def test_a_detector_blind_to_an_early_feedback_misses():
     # only up sampled: a leading feedback edge is never seen
     w, errors, spans = detector_run(250e-12, 1.0)
-    with pytest.raises(ValueError, match="threshold not bracketed"):
-        dict(lockdet.analyse(w, VDD, errors, spans))
+    figures = dict(lockdet.analyse(w, VDD, errors, spans))
+    assert (figures["false_flags"], figures["missed_flags"]) == (0, 2)
     results = {-400e-12: [0, 0], 400e-12: [1, 1], 0.0: [0, 0], 100e-12: [0, 0], -100e-12: [0, 0]}
     assert lockdet.case_counts(results) == (0, 2)
 
 
-def test_a_detector_flagging_a_locked_loop_is_counted_before_its_threshold_fails():
-    # a threshold under the ramps' first readings cannot be bracketed, but the rows come first
+def test_a_detector_flagging_a_locked_loop_is_counted():
     w, errors, spans = detector_run(40e-12, 40e-12)
-    figures = {}
-    with pytest.raises(ValueError, match="not bracketed"):
-        for key, value in lockdet.analyse(w, VDD, errors, spans):
-            figures[key] = value
+    figures = dict(lockdet.analyse(w, VDD, errors, spans))
     assert figures["false_flags"] == 4 and figures["missed_flags"] == 0
     assert figures["pherr_zero_1"] == 0 and figures["pherr_p100_1"] == 1 and figures["pherr_m100_2"] == 1
     results = {0.0: [0, 0], 100e-12: [1, 1], -100e-12: [1, 0], 400e-12: [1, 1], -400e-12: [1, 1]}
@@ -196,13 +187,6 @@ def test_a_reading_belongs_to_the_four_cycles_ending_with_the_previous_edge():
         lockdet.period_readings([2, 6, 10], [0, 1])
 
 
-def test_a_reading_one_period_late_breaks_the_ramps():
-    # a register one clk80 period slower: the late ramp's first period carries the -400 ps case
-    w, errors, spans = detector_run(250e-12, 250e-12, output_delay=1.0e-9 + lockdet.CYCLE_EDGES * lockdet.PERIOD)
-    with pytest.raises(ValueError, match="quiet at 260 ps but flagged at 80 ps"):
-        dict(lockdet.analyse(w, VDD, errors, spans))
-
-
 def test_sample_timing_takes_the_later_copy_and_the_narrower_pulse_either_side():
     for sample, reset in (((130e-12, 170e-12), (280e-12, 240e-12)), ((170e-12, 130e-12), (240e-12, 280e-12))):
         w, errors, spans = detector_run(250e-12, 250e-12, sample=sample, reset=reset)
@@ -230,28 +214,6 @@ def test_inside_keeps_whole_periods_and_the_sign_of_the_largest_error():
     assert lockdet.inside(readings, (0, 11), errors) == [(-300, 1), (300, 0)]
 
 
-def test_bracket_gives_the_largest_quiet_and_the_smallest_flagged_in_either_order():
-    pairs = [(120e-12, 0), (180e-12, 1), (100e-12, 0), (140e-12, 0), (200e-12, 1), (160e-12, 1)]
-    assert lockdet.bracket(pairs) == pytest.approx((140e-12, 160e-12))
-    assert lockdet.bracket(pairs[::-1]) == pytest.approx((140e-12, 160e-12))
-    assert lockdet.bracket([(-e, level) for e, level in pairs]) == pytest.approx((140e-12, 160e-12))
-
-
-def test_threshold_is_halfway_whichever_sign_and_order():
-    late = [(100e-12, 0), (140e-12, 0), (180e-12, 1), (220e-12, 1)]
-    assert lockdet.threshold(late) == pytest.approx(160e-12)
-    assert lockdet.threshold(late[::-1]) == pytest.approx(160e-12)
-    early = [(-error, level) for error, level in late]
-    assert lockdet.threshold(early) == pytest.approx(160e-12)
-
-
-def test_threshold_refuses_a_crossed_or_open_bracket():
-    with pytest.raises(ValueError, match="quiet at"):
-        lockdet.threshold([(100e-12, 1), (200e-12, 0)])
-    with pytest.raises(ValueError, match="not bracketed"):
-        lockdet.threshold([(100e-12, 0), (200e-12, 0)])
-
-
 def test_case_counts_need_every_case():
     results = {0.0: [0, 0], 100e-12: [0, 0], -100e-12: [0, 0], 400e-12: [1, 1]}
     with pytest.raises(ValueError, match="-400"):
@@ -267,5 +229,6 @@ def test_feedback_late_is_positive():
     errors, spans = lockdet.offsets()
     first, end = spans["p400"]
     assert all(error == pytest.approx(400e-12) for error in errors[first:end])
-    first, end = spans["early"]
-    assert max(errors[first:end]) <= 0 and min(errors[first:end]) < 0
+    first, end = spans["m400"]
+    assert all(error == pytest.approx(-400e-12) for error in errors[first:end])
+    assert [label for label, _ in lockdet.segments()] == ["zero", "p100", "m100", "p400", "m400", "tail"]

@@ -323,16 +323,16 @@ def detector_wave(gain, delay, vdd=1.2, offset=0.0):
 @pytest.mark.parametrize("gain", [266e-6, 133e-6])
 def test_detector_gain_is_charge_per_error(gain):
     t, wave, rises, errors = detector_wave(gain, 180e-12, offset=0.3e-15)
-    delay, gains = settle.detector_figures(t, wave, rises, errors, 1.2)
+    delay, measured = settle.detector_figures(t, wave, rises, errors, 1.2)
     assert delay == pytest.approx(180e-12, abs=1e-12)
-    assert gains == pytest.approx([gain, gain], rel=0.01)
+    assert measured == pytest.approx(gain, rel=0.01)
 
 
 def test_reversed_pump_gives_a_negative_gain():
     t, wave, rises, errors = detector_wave(200e-6, 150e-12)
     wave["i(vmeter)"] = -wave["i(vmeter)"]
-    _, gains = settle.detector_figures(t, wave, rises, errors, 1.2)
-    assert gains == pytest.approx([-200e-6, -200e-6], rel=0.01)
+    _, measured = settle.detector_figures(t, wave, rises, errors, 1.2)
+    assert measured == pytest.approx(-200e-6, rel=0.01)
 
 
 def test_detector_run_with_missing_reference_edges_fails():

@@ -845,3 +845,62 @@ the same gates (45 devices); the notes below are of its development runs in a cl
   itself, ramped in 10 ns, with steps up to 10 ns; the supply bench, which starts cleanly at every corner, holds
   vdd from the start and raises en through 1 kohm with a 100 ps edge, at steps of at most 0.5 ns. Fix: the same
   sources and step limit as the supply bench.
+
+## CI run of commit 9a4ccf2 (a slower machine) and the cost of the sign-off
+
+- whole run, time-outs. Symptom: `.ci/run` of commit 9a4ccf2 on a clean clone of another machine of the same kind
+  (design review R33): `spec` ERROR, 28 of 50 items after 4697 s; the vco bench at slow, the model bench at every
+  corner, settle at typical, div at fast (its own 3000 s ngspice limit) and even the logic, flow and drift benches
+  ran past their time-outs; the faults phase then failed all three faults; 104 minutes and about 780 CPU-minutes in
+  all. Cause: every run of the phase started at once (`signoff run -j 32`) at nice 10 on 8 cores, a load of about
+  50, with time-outs set from one run on a faster machine with little in hand; the benches also measured far more
+  than their rows: development profiling of that commit at typical on this machine (every bench at one corner, never
+  more ngspice jobs than cores, CPU counted per process) gave about 390 CPU-minutes for a whole run, a third of it the
+  model bench and its fault reruns, which swept the bands and ran the oscillator's phase-noise estimate again. Fix:
+  `signoff run -j 6` (the lock bench's three jobs and five one-job benches fill the 8 cores, never more), one ngspice
+  job a bench elsewhere, time-outs at least twice each bench's time alone at its slowest corner, and the cuts below.
+  Every ngspice run now prints its own CPU time (from its own wait) and every bench its wall and CPU at exit;
+  benches/cost.py tables them after the run and `.ci/run` prints its children's CPU.
+- vco bench. Symptom: 535 CPU s at typical for four rows. Cause: its early offsets (three 60 ns runs at 2 ps), band
+  settling (two 66 ns runs) and varactor taps (10 us) fed no row of the bench and were run again by the model bench
+  for its fit. Fix: the vco bench runs only its sweep (192 CPU s at typical; every figure identical to the digit, its
+  decks unchanged); the model bench keeps those runs and prints early_offset_mhz, band_settle_ns and tap_settle_us.
+  The settled table's range figures (settled_f_min and the rest) are no longer printed by any bench.
+- bank fault on the vco bench. Symptom: fault_bank_bits_swapped reran the whole vco sweep at every corner (about 27
+  CPU-minutes) to fail band_overlap. Fix: a short bench of its own, `order`: the 16 codes at 0.6 V counted over the
+  sweep's early window on its 2 ps grid (41 to 50 CPU s a corner), row band_order (no adjacent pair out of order);
+  with the fault's patch code 7 reads 9.508 GHz and code 8 9.972 GHz, misordered 1 (development run at typical).
+- cp bench, gain run. Symptom: 438 CPU s at typical, 243 of them in the detector-and-pump gain run, which feeds no
+  cp row. Cause: the model bench takes the same gain for its bandwidth rows and ran the same deck. Fix: the cp bench
+  no longer runs it (168 CPU s, every row's figure identical); the model bench runs it and prints it.
+- div bench, stepped search. Symptom: at slow fmax read 10.48 GHz, the step below the first failure at 11.0 GHz,
+  with nothing known between them; the fast corner's stepped runs hit the bench's 3000 s ngspice limit under CI's
+  load. Cause: eleven steps in one long transient a modulus, their spacing the figure's resolution. Fix: six steps
+  (9.0 to 12.5 GHz) bracket the limit, then bisection with a fixed count of probes to 25 MHz or finer (4 to 6 probes
+  a modulus, each from the held start); at slow fmax is 10.9675 GHz (10.98375 failed), at typical and fast every
+  step divides and 12.5 GHz stands as a lower bound with no probe. CPU 172, 421 and 218 s at typical, slow and fast
+  (310, 312, 366 before): slow costs more, since each probe's operating point from the held start takes about 7 s of
+  gmin stepping (.nodeset, uic, gminfactor and fewer gmin steps were tried: slower or failing).
+- div bench, a swallow missed near the limit. Symptom: at slow N = 31 passed 10.9675 GHz as a probe (two counted
+  periods), while a development staircase from 10.48 GHz failed there in its third period (30.004 cycles). Cause:
+  near its limit the chain misses a swallow now and then, not every period. Fix: none; fmax counts two periods as the
+  steps did, so it may sit up to about 48 MHz above the frequency at which the chain never misses; div_vco_top keeps
+  0.76 GHz at slow.
+- lockdet bench. Symptom: 90 to 128 CPU s a corner. Cause: its +-200 ps cases and both threshold ramps (136 of its
+  228 cycles) fed no row. Fix: the run holds the rows' cases (0, +-100, +-400 ps): 29 to 41 CPU s, lockdet_quiet and
+  lockdet_detect 0 at every corner as before. The thresholds the README and datasheet give come from the CI run of
+  commit e82ebb4 and are no longer measured in CI.
+- drift bench. Symptom: 128 CPU s at typical. Cause: the held band ran three points at the other temperature where
+  its figure uses one segment, and at 105 C typical Newton missed the unloaded supply point (12 s) before a 23 s cold
+  start. Fix: only the end point on the target's side of 0.6 V is run beside the 0.6 V point that the search runs
+  anyway, and the hot supply point starts from the cold one as a hint: 60 to 68 CPU s, vco_temp_hold within 0.11 mV.
+- settle bench. Symptom: at slow 75 CPU s went in failed Newton attempts at the supply blocks' loaded points (twice
+  from its own guess, once from the unloaded point) before their cold start. Fix: the loaded points come from the
+  short transient with the loads ramped in that the whole-loop benches use (lock.LoopCorner); the detector run drops
+  its +-100 ps pair (a printed figure, no row). 324 CPU s at slow (425 before); at typical and fast the transient
+  costs a few seconds more. Figures moved within a tenth of their margins (agree_phase at slow 11.86 to 12.47%, 0.81
+  allowed; development runs).
+- tried and not taken: ldo_vco at 4 ps (dj_pp_ps 0.275, 0.260, 0.433 ps at typical, slow, fast against 0.226, 0.289,
+  0.229 at 2 ps, and no faster at fast); the settle bench's divider read from 6 ns (phase_err_ps 19.08 to 19.62 ps);
+  tx10's first counted edge earlier (at slow the first feedback period is a partial count of 2369 ps); spur's
+  settling shorter (at 32 cycles the slow corner's drift check reads 3.90 uV a cycle against its 3 uV).
