@@ -39,15 +39,16 @@ the net charge into vcp is taken over whole reference cycles at the end of
 each step. Reference leading must give positive charge.
 
 Gain: the loop sees the detector and pump's charge slope at small errors, which
-the switches' turn-on puts above the pump's dc current. A fourth run holds two
-equal fixtures (a bias block, refbufs, pfd and pump each, on one bandgap) whose
-feedback errors are opposite; both step together through every band count and
-vcp 0.3, 0.6 and 0.9 V, settle, and swap their errors between +10 and -10 ps.
-The difference of their charges a cycle on the fifth cycle after the swap, over
-20 ps, is the gain (gain_ua_kK_vV) beside its ratio to that state's
-dc current (gain_ratio_kK_vV): read as the error steps are read, and free of the
-pump's own settling after each step, which both fixtures share. A gain that is
-not positive stops the bench.
+the switches' turn-on puts above the pump's dc current. The gain run (gain_deck)
+holds two equal fixtures (a bias block, refbufs, pfd and pump each, on one
+bandgap) whose feedback errors are opposite; both step together through every
+band count and vcp 0.3, 0.6 and 0.9 V, settle, and swap their errors between +10
+and -10 ps. The difference of their charges a cycle on the fifth cycle after the
+swap, over 20 ps, is the gain beside its ratio to that state's dc current: read
+as the error steps are read, and free of the pump's own settling after each step,
+which both fixtures share. A gain that is not positive stops the run. The gain
+feeds no row of this bench: the model bench runs it for its bandwidth rows and
+prints it; this bench does not.
 """
 
 import pathlib
@@ -211,12 +212,12 @@ def levels(state, vdd):
             "bias_en": 0.0 if kind == "off" else vdd, "meter": vcp}
 
 
-def held(values, first):
-    """PWL points: `first` until START, then values[n] from START + n*STATE_HOLD."""
+def held(values, first, start=START, hold=STATE_HOLD):
+    """PWL points: `first` until start, then values[n] from start + n*hold."""
     points = [(0.0, first)]
     last = first
     for n, value in enumerate(values):
-        t = START + n * STATE_HOLD
+        t = start + n * hold
         points += [(t, last), (t + STATE_RAMP, value)]
         last = value
     return points
@@ -236,31 +237,33 @@ def enable_points(vdd, later=()):
     return points
 
 
-def dc_deck(vdd, vdd33, netlist):
-    """The slow transient through every pump state."""
-    states = dc_states()
+def dc_deck(vdd, vdd33, netlist, states=None, start=START, hold=STATE_HOLD):
+    """The slow transient through every pump state (dc_states by default), each held for
+    `hold` from the end of the cold start at `start`."""
+    states = dc_states() if states is None else states
     table = [levels(state, vdd) for state in states]
-    bias_steps = [(START + n * STATE_HOLD, row["bias_en"]) for n, row in enumerate(table)]
+    bias_steps = [(start + n * hold, row["bias_en"]) for n, row in enumerate(table)]
     lines = [supplies(vdd, vdd33, pwl_text(enable_points(vdd, bias_steps))), cold_start(netlist),
              "xcp vdd_cp 0 up upb dn dnb icp_ref vpark hold en b2 b3 vcp cp",
              "rmeter vcp meter 1"]
     for name in ("up", "upb", "dn", "dnb", "b2", "b3", "hold", "en", "meter"):
         first = table[0][name]
-        lines.append(f"v{name} {name} 0 pwl({pwl_text(held([row[name] for row in table], first))})")
-    stop = START + len(states) * STATE_HOLD
+        lines.append(f"v{name} {name} 0 pwl({pwl_text(held([row[name] for row in table], first, start, hold))})")
+    stop = start + len(states) * hold
     lines.append(spice.control(f"tran {DC_STEP:g} {stop:g} 0 {DC_MAX_STEP:g} uic",
                                ["i(vmeter)", "i(vsupply_cp)"]))
     return "\n".join(lines)
 
 
-def state_readings(t, x, count):
-    """Mean of x over the last READ of each of `count` states, and over the READ before it."""
+def state_readings(t, x, count, start=START, hold=STATE_HOLD):
+    """Mean of x over the last READ of each of `count` states held for `hold` from `start`, and
+    over the READ before it."""
     t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
     if t.size != x.size or t.size < 2:
         raise ValueError("t and x need the same length, at least 2")
     out = []
     for n in range(count):
-        end = START + (n + 1) * STATE_HOLD
+        end = start + (n + 1) * hold
         pair = []
         for lo, hi in ((end - READ, end), (end - 2 * READ, end - READ)):
             inside = (t >= lo) & (t < hi)
@@ -688,11 +691,13 @@ GAIN_BIAS.update({f"xbias_{f}": ("bias", ("vdd33", "0", "vbg", "bias_en", f"icp_
 GAIN_VECTORS = [f"{kind}_{f})" for f in FIXTURES for kind in ("v(pad_ref", "v(ref", "v(fb", "i(vmeter")]
 
 
-def gain_deck(vdd, vdd33, netlist):
+def gain_deck(vdd, vdd33, netlist, schedule=None, vectors=(), grid_cycles=()):
     """The gain run: both fixtures from a cold start with their pumps enabled, one bandgap, the
     reference source shared behind each fixture's own 50 ohm and pad; the grid on the first
-    clock edge and around each read."""
-    offsets_a, offsets_b, states, reads = gain_schedule()
+    clock edge and around each read. schedule: gain_schedule's four lists (its own by
+    default); vectors: saved beside GAIN_VECTORS; grid_cycles: cycles gridded as the reads
+    are, beside them."""
+    offsets_a, offsets_b, states, reads = gain_schedule() if schedule is None else schedule
     offsets = {"a": offsets_a + [offsets_a[-1]], "b": offsets_b + [offsets_b[-1]]}
     pwl = state_pwl(states + [states[-1]], vdd)
     cycles = len(offsets["a"])
@@ -700,7 +705,7 @@ def gain_deck(vdd, vdd33, netlist):
     fine = FIRST_EDGE - 2 * PERIOD
     spans = [(fine, FIRST_EDGE + PERIOD - PULSE_BEFORE)]
     spans += [(FIRST_EDGE + n * PERIOD - PULSE_BEFORE, FIRST_EDGE + n * PERIOD + PULSE_AFTER)
-              for n in read_windows(reads) if n >= 1]
+              for n in sorted(set(read_windows(reads)) | set(grid_cycles)) if n >= 1]
     nodes = hinted_nodes(netlist, GAIN_BIAS)
     ramp = f"pwl(0 0 {RAMP:g} {vdd:g})"
     lines = [
@@ -726,7 +731,7 @@ def gain_deck(vdd, vdd33, netlist):
             f"xcp_{f} vdd_cp 0 up_{f} upb_{f} dn_{f} dnb_{f} icp_ref_{f} vpark_{f} hold en b2 b3 vcp_{f} cp",
             f"rmeter_{f} vcp_{f} meter_{f} 1", f"vmeter_{f} meter_{f} 0 pwl({pwl['meter']})",
         ]
-    lines.append(spice.control(f"tran {COARSE:g} {stop:g} {fine:g} uic", GAIN_VECTORS))
+    lines.append(spice.control(f"tran {COARSE:g} {stop:g} {fine:g} uic", GAIN_VECTORS + list(vectors)))
     return "\n".join(line for line in lines if line)
 
 
@@ -770,6 +775,93 @@ def print_gains(table, dc):
     spice.figure("gain_ratio_max", ratio.max())
 
 
+# the model bench's gain run: gain_deck's run without the states that decide no figure at any
+# corner, read as there. A read moves by 2 to 5% with the history before it (the cycles at
+# opposite errors before the swap, the mirror after a count step, the replica amplifier after
+# a vcp step and its direction); reads of the pump's lowest and highest states alone, after
+# histories made up for them, gave the bandwidths within 1% at typical but 5% low at slow,
+# whose narrowest loop is at count 3 and 0.6 V and widest at count 1 and 0.9 V. So the run
+# keeps gain_deck's sequence and drops only counts 2, 1 and 0 at 0.6 V, which follow count 3's
+# read there: every other read has gain_deck's history up to its own vcp step, and at 0.3 V
+# and count 3 at 0.6 V its very cycles. At 0.6 V counts 0 to 2 take their own dc current times
+# count 3's ratio of gain to dc current (their ratios lie within 0.8% of it at typical). Then
+# MODEL_DETECTOR_CYCLES at zero error at MODEL_DETECTOR_STATE, after the last read, for the
+# detector's reset pulse and edges, read in the last of them as the detector run reads them
+MODEL_GAIN_STATES = tuple([(k, 0.3) for k in CODES] + [(3, 0.6)] + [(k, 0.9) for k in CODES])
+MODEL_DETECTOR_STATE = (0, 0.6)
+MODEL_DETECTOR_CYCLES = 3
+
+
+def model_gain_schedule(states=MODEL_GAIN_STATES, detector=MODEL_DETECTOR_CYCLES):
+    """gain_schedule's four lists (offsets of fixture a and b, (count, vcp) of each cycle, read
+    cycles of each state) over `states` by gain_schedule's own rule, then `detector` cycles at
+    zero error at MODEL_DETECTOR_STATE."""
+    if not states:
+        raise ValueError("no pump state")
+    for k, vcp in states:
+        code_levels(k, 1.0)
+        if vcp not in CONTROL:
+            raise ValueError(f"vcp {vcp} V is not one of {CONTROL}")
+    first_error = [-GAIN_ERROR, GAIN_ERROR]
+    offsets = ([], [])
+    cycles, reads = [], []
+    before = None
+    for state in states:
+        if before is None:
+            settle = GAIN_START
+        else:
+            settle = GAIN_SETTLE_VCP if state[1] != before[1] else GAIN_SETTLE
+        for f, error in enumerate(first_error):
+            offsets[f].extend([error] * settle + [-error] * STEP_CYCLES)
+        cycles += [state] * (settle + STEP_CYCLES)
+        reads.append((len(cycles) - GAIN_READ, len(cycles)))
+        before = state
+    for f in range(len(first_error)):
+        offsets[f].extend([0.0] * detector)
+    cycles += [MODEL_DETECTOR_STATE] * detector
+    return offsets[0], offsets[1], cycles, reads
+
+
+def model_detector_cycle(schedule):
+    """The cycle of a model gain schedule whose pulses the detector's figures are read from: its
+    last, at zero error after every read."""
+    offsets_a, offsets_b, cycles, reads = schedule
+    last = len(cycles) - 1
+    if last < 1 or offsets_a[last] != 0.0 or offsets_b[last] != 0.0 or any(end > last for _, end in reads):
+        raise ValueError("the schedule does not end at zero error after its reads")
+    return last
+
+
+# the model bench's dc run: the up and down states and the pump's two steered states (its
+# leakage), each held MODEL_DC_HOLD (dc_deck's own) after a cold start of MODEL_DC_START; after
+# 1 and 1.5 us a state at slow still moved by 1.6 and 2 times its allowance
+MODEL_DC_HOLD = STATE_HOLD
+MODEL_DC_START = 2.5e-6
+
+
+def model_dc_states():
+    return [state for state in dc_states() if state[0] not in ("hold", "off")]
+
+
+def model_gains(w, vdd, schedule):
+    """{(count, vcp): gain (A)} of a model gain run's waveforms, read as gain_table reads them;
+    raises on a gain that is not positive or a read outside the run."""
+    _, _, cycles, reads = schedule
+    charge_a, charge_b = gain_charges(w, vdd, len(cycles))
+    gains = {}
+    for (first, end) in reads:
+        state = cycles[first]
+        if first < 1 or end > charge_a.size or end <= first:
+            raise spice.BenchError(f"count {state[0]}, vcp {state[1]} V: cycles {first} to {end} not measured")
+        difference = charge_a[first:end] - charge_b[first:end]
+        gain = float(np.mean(difference)) / (2 * GAIN_ERROR)
+        if not (np.isfinite(gain) and gain > 0):
+            raise spice.BenchError(f"detector and pump gain {gain * 1e6:.4g} uA at count {state[0]}, "
+                                   f"vcp {state[1]} V is not positive")
+        gains[state] = gain
+    return gains
+
+
 def measure_transient(corner, dc):
     netlist = corner.netlist.read_text()
     start = [0.0] * (DISABLED_CYCLES + ENABLE_CYCLES + 1)
@@ -780,16 +872,13 @@ def measure_transient(corner, dc):
             ("enabled", corner.deck("cp detector, pump enabled throughout", transient_deck(
                 corner.vdd, corner.vdd33, netlist, start, None, pulses=grid))),
             ("closure", corner.deck("cp detector, hold released with the enable", transient_deck(
-                corner.vdd, corner.vdd33, netlist, start, enable_time(), release_hold=True, pulses=grid))),
-            ("gain", corner.deck("cp detector and pump gain at every count and vcp, two fixtures", gain_deck(
-                corner.vdd, corner.vdd33, netlist)))]
-    folder, reference_folder, closure_folder, gain_folder = corner.run_many(jobs)
+                corner.vdd, corner.vdd33, netlist, start, enable_time(), release_hold=True, pulses=grid)))]
+    folder, reference_folder, closure_folder = corner.run_many(jobs)
     w = spice.read_wrdata(folder / "out.txt")
     t = w["time"]
     level = corner.vdd / 2
     cycles = len(feedback_delays())
     ref, fb, pad = detector_edges(w, corner.vdd, cycles)
-    print_gains(read_gains(gain_folder, corner.vdd), dc)
 
     enabled = edges.crossings(t, w["v(en)"], level)
     if enabled.size != 1 or not ref[DISABLED_CYCLES - 1] < enabled[0] < ref[DISABLED_CYCLES]:

@@ -1,24 +1,31 @@
-"""Loop model bench: measures every block at the corner, fits the loop model and runs it.
+"""Loop model bench: measures what the loop model's fit needs at the corner, fits it and runs it.
 
-Measured in this run: the loaded VCO's table f(band, vctrl) and its band
-settling (the vco bench's decks), the pump's current per band count, its
-mismatch and leakage (the cp bench's slow transient), the detector and pump's
-gain (charge slope over +-10 ps) at each count and at vcp 0.3, 0.6 and 0.9 V
-(the cp bench's gain run), which the loop takes at each control point, the detector's reset
-pulse at zero phase error, the filter's impedance (.ac of the lpf cell, fitted
-to the formula of model.loop.Filter), the VCO's small-signal load on vctrl at
-0.3, 0.6 and 0.9 V, the regulator and bias start and the varactor taps'
-settling from a discharged state, the VCO's supply pushing, and the device
-noise of pump, refbuf, detector, divider, regulator and bandgap (.noise at
-their operating points). The VCO's own phase noise comes from the vco_pn
-bench's vco_phase_noise().
+Measured in this run: the loaded VCO's table f(band, vctrl) at its five control points
+(the vco bench's deck, each point from its own operating point and counted over 0.7 to
+1.05 ns after the kick on the same 2 ps grid), the early offset at codes 0, 7 and 15
+(the same deck at 0.6 V run on to 15 ns and counted again over 12 to 15 ns; the model
+takes the settled table, design review R25) and the band settling after the change 8 to
+7 (design review R19); the pump's dc current at each band count and vcp 0.3, 0.6 and 0.9
+V, its mismatch and leakage (the cp bench's slow transient through those states); the
+detector and pump's gain (the charge slope over +-10 ps) by the cp bench's gain deck at
+every count at vcp 0.3 and 0.9 V and at count 3 at 0.6 V, counts 0 to 2 at 0.6 V taking
+their own dc current times count 3's ratio of gain to dc current there; the detector's
+reset pulse and the refbuf's and pfd's edges from the same run, in a cycle at zero error
+after its reads; the filter's impedance (.ac of the lpf cell, fitted to the formula of
+model.loop.Filter), the VCO's small-signal load on vctrl at 0.3, 0.6 and 0.9 V, the
+regulator and bias start and the varactor taps' settling from a discharged state, the
+VCO's supply pushing, and the device noise of pump, refbuf, detector, divider, regulator
+and bandgap (.noise at their operating points). The VCO's own phase noise is vco_pn's
+estimate on its lighter plan (vco_pn.loop_phase_noise) at band 7 and 0.6 V, whose
+early-offset run is the estimate's reference run, taken to 9.92 GHz (an estimate: the
+vco's own noise is about a tenth of the jitter).
 
-Printed: the loop's bandwidth and phase margin over every band, control
-point and N; the rms jitter from 10 kHz to 100 MHz at 9.92 GHz with each
-source's share (an estimate from simulated device noise, not a periodic
-noise analysis, which ngspice lacks); cold start from the logic's cocotb bench
-run against the edge model at this fit, with the sequence's sum from the linear
-loop beside it. The fit is written to fit.json in the run folder.
+Printed: the loop's bandwidth and phase margin over every band, control point and N; the
+rms jitter from 10 kHz to 100 MHz at 9.92 GHz with each source's share (an estimate from
+simulated device noise, not a periodic noise analysis, which ngspice lacks); cold start
+from the logic's cocotb bench run against the edge model at this fit, with the
+sequence's sum from the linear loop beside it. The fit is written to fit.json in the run
+folder.
 """
 
 import pathlib
@@ -37,7 +44,7 @@ import spice  # noqa: E402
 import cp as cp_bench  # noqa: E402
 import supply as supply_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
-from measure import edges  # noqa: E402
+from measure import _check, edges  # noqa: E402
 from model import loop, noise  # noqa: E402
 from model.fit import CornerFit, save_fit  # noqa: E402
 
@@ -49,14 +56,51 @@ CONTROL = vco_bench.CONTROL
 LOAD_AT = (0.3, 0.6, 0.9)
 CLK80 = 4 / F_REF
 
-# band settling: 8 to 7 flips every bit and clears b3, the bank's slowest (design review R19);
-# the run ends at 66 ns, which leaves the settling check's 20 ns hold after 45 ns of settling
-BAND_CHANGE = (8, 7)
-BAND_STOP = 66e-9
+# vco table: the vco bench's band deck, each point run to TABLE_STOP and counted over EARLY on
+# its 2 ps grid, the zero crossings placed by a cubic through the four samples around each (a
+# straight line between two samples errs by up to 20 fs at 2 ps, 0.8 MHz over this window).
+# Against the vco bench's count over 0.7 to 1.4 ns the bandwidths and margin moved by less than
+# 0.5% at typical; windows that end earlier read the oscillator's start and moved bw_max by 1 to
+# 4%; a 3 ps grid moved the table by 13 MHz and KVCO by up to 2% point to point
+TABLE_STOP = 1.05e-9
+EARLY = (0.7e-9, 1.05e-9)
 
-# detector: cold start as the cp bench, then this many cycles at zero phase error
-DETECTOR_CYCLES = 6
-DETECTOR_READ = 3
+# early offset (design review R25): the table's deck at 0.6 V run on to OFFSET_STOP at these
+# codes and counted again over LATE on the same grid. The settled read moves by less than
+# 0.05 MHz from 12 ns to 60 ns at typical; the late window's halves must agree within
+# LATE_DRIFT_MAX. On a 4 ps grid the early count of a few periods beat with the grid and moved
+# the offsets by up to 1.1 MHz: both counts stay on the table's grid
+OFFSET_CODES = (0, 7, 15)
+OFFSET_AT = 0.6
+LATE = (12e-9, 15e-9)
+OFFSET_STOP = 15.05e-9
+LATE_DRIFT_MAX = 0.2e6
+
+# the vco's own phase noise for the jitter sum: vco_pn's estimate on its lighter plan at the
+# middle offset code's point (band 7 at 0.6 V, about 160 MHz under 9.92 GHz at typical), whose
+# offset run is the estimate's reference run: its kicks and pushes are sources at zero there,
+# the same source corners and so the same time points as the kicked run, from 1.5 ns on, after
+# the early window. L is taken to 9.92 GHz by the square of the frequency ratio; the band's
+# bank and varactor differ from those of the 9.92 GHz point (an estimate; the vco's own noise is
+# about a tenth of the jitter). The kicks' spacing is set from PN_GUESS (their phases are read
+# from the run), so that the reference can run with the table
+PN_CODE = 7
+PN_GUESS = 9.76e9
+
+# band settling: 8 to 7 flips every bit and clears b3, the bank's slowest (design review R19),
+# on the vco bench's band-change deck (its 4 ps grid: on 6 ps the run stopped at slow on a
+# timestep too small in the output buffer) run to BAND_STOP. The run is referred to its own
+# level over its last BAND_FINAL, not to a second run held at code 7: the oscillator's own
+# start is inside 2 MHz after 4 ns, and at typical both gave 24.77 ns. It must stay inside the
+# tolerance for BAND_HOLD before the end (33 ns after the change at slow leaves 5 ns in hand),
+# and the halves of its last BAND_FINAL must agree within BAND_FINAL_DRIFT (a quarter of the
+# tolerance; 0.02 and 0.16 MHz at typical and slow), so that a run still moving at its end is
+# not read as settled
+BAND_CHANGE = (8, 7)
+BAND_STOP = 50e-9
+BAND_FINAL = 5e-9
+BAND_FINAL_DRIFT = 0.5e6
+BAND_HOLD = 10e-9
 
 # filter: .ac points and the fit's band
 LPF_START = 1e3
@@ -343,8 +387,9 @@ def read_noise(path):
     return f, s
 
 
-def slope(t, v, low, high, rising, t_start=None):
-    """Mean slope (V/s) from low to high over every edge of one direction after t_start."""
+def slope(t, v, low, high, rising, t_start=None, t_stop=None):
+    """Mean slope (V/s) from low to high over every edge of one direction after t_start that
+    is whole before t_stop."""
     first = edges.crossings(t, v, low if rising else high, rising=rising)
     second = edges.crossings(t, v, high if rising else low, rising=rising)
     if t_start is not None:
@@ -352,7 +397,7 @@ def slope(t, v, low, high, rising, t_start=None):
     spans = []
     for edge in first:
         later = second[second > edge]
-        if later.size:
+        if later.size and (t_stop is None or later[0] <= t_stop):
             spans.append(later[0] - edge)
     if not spans:
         raise ValueError("no whole edge between the two levels")
@@ -367,15 +412,6 @@ def stage_delay(t, clock, output, level, t_start):
     if outputs.size == 0:
         raise ValueError("no output edge after a clock edge in the window")
     return float(np.mean([edge - clocks[clocks < edge][-1] for edge in outputs]))
-
-
-def detector_deck(corner, netlist):
-    """The cp bench's detector run with the pump enabled throughout, at zero phase error,
-    saving the refbuf's first stage and the pfd's input inverter for their slopes."""
-    text = cp_bench.transient_deck(corner.vdd, corner.vdd33, netlist, [0.0] * DETECTOR_CYCLES, None)
-    if "wrdata out.txt " not in text:
-        raise spice.BenchError("cp detector deck: no wrdata line to extend")
-    return text.replace("wrdata out.txt ", "wrdata out.txt v(xrefbuf.first) v(xpfd.ref_n) ")
 
 
 # pump count of each band, from the logic's table
@@ -452,32 +488,40 @@ def closure_settling(freq_hz, kvco, icp, counts, filters, divides=DIVIDES, targe
 # phase noise of the vco, from the vco_pn bench
 
 REGULATOR = "regulator"
+PN_FUNCTIONS = ("plan_sources", "plan_kicks_and_pushes", "loop_phase_noise", "probes")
 
 
-def vco_noise(corner):
-    """(offsets Hz, L dBc/Hz of the VCO without its regulator term, regulator share of L).
-
-    The regulator's noise is taken here from the ldo's .noise and the measured pushing,
-    so a regulator term in the vco_pn result is taken out of its total."""
+def vco_pn_module():
+    """The vco_pn bench's module, with the functions of its loop-model estimate."""
     try:
         import vco_pn
     except ImportError as exc:
         raise spice.BenchError("benches/vco_pn.py is missing: the VCO's phase noise for the jitter "
                                "estimate cannot be computed") from exc
-    if not hasattr(vco_pn, "vco_phase_noise"):
-        raise spice.BenchError("benches/vco_pn.py has no vco_phase_noise(corner)")
-    offsets, total, sources = vco_pn.vco_phase_noise(corner)
+    missing = [name for name in PN_FUNCTIONS if not hasattr(vco_pn, name)]
+    if missing:
+        raise spice.BenchError(f"benches/vco_pn.py has no {', '.join(missing)}")
+    return vco_pn
+
+
+def vco_noise(result):
+    """(offsets Hz, L dBc/Hz of the VCO without its regulator term, regulator share of L) from
+    vco_pn's (offsets, total L, {source: L}).
+
+    The regulator's noise is taken here from the ldo's .noise and the measured pushing,
+    so a regulator term in the vco_pn result is taken out of its total."""
+    offsets, total, sources = result
     offsets = np.asarray(offsets, dtype=float)
     total = np.asarray(total, dtype=float)
     if offsets.ndim != 1 or offsets.shape != total.shape or offsets.size < 2:
-        raise spice.BenchError(f"vco_phase_noise: {offsets.size} offsets for {total.size} values")
+        raise spice.BenchError(f"vco phase noise: {offsets.size} offsets for {total.size} values")
     power = 10.0 ** (total / 10.0)
     removed = np.zeros_like(power)
     if REGULATOR in sources:
         removed = 10.0 ** (np.asarray(sources[REGULATOR], dtype=float) / 10.0)
     rest = power - removed
     if np.any(rest <= 0):
-        raise spice.BenchError("vco_phase_noise: the regulator term is larger than the total")
+        raise spice.BenchError("vco phase noise: the regulator term is larger than the total")
     return offsets, 10.0 * np.log10(rest), removed / power
 
 
@@ -514,6 +558,224 @@ def parse_cold_start(text):
     return value * 1e-6
 
 
+# vco table and early offset
+
+def cubic_crossings(t, v, level=0.0):
+    """Rising crossings of level (s): between the two samples that straddle it, the root of the
+    cubic through those samples and one either side (a straight line where the waveform has
+    no sample beyond them). Raises on a garbled input."""
+    t, v = _check.paired("t", t, "v", v)
+    level = float(level)
+    if not np.isfinite(level):
+        raise ValueError("level is not a finite number")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t is not strictly increasing")
+    x = v - level
+    i = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
+    inner = (i >= 1) & (i + 2 < t.size)
+    out = t[i] - x[i] * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
+    k = i[inner]
+    if k.size:
+        # samples k-1, k, k+1, k+2 at s in units of the straddling step, from sample k
+        span = t[k + 1] - t[k]
+        s = np.stack([(t[k + j] - t[k]) / span for j in (-1, 0, 1, 2)], axis=1)
+        y = np.stack([x[k + j] for j in (-1, 0, 1, 2)], axis=1)
+
+        def cubic(u):
+            total = np.zeros_like(u)
+            for j in range(4):
+                term = y[:, j].copy()
+                for m in range(4):
+                    if m != j:
+                        term *= (u - s[:, m]) / (s[:, j] - s[:, m])
+                total += term
+            return total
+
+        # the cubic passes through both straddling samples: bisection keeps the root in [0, 1]
+        low, high = np.zeros(k.size), np.ones(k.size)
+        for _ in range(48):
+            middle = 0.5 * (low + high)
+            below = cubic(middle) < 0
+            low = np.where(below, middle, low)
+            high = np.where(below, high, middle)
+        out[inner] = t[k] + 0.5 * (low + high) * span
+    return out
+
+
+def window_count(t, tank, control, start, stop):
+    """Mean frequency (Hz) of the differential tank voltage over the whole periods between its
+    first and last rising crossing inside [start, stop], and the control voltage averaged over
+    the same span. Raises ValueError with fewer than two whole periods."""
+    t, tank = _check.paired("time", t, "tank", tank)
+    control = _check.series("control", control, t.size)
+    if control.size != t.size:
+        raise ValueError(f"{t.size} time points, {control.size} control points")
+    if not start < stop:
+        raise ValueError(f"empty window {start:g} to {stop:g} s")
+    up = cubic_crossings(t, tank)
+    up = up[(up >= start) & (up <= stop)]
+    if up.size < 3:
+        raise ValueError(f"{up.size} tank edges from {start * 1e9:g} to {stop * 1e9:g} ns, "
+                         "fewer than two whole periods: the oscillator is not running")
+    inside = (t >= up[0]) & (t <= up[-1])
+    tt, cc = t[inside], control[inside]
+    mean = np.trapezoid(cc, tt) / (tt[-1] - tt[0]) if tt.size > 1 else float(np.interp(up[0], t, control))
+    return (up.size - 1) / (up[-1] - up[0]), float(mean)
+
+
+def count_file(path, window=EARLY):
+    """(frequency Hz, mean control V) of a band deck's point file over a window."""
+    data = spice.read_wrdata(path)
+    try:
+        return window_count(data["time"], data["v(tankp)"] - data["v(tankn)"], data["v(vctrl)"], *window)
+    except (KeyError, ValueError) as exc:
+        raise spice.BenchError(f"{path}: {exc}") from exc
+
+
+def early_offset(t, tank, control, kvco, at=OFFSET_AT, early=EARLY, late=LATE, drift=LATE_DRIFT_MAX):
+    """Settled less early frequency (Hz) of one run: the tank counted over `early` and over
+    `late`, each referred from its own window's mean control voltage to `at` by kvco (Hz/V).
+    Raises ValueError when the late window's halves differ by more than `drift`."""
+    if not (np.isfinite(kvco) and kvco > 0):
+        raise ValueError(f"kvco = {kvco!r}: must be positive")
+    first, first_v = window_count(t, tank, control, *early)
+    settled, settled_v = window_count(t, tank, control, *late)
+    middle = 0.5 * (late[0] + late[1])
+    before, _ = window_count(t, tank, control, late[0], middle)
+    after, _ = window_count(t, tank, control, middle, late[1])
+    if abs(after - before) > drift:
+        raise ValueError(f"frequency still moving by {(after - before) / 1e6:.3f} MHz over "
+                         f"{late[0] * 1e9:g} to {late[1] * 1e9:g} ns")
+    return (settled - kvco * (settled_v - at)) - (first - kvco * (first_v - at))
+
+
+def shortened(text, old, new):
+    """A deck with every `old` transient line replaced by `new`; raises if it has none."""
+    if old not in text:
+        raise spice.BenchError(f"vco deck: no line {old!r} to replace")
+    return text.replace(old, new)
+
+
+def table_deck(corner, code, controls):
+    """The vco bench's band deck at these control points, each run to TABLE_STOP."""
+    long = f"tran {vco_bench.STEP} {vco_bench.STOP} 0 {vco_bench.STEP}"
+    return shortened(vco_bench.deck(corner, code, controls), long,
+                     f"tran {vco_bench.STEP} {TABLE_STOP} 0 {vco_bench.STEP}")
+
+
+def offset_deck(corner, code):
+    """The vco bench's band deck at OFFSET_AT alone, run on to OFFSET_STOP."""
+    long = f"tran {vco_bench.STEP} {vco_bench.STOP} 0 {vco_bench.STEP}"
+    return shortened(vco_bench.deck(corner, code, (OFFSET_AT,)), long,
+                     f"tran {vco_bench.STEP} {OFFSET_STOP} 0 {vco_bench.STEP}")
+
+
+def pn_deck(corner, sources, stop):
+    """The offset deck of band PN_CODE with vco_pn's plan sources, run to `stop` (at least
+    OFFSET_STOP) and saving vco_pn's probes and vctrl."""
+    import vco_pn
+    vectors = tuple(dict.fromkeys(vco_pn.probes() + ["v(vctrl)"]))
+    long = f"tran {vco_bench.STEP} {vco_bench.STOP} 0 {vco_bench.STEP}"
+    text = shortened(vco_bench.deck(corner, PN_CODE, (OFFSET_AT,), vectors=vectors), long,
+                     f"tran {vco_bench.STEP} {max(stop, OFFSET_STOP):.6e} 0 {vco_bench.STEP}")
+    return shortened(text, "\n.option klu\n", "\n" + sources + "\n.option klu\n")
+
+
+def point_file(folders, code, vctrl):
+    """The file of one table point: the offset run's for an offset code at OFFSET_AT, whose
+    early window is that point on the same deck and grid; the band deck's otherwise."""
+    if code in OFFSET_CODES and np.isclose(vctrl, OFFSET_AT):
+        return folders[f"offset_{code:02d}"] / f"point_{OFFSET_AT:.3f}.txt"
+    return folders[f"band_{code:02d}"] / f"point_{vctrl:.3f}.txt"
+
+
+def early_offsets(folders, freq_hz):
+    """{code: settled less early frequency (Hz)} of the offset runs; freq_hz is the early table,
+    whose slope over the points either side of OFFSET_AT refers each count to OFFSET_AT."""
+    middle = CONTROL.index(OFFSET_AT)
+    result = {}
+    for code in OFFSET_CODES:
+        path = folders[f"offset_{code:02d}"] / f"point_{OFFSET_AT:.3f}.txt"
+        data = spice.read_wrdata(path)
+        kvco = (freq_hz[code][middle + 1] - freq_hz[code][middle - 1]) / (CONTROL[middle + 1] - CONTROL[middle - 1])
+        try:
+            result[code] = early_offset(data["time"], data["v(tankp)"] - data["v(tankn)"], data["v(vctrl)"], kvco)
+        except (KeyError, ValueError) as exc:
+            raise spice.BenchError(f"{path}: {exc}") from exc
+    return result
+
+
+def band_settling(folder, switch_at=vco_bench.SWITCH_AT):
+    """Settling time (s) of the band-change run, against its own mean level over its last
+    BAND_FINAL, with BAND_HOLD inside the tolerance before its end; raises when that level is
+    still moving by more than BAND_FINAL_DRIFT."""
+    times, freq = band_curve(folder)
+    final = times >= times[-1] - BAND_FINAL
+    if final.sum() < 2:
+        raise spice.BenchError(f"{folder.name}: fewer than two windows in its last {BAND_FINAL * 1e9:g} ns")
+    level = float(np.mean(freq[final]))
+    halves = np.array_split(freq[final], 2)
+    if abs(np.mean(halves[1]) - np.mean(halves[0])) > BAND_FINAL_DRIFT:
+        raise spice.BenchError(f"band change {folder.name}: still moving by "
+                               f"{(np.mean(halves[1]) - np.mean(halves[0])) / 1e6:.2f} MHz over its last "
+                               f"{BAND_FINAL * 1e9:g} ns")
+    try:
+        return vco_bench.settle_time(times, freq, np.array([times[0], times[-1]]), np.array([level, level]),
+                                     switch_at, hold=BAND_HOLD)
+    except ValueError as exc:
+        raise spice.BenchError(f"band change {folder.name}: {exc}") from exc
+
+
+# detector and pump
+
+def gain_by_state(measured, dc):
+    """gain[k][j] (A) at count k and vcp cp_bench.CONTROL[j]: the measured gain where there is
+    one ({(k, vcp): A}); elsewhere the state's own dc current dc[k][j] times the ratio of gain
+    to dc current measured at the same vcp, linear in the count between measured counts and
+    held beyond them. Raises where a vcp has no measured state."""
+    dc = np.asarray(dc, dtype=float)
+    if dc.shape != (len(cp_bench.CODES), len(cp_bench.CONTROL)) or not np.all(dc > 0):
+        raise ValueError(f"dc currents: expected {len(cp_bench.CODES)} x {len(cp_bench.CONTROL)} positive values")
+    table = np.empty_like(dc)
+    for j, vcp in enumerate(cp_bench.CONTROL):
+        at = {k: value for (k, v), value in measured.items() if np.isclose(v, vcp)}
+        if not at:
+            raise ValueError(f"no gain measured at vcp {vcp} V")
+        counts = sorted(at)
+        ratios = [at[k] / dc[k, j] for k in counts]
+        table[:, j] = dc[:, j] * np.interp(cp_bench.CODES, counts, ratios)
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError("a gain is not positive")
+    return table
+
+
+def detector_figures(w, vdd, cycles, cycle):
+    """(reset pulse s, refbuf first stage's falling slope V/s, pfd input inverter's falling slope
+    V/s) over one cycle of the model gain run (`cycles` in all) at zero error: the mean of both
+    fixtures' up and down pulses, and fixture a's edges."""
+    wave = {"time": w["time"], "v(pad_ref)": w["v(pad_ref_a)"], "v(ref)": w["v(ref_a)"], "v(fb)": w["v(fb_a)"]}
+    ref = cp_bench.detector_edges(wave, vdd, cycles)[0]
+    if not 1 <= cycle < cycles:
+        raise spice.BenchError(f"cycle {cycle} is not one of the run's 1 to {cycles - 1}")
+    t0, t1 = ref[cycle], ref[cycle + 1]
+    t = w["time"]
+    level = vdd / 2
+    widths = []
+    try:
+        for name in ("up_a", "dn_a", "up_b", "dn_b"):
+            v = w[f"v({name})"]
+            widths.append(cp_bench.pulse_widths(edges.crossings(t, v, level),
+                                                edges.crossings(t, v, level, rising=False), t0, t1))
+        refbuf = slope(t, w["v(xrefbuf_a.first)"], 0.2 * vdd, 0.8 * vdd, False, t0, t1)
+        pfd = slope(t, w["v(xpfd_a.ref_n)"], 0.2 * vdd, 0.8 * vdd, False, t0, t1)
+    except (KeyError, ValueError) as exc:
+        raise spice.BenchError(f"detector pulses: {exc}") from exc
+    return float(np.mean(np.concatenate(widths))), refbuf, pfd
+
+
+GAIN_EXTRA = ("v(up_a)", "v(dn_a)", "v(up_b)", "v(dn_b)", "v(xrefbuf_a.first)", "v(xpfd_a.ref_n)")
+
+
 def main():
     begin = time.time()
     corner = spice.Corner()
@@ -524,93 +786,98 @@ def main():
     state, reference_current = spice.supply_state(corner)
 
     start, end = BAND_CHANGE
-    settle_jobs = [(f"settle_{a:02d}_{b:02d}", settle_deck(corner, a, b)) for a, b in ((start, end), (end, end))]
-    # the vco bench's long runs for the settled table, early in the pool
-    settle_jobs += vco_bench.offset_jobs(corner)
-    band_jobs = [(f"band_{code:02d}", vco_bench.deck(corner, code, CONTROL)) for code in vco_bench.CODES]
-    other = {
-        "cp_dc": corner.deck("cp currents", cp_bench.dc_deck(vdd, corner.vdd33, netlist)),
-        "cp_gain": corner.deck("cp detector and pump gain at every count and vcp, two fixtures",
-                               cp_bench.gain_deck(vdd, corner.vdd33, netlist)),
-        "detector": corner.deck("detector, edges aligned", detector_deck(corner, netlist)),
-        "stage": corner.deck("divider last stages", stage_deck(vdd)),
-        "start": corner.deck("supply and taps from a discharged state", start_deck()),
-        "lpf": corner.deck("lpf impedance", lpf_deck()),
-        "load": corner.deck("vco load on vctrl", load_deck(state), parents=["vco"]),
-        "noise_pump": corner.deck("pump noise", pump_noise_deck(state)),
-        "noise_vreg": corner.deck("regulator noise", supply_noise_deck("vreg", state)),
-        "noise_icp": corner.deck("reference current noise", supply_noise_deck("icp", state)),
-        "noise_refbuf": corner.deck("refbuf noise", refbuf_noise_deck()),
-        "noise_pfd": corner.deck("pfd noise", pfd_noise_deck(vdd)),
-        "noise_stage": corner.deck("divider last stage noise", stage_noise_deck(vdd)),
-    }
-    first = ["cp_dc", "cp_gain", "detector", "stage"]
-    jobs = settle_jobs + [(name, other[name]) for name in first] + band_jobs
-    jobs += [(name, text) for name, text in other.items() if name not in first]
+    gain_schedule = cp_bench.model_gain_schedule()
+    try:
+        detector_cycle = cp_bench.model_detector_cycle(gain_schedule)
+    except ValueError as exc:
+        raise spice.BenchError(f"gain run: {exc}") from exc
+    # the long runs first in the pool
+    jobs = [("cp_gain", corner.deck("detector and pump gain at every count at 0.3 and 0.9 V, two fixtures",
+                                    cp_bench.gain_deck(vdd, corner.vdd33, netlist, schedule=gain_schedule,
+                                                       vectors=GAIN_EXTRA, grid_cycles=(detector_cycle,)))),
+            (f"settle_{start:02d}_{end:02d}", settle_deck(corner, start, end))]
+    pn = vco_pn_module()
+    pn_kicked, pn_reference, pn_stop, kicks = pn.plan_sources(1 / PN_GUESS)
+    jobs += [(f"offset_{code:02d}", offset_deck(corner, code) if code != PN_CODE
+              else pn_deck(corner, pn_reference, pn_stop)) for code in OFFSET_CODES]
+    jobs += [("cp_dc", corner.deck("cp currents", cp_bench.dc_deck(
+                 vdd, corner.vdd33, netlist, states=cp_bench.model_dc_states(), start=cp_bench.MODEL_DC_START,
+                 hold=cp_bench.MODEL_DC_HOLD))),
+             ("stage", corner.deck("divider last stages", stage_deck(vdd))),
+             ("start", corner.deck("supply and taps from a discharged state", start_deck()))]
+    for code in vco_bench.CODES:
+        points = tuple(v for v in CONTROL if not (code in OFFSET_CODES and np.isclose(v, OFFSET_AT)))
+        jobs.append((f"band_{code:02d}", table_deck(corner, code, points)))
+    jobs += [
+        ("lpf", corner.deck("lpf impedance", lpf_deck())),
+        ("load", corner.deck("vco load on vctrl", load_deck(state), parents=["vco"])),
+        ("noise_pump", corner.deck("pump noise", pump_noise_deck(state))),
+        ("noise_vreg", corner.deck("regulator noise", supply_noise_deck("vreg", state))),
+        ("noise_icp", corner.deck("reference current noise", supply_noise_deck("icp", state))),
+        ("noise_refbuf", corner.deck("refbuf noise", refbuf_noise_deck())),
+        ("noise_pfd", corner.deck("pfd noise", pfd_noise_deck(vdd))),
+        ("noise_stage", corner.deck("divider last stage noise", stage_noise_deck(vdd))),
+    ]
     folders = dict(zip([name for name, _ in jobs], corner.run_many(jobs)))
 
     # vco table and band settling
     freq = []
     for code in vco_bench.CODES:
-        measured = []
-        for vctrl in CONTROL:
-            f, control = vco_bench.frequency(folders[f"band_{code:02d}"] / f"point_{vctrl:.3f}.txt")
-            measured.append((control, f / 1e9))
+        measured = [count_file(point_file(folders, code, vctrl))[::-1] for vctrl in CONTROL]
         freq.append(vco_bench.refer(measured, CONTROL))
+    freq = np.array(freq)
     # the settled oscillator: each band shifted by the early offset, linear between the offset codes
-    offsets = vco_bench.early_offsets(folders, np.array(freq))
+    offsets = early_offsets(folders, freq)
     vco_bench.print_offsets(offsets)
-    freq_hz = np.array(freq) * 1e9 + vco_bench.offset_by_code(offsets)[:, None]
+    freq_hz = freq + vco_bench.offset_by_code(offsets)[:, None]
     kvco = np.gradient(freq_hz, np.array(CONTROL), axis=1)
     if np.any(kvco <= 0):
         raise spice.BenchError("the VCO's frequency does not rise with vctrl everywhere")
-    times, run = band_curve(folders[f"settle_{start:02d}_{end:02d}"])
-    reference_times, reference = band_curve(folders[f"settle_{end:02d}_{end:02d}"])
-    band_settle = vco_bench.settle_time(times, run, reference_times, reference, vco_bench.SWITCH_AT)
+    band_settle = band_settling(folders[f"settle_{start:02d}_{end:02d}"])
     spice.figure("kvco_min_mhz_v", kvco.min() / 1e6)
     spice.figure("kvco_max_mhz_v", kvco.max() / 1e6)
     spice.figure("band_settle_ns", band_settle * 1e9)
 
     # pump
-    icp_dc, mismatch, leak = pump_figures(folders["cp_dc"])
+    icp_table, mismatch, leak = pump_table(folders["cp_dc"], cp_bench.model_dc_states(), cp_bench.MODEL_DC_START,
+                                           cp_bench.MODEL_DC_HOLD)
+    icp_dc = icp_table[:, cp_bench.CONTROL.index(cp_bench.NOMINAL)]
     for k, value in enumerate(icp_dc):
         spice.figure(f"icp_ua_k{k}", value * 1e6)
     spice.figure("cp_mismatch_pct", mismatch * 100)
     spice.figure("cp_leak_na", leak * 1e9)
 
     # the loop sees the detector and pump's charge per unit of phase error near lock (+-10 ps),
-    # above the pump's dc current by the switches' turn-on charge: measured at each count and
-    # at vcp 0.3, 0.6 and 0.9 V, and taken at each control point, since vcp equals vctrl at dc
-    # in lock; icp is the gain at 0.6 V, where the loop closes
-    gain = detector_gains(folders["cp_gain"], vdd)
+    # above the pump's dc current by the switches' turn-on charge: measured at every count at
+    # 0.3 and 0.9 V and at count 3 at 0.6 V, counts 0 to 2 there from their own dc current and
+    # count 3's ratio; taken at each control point, since vcp equals vctrl at dc in lock; icp is
+    # the gain at 0.6 V, where the loop closes
+    w = spice.read_wrdata(folders["cp_gain"] / "out.txt")
+    measured_gain = cp_bench.model_gains(w, vdd, gain_schedule)
+    for (k, vcp), value in measured_gain.items():
+        spice.figure(f"pump_gain_ua_k{k}_v{int(round(vcp * 10))}", value * 1e6)
+    try:
+        gain = gain_by_state(measured_gain, icp_table)
+    except ValueError as exc:
+        raise spice.BenchError(f"detector gain: {exc}") from exc
     icp_points = np.array([np.interp(CONTROL, cp_bench.CONTROL, row) for row in gain])
     icp = gain[:, cp_bench.CONTROL.index(0.6)]
-    ratio = icp / icp_dc
+    ratio = gain / icp_table
     spice.figure("pump_gain_ratio_min", ratio.min())
     spice.figure("pump_gain_ratio_max", ratio.max())
     spice.figure("pump_gain_vcp_span_pct", 100 * np.max((gain.max(axis=1) - gain.min(axis=1)) / icp))
     for k, value in enumerate(icp):
         spice.figure(f"icp_lock_ua_k{k}", value * 1e6)
 
-    # detector
-    w = spice.read_wrdata(folders["detector"] / "out.txt")
-    t = w["time"]
-    cycles = DETECTOR_CYCLES
-    ref = cp_bench.detector_edges(w, vdd, cycles)[0]
-    t0, t1 = ref[cycles - DETECTOR_READ], ref[cycles]
-    level = vdd / 2
-    pulse_up = np.mean(cp_bench.pulse_widths(edges.crossings(t, w["v(up)"], level),
-                                             edges.crossings(t, w["v(up)"], level, rising=False), t0, t1))
-    pulse_dn = np.mean(cp_bench.pulse_widths(edges.crossings(t, w["v(dn)"], level),
-                                             edges.crossings(t, w["v(dn)"], level, rising=False), t0, t1))
-    reset = 0.5 * (pulse_up + pulse_dn)
+    # detector, from the gain run's last cycle, at zero error at count 0 and 0.6 V
+    reset, refbuf_slope, pfd_slope = detector_figures(w, vdd, len(gain_schedule[2]), detector_cycle)
+    del w
     spice.figure("pfd_reset_ps", reset * 1e12)
-    refbuf_slope = slope(t, w["v(xrefbuf.first)"], 0.2 * vdd, 0.8 * vdd, False, t0)
-    pfd_slope = slope(t, w["v(xpfd.ref_n)"], 0.2 * vdd, 0.8 * vdd, False, t0)
 
     # divider's last stages
     w = spice.read_wrdata(folders["stage"] / "out.txt")
     t = w["time"]
+    level = vdd / 2
     later = STAGE_STOP - STAGE_READ
     stage_slope = slope(t, w["v(fb)"], 0.2 * vdd, 0.8 * vdd, True, later)
     divider_delay = stage_delay(t, w["v(quarter)"], w["v(eighth)"], level, later)
@@ -694,9 +961,10 @@ def main():
     point_filter = loop.Filter(fitted.r1, fitted.c1, fitted.c2, fitted.r3, fitted.c3,
                                float(np.interp(vctrl, LOAD_AT, cvar)))
     jobs = [(f"push_{name}", push_deck(corner, code, vctrl, offset)) for name, offset in (("low", -PUSH), ("high", PUSH))]
-    low_folder, high_folder = corner.run_many(jobs)
-    f_low, v_low = vco_bench.frequency(low_folder / f"point_{vctrl:.3f}.txt")
-    f_high, v_high = vco_bench.frequency(high_folder / f"point_{vctrl:.3f}.txt")
+    jobs.append(("pn_kicked", pn_deck(corner, pn_kicked, pn_stop)))
+    low_folder, high_folder, kicked_folder = corner.run_many(jobs)
+    f_low, v_low = count_file(low_folder / f"point_{vctrl:.3f}.txt")
+    f_high, v_high = count_file(high_folder / f"point_{vctrl:.3f}.txt")
     # the mean control voltage moves a little with the supply: take it out by KVCO
     pushing = ((f_high - f_low) - point_kvco * (v_high - v_low)) / (2 * PUSH)
     spice.figure("pushing_mhz_v", pushing / 1e6)
@@ -730,7 +998,19 @@ def main():
     spice.figure("jitter_without_vco_fs", partial * 1e15)
     spice.figure("wall_before_vco_s", time.time() - begin)
 
-    offsets, l_vco, regulator_share = vco_noise(corner)
+    # the vco's own noise: vco_pn's estimate on its lighter plan at band PN_CODE, OFFSET_AT,
+    # taken to 9.92 GHz
+    point_file_name = f"point_{OFFSET_AT:.3f}.txt"
+    kicked = pn.plan_kicks_and_pushes(kicked_folder / point_file_name,
+                                      folders[f"offset_{PN_CODE:02d}"] / point_file_name, kicks)
+    estimate = pn.loop_phase_noise(corner, PN_CODE, OFFSET_AT, kicked)
+    print(f"# {pn.LOOP_NOTE}; at band {PN_CODE}, {OFFSET_AT:g} V, {kicked['frequency_run'] / 1e9:.4f} GHz, "
+          f"taken to {TARGETS[JITTER_N] / 1e9:g} GHz", flush=True)
+    spice.figure("vco_pn_gamma_rms", estimate["gamma_rms"])
+    to_target = 20 * np.log10(TARGETS[JITTER_N] / kicked["frequency_run"])
+    offsets, l_vco, regulator_share = vco_noise(estimate["noise"])
+    l_vco = l_vco + to_target
+    spice.figure("vco_pn_1mhz_dbc", float(np.interp(np.log10(1e6), np.log10(offsets), l_vco)))
     densities["vco"] = point.vco(f, noise.phase_noise_density(offsets, l_vco, f))
     total, shares = noise.budget(f, densities)
     spice.figure("jitter_vco_fs", shares["vco"] * 1e15)
@@ -745,18 +1025,30 @@ def main():
 
 def settle_deck(corner, start, end):
     """The vco bench's band-change deck, ended at BAND_STOP."""
-    text = vco_bench.settle_deck(corner, start, end)
     long = f"tran {vco_bench.SETTLE_STEP} {vco_bench.SETTLE_STOP} 0 {vco_bench.SETTLE_STEP}"
-    if long not in text:
-        raise spice.BenchError("vco band-change deck: no transient line to shorten")
-    return text.replace(long, f"tran {vco_bench.SETTLE_STEP} {BAND_STOP} 0 {vco_bench.SETTLE_STEP}")
+    return shortened(vco_bench.settle_deck(corner, start, end), long,
+                     f"tran {vco_bench.SETTLE_STEP} {BAND_STOP:g} 0 {vco_bench.SETTLE_STEP}")
+
+
+def windowed_frequency(t, tank, cycles=vco_bench.SETTLE_CYCLES):
+    """(window centres, mean frequency) over consecutive windows of `cycles` tank periods, from
+    the rising crossings of cubic_crossings: vco_bench.windowed_frequency's windows without the
+    straight line's grid beat (0.3 MHz at 4 ps, which hid a settled end at slow)."""
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles = {cycles}: need a whole number of at least 1")
+    up = cubic_crossings(t, tank)
+    count = (up.size - 1) // int(cycles)
+    if count < 2:
+        raise ValueError(f"{up.size} tank edges, too few for two windows of {cycles} cycles")
+    bounds = up[:count * int(cycles) + 1:int(cycles)]
+    return 0.5 * (bounds[1:] + bounds[:-1]), cycles / np.diff(bounds)
 
 
 def band_curve(folder):
     data = spice.read_wrdata(folder / "out.txt")
     try:
-        return vco_bench.windowed_frequency(data["time"], data["v(tankp)"] - data["v(tankn)"])
-    except ValueError as exc:
+        return windowed_frequency(data["time"], data["v(tankp)"] - data["v(tankn)"])
+    except (KeyError, ValueError) as exc:
         raise spice.BenchError(f"{folder.name}: {exc}") from exc
 
 
@@ -782,31 +1074,31 @@ def chord_gain(charges, error):
     return float(gain)
 
 
-def detector_gains(folder, vdd):
-    """gain[k][j] (A) of the detector and pump at count k and vcp cp_bench.CONTROL[j] from the
-    cp bench's gain run; raises where a gain is not positive."""
-    return cp_bench.read_gains(folder, vdd)
-
-
 def pump_figures(folder):
     """(Icp per band count at vcp 0.6 V, worst |mismatch| as a fraction, worst leakage in A)
     from the cp bench's slow transient through the pump's states."""
-    states = cp_bench.dc_states()
+    table, mismatch, leak = pump_table(folder)
+    return table[:, cp_bench.CONTROL.index(cp_bench.NOMINAL)], mismatch, leak
+
+
+def pump_table(folder, states=None, start=cp_bench.START, hold=cp_bench.STATE_HOLD):
+    """(dc current [k][j] at count k and vcp cp_bench.CONTROL[j], the mean of up and down; worst
+    |mismatch| as a fraction; worst leakage in A) from the cp bench's slow transient through
+    `states` (cp_bench.dc_states by default), each held for `hold` from `start`."""
+    states = cp_bench.dc_states() if states is None else states
     w = spice.read_wrdata(folder / "out.txt")
     names = [f"{kind} k{k} vcp {vcp}" for kind, k, vcp in states]
     try:
-        meter = cp_bench.settled(cp_bench.state_readings(w["time"], w["i(vmeter)"], len(states)),
+        meter = cp_bench.settled(cp_bench.state_readings(w["time"], w["i(vmeter)"], len(states), start, hold),
                                  cp_bench.SETTLED_ABS, cp_bench.SETTLED_REL, names)
     except ValueError as exc:
         raise spice.BenchError(f"cp currents: {exc}") from exc
     index = {state: n for n, state in enumerate(states)}
     up = np.array([[meter[index[("up", k, v)]] for v in cp_bench.CONTROL] for k in cp_bench.CODES])
     dn = np.array([[-meter[index[("dn", k, v)]] for v in cp_bench.CONTROL] for k in cp_bench.CODES])
-    middle = cp_bench.CONTROL.index(cp_bench.NOMINAL)
-    icp = 0.5 * (up + dn)[:, middle]
     mismatch = abs(cp_bench.worst(cp_bench.mismatch_pct(up, dn))) / 100
     leak = cp_bench.worst([meter[index[(kind, 0, cp_bench.NOMINAL)]] for kind in ("steer_up", "steer_dn")])
-    return icp, mismatch, abs(leak)
+    return 0.5 * (up + dn), mismatch, abs(leak)
 
 
 if __name__ == "__main__":

@@ -28,6 +28,7 @@ Left out: flicker noise of the core pair converted through Gamma's dc part, and 
 near twice the carrier, which the single .noise frequency treats as white.
 """
 
+import math
 import pathlib
 import sys
 import time
@@ -454,8 +455,11 @@ def read_noise(path):
     if "onoise_spectrum" not in values:
         raise spice.BenchError(f"{path}: no onoise_spectrum")
     names = [name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"]
+    # a name that another name and "_" begin is a share of that device's noise: found through
+    # the name's own "_" positions (a search over every pair took seconds a file)
+    known = set(names)
     devices = {name[len("onoise_"):]: values[name] for name in names
-               if not any(name != other and name.startswith(other + "_") for other in names)}
+               if not any(name[:at] in known for at in range(len(name)) if name[at] == "_")}
     squares = sum(value ** 2 for value in devices.values())
     total = values["onoise_spectrum"] ** 2
     if not devices or abs(squares - total) > 0.01 * total:
@@ -526,6 +530,263 @@ def frozen_noise(corner, code, vctrl, kicked):
         for source, density in grouped(read_noise(folders[1] / f"carrier_{m:03d}.txt")).items():
             carrier.setdefault(source, np.zeros(POINTS))[m] += density
     return {"carrier": carrier, "baseband": baseband}
+
+
+# the loop model's estimate: the same method on a lighter plan, for the jitter sum, where the
+# vco's own noise is about a tenth of the total. Eight kick phases with the full charge and
+# every second one again with half of it, seven cycles apart (three to settle, three to read),
+# from 1.5 ns, the phases taken in strides of three eighths, so that a kick spacing from a
+# period up to 3% off still spreads them over the cycle (each kick's phase is read from the
+# reference's crossings); pushes of the core's base bias, tail base and varactor taps 1.5 ns
+# apart. Not vreg: the caller takes the regulator's term from its own .noise and measured
+# pushing and takes vco_pn's out, so vreg's gain is held at zero here. On vco_pn's 2 ps grid:
+# on a 4 ps grid the kicked and reference runs took different steps after a push. The caller
+# builds both runs from its own deck (plan_sources) and may use the reference for more
+class Plan(NamedTuple):
+    step: float
+    phases: int
+    stride: int
+    halves: int
+    kick_start: float
+    kick_cycles: int
+    settle_cycles: int
+    span_cycles: int
+    rise: float
+    flat: float
+    harmonics: int
+    pushes: tuple
+    push_gap: float
+    push_tail: float
+    points: int
+
+
+# 32 frozen points of the cycle, not 128: at slow each .noise point starts from gmin stepping,
+# and the 128 took 57 s there
+LOOP_PLAN = Plan(step=STEP, phases=8, stride=3, halves=4, kick_start=1.5e-9, kick_cycles=7, settle_cycles=3,
+                 span_cycles=3, rise=KICK_RISE, flat=KICK_FLAT, harmonics=3,
+                 pushes=("vbase", "tailbase", "bias1", "bias2", "bias3"), push_gap=1.5e-9, push_tail=1.5e-9,
+                 points=32)
+LOOP_NOTE = ("vco_pn (loop model): estimate from the impulse sensitivity function and .noise on a lighter plan "
+             "(8 kick phases, 32 frozen points, no tuning runs, vreg not pushed), not a periodic noise analysis")
+
+
+def plan_kick_times(period, plan):
+    """(centre of each kick's charge, its charge) for a plan: each phase with the full charge,
+    then every (phases / halves)-th phase again with half of it, kick_cycles apart, the phases
+    in strides of `stride`, centres on the plan's grid."""
+    if not period > 0 or plan.kick_cycles < plan.settle_cycles + plan.span_cycles + 1:
+        raise ValueError("a kick needs its settle and read cycles before the next one")
+    if not 0 < plan.halves <= plan.phases or plan.phases % plan.halves:
+        raise ValueError(f"{plan.halves} half kicks do not spread over {plan.phases} phases")
+    if math.gcd(plan.stride, plan.phases) != 1:
+        raise ValueError(f"a stride of {plan.stride} does not reach all {plan.phases} phases")
+    phases = [(k * plan.stride) % plan.phases for k in range(plan.phases)]
+    phases += list(range(0, plan.phases, plan.phases // plan.halves))
+    centres, charges = [], []
+    for k, phase in enumerate(phases):
+        t = plan.kick_start + k * plan.kick_cycles * period + phase * period / plan.phases
+        centres.append(round(t / plan.step) * plan.step)
+        charges.append(KICK_CHARGE if k < plan.phases else KICK_CHARGE / 2)
+    return np.array(centres), np.array(charges)
+
+
+def plan_kick_source(centres, charges, scale, plan):
+    """kick_source with the plan's edges: a trapezoid of `rise` edges and `flat` top around
+    each centre, current into tankp."""
+    points = ["0 0"]
+    width = plan.rise + plan.flat
+    for centre, charge in zip(centres, charges):
+        amplitude = scale * charge / width
+        start = centre - plan.rise - plan.flat / 2
+        for t, value in ((start, 0), (start + plan.rise, amplitude), (start + width, amplitude),
+                         (start + width + plan.rise, 0)):
+            points.append(f"{t:.6e} {value:.6e}")
+    return "ikickcharge tankn tankp pwl(" + " ".join(points) + ")"
+
+
+def plan_pushes(plan):
+    """The (name, node, current) steps of PUSHES that the plan pushes, in their order."""
+    chosen = [push for push in PUSHES if push[0] in plan.pushes]
+    if len(chosen) != len(plan.pushes):
+        raise ValueError(f"pushes {plan.pushes} are not all among {[push[0] for push in PUSHES]}")
+    return chosen
+
+
+def plan_push_sources(start, scale, plan):
+    lines = []
+    for k, (name, node, amps) in enumerate(plan_pushes(plan)):
+        begin = start + k * plan.push_gap
+        lines.append(f"ipush{name} 0 {node} pwl(0 0 {begin:.6e} 0 {begin + PUSH_RAMP:.6e} {scale * amps:.6e})")
+    return "\n".join(lines)
+
+
+def plan_sources(period, plan=LOOP_PLAN):
+    """The plan's kick and push sources for a vco deck whose tank runs at `period`, at full
+    scale and at zero (the reference run, with the same source corners and so the same time
+    points), the transient's end and what kick_analysis needs beside the waveforms:
+    (kicked lines, reference lines, stop, (centres, charges, push_start))."""
+    centres, charges = plan_kick_times(period, plan)
+    push_start = round((centres[-1] + (plan.kick_cycles + 2) * period) / plan.step) * plan.step
+    stop = push_start + len(plan_pushes(plan)) * plan.push_gap + plan.push_tail
+    lines = {scale: "\n".join([plan_kick_source(centres, charges, scale, plan),
+                               plan_push_sources(push_start, scale, plan)]) for scale in (1.0, 0.0)}
+    return lines[1.0], lines[0.0], stop, (centres, charges, push_start)
+
+
+def plan_kicks_and_pushes(run_path, reference_path, kicks, plan=LOOP_PLAN):
+    """kicks_and_pushes on a plan from the wrdata files of the kicked and the reference run
+    (probes() at least) and plan_sources' kicks: Gamma and q_max from the kicks, pushing gains
+    from the steps, and the reference run's last cycle before the steps for the frozen points."""
+    centres, charges, push_start = kicks
+    run = spice.read_wrdata(run_path)
+    reference = spice.read_wrdata(reference_path)
+    return kick_analysis(run, reference, centres, charges, push_start, plan)
+
+
+def kick_analysis(run, reference, centres, charges, push_start, plan):
+    """Every figure of kicks_and_pushes from a kicked run and its reference (wrdata columns
+    by name), for the given kick centres and charges and the start of the pushes."""
+    if run["time"].size != reference["time"].size or np.max(np.abs(run["time"] - reference["time"])) > 1e-15:
+        raise spice.BenchError("the kicked and reference runs are not on the same time grid")
+    t = reference["time"]
+    tank = reference["v(tankp)"] - reference["v(tankn)"]
+    kicked_tank = run["v(tankp)"] - run["v(tankn)"]
+    try:
+        crossings, delays = isf.crossing_delays(t, tank, t, kicked_tank)
+    except ValueError as exc:
+        raise spice.BenchError(f"kicked run: {exc}") from exc
+    before = crossings < centres[0] - plan.rise - plan.flat
+    if before.sum() < 3 or np.max(np.abs(delays[before])) > 1e-16:
+        raise spice.BenchError("the runs differ before the first kick")
+    cycle = np.mean(np.diff(crossings[(crossings > centres[0]) & (crossings < push_start)]))
+    try:
+        shifts = isf.kick_shifts(crossings, delays, centres, plan.settle_cycles * cycle, plan.span_cycles * cycle)
+        phases = np.array([isf.kick_phase(crossings, centre) for centre in centres])
+    except ValueError as exc:
+        raise spice.BenchError(f"kicks: {exc}") from exc
+    window = (t > centres[0]) & (t < push_start)
+    amplitude = np.max(np.abs(tank[window]))
+    end = centres[0] + plan.rise + plan.flat / 2 + plan.rise
+    jump = np.interp(end, t, kicked_tank) - np.interp(end, t, tank)
+    if not jump > 0:
+        raise spice.BenchError(f"the first kick moved the tank by {jump * 1e3:.3g} mV")
+    q_max = charges[0] * amplitude / jump
+    gamma = shifts * q_max / charges
+    full = slice(0, plan.phases)
+    half = slice(plan.phases, None)
+    try:
+        coefficients = isf.fit_isf(phases[full], gamma[full], plan.harmonics)
+    except ValueError as exc:
+        raise spice.BenchError(f"kicks: {exc}") from exc
+    expected = isf.isf_value(coefficients, phases[half]) * charges[half] / q_max
+    ratio = float(np.sum(shifts[half] * expected) / np.sum(expected ** 2)) / 2
+    if abs(ratio - 0.5) > 0.5 * LINEARITY:
+        raise spice.BenchError(f"half the charge gave {ratio:.3f} of the full shift, not 0.5: kicks not linear")
+    coefficients = isf.fit_isf(phases, gamma, plan.harmonics)
+    residual = gamma - isf.isf_value(coefficients, phases)
+    rms, dc = isf.isf_stats(coefficients)
+
+    means = {}
+    for name, wave in (("run", run), ("reference", reference)):
+        edges_at = crossings if name == "reference" else crossings + delays
+        means[name] = {}
+        for probe in probes():
+            try:
+                means[name][probe], middles = isf.cycle_means(t, wave[probe], edges_at)
+            except (KeyError, ValueError) as exc:
+                raise spice.BenchError(f"{name} {probe}: {exc}") from exc
+        means[name]["time"] = middles
+    deviation = {"vreg": "v(vreg)", "vbase": "v(xvco.xcore.vbase)", "tailbase": "v(xvco.xcore.tailbase)"}
+    deviations = {key: means["run"][probe] - means["reference"][probe] for key, probe in deviation.items()
+                  if key in plan.pushes}
+    for k in SLICES:
+        if f"bias{k}" in plan.pushes:
+            deviations[f"slice{k}"] = 0.5 * sum(means["run"][f"v({gate(k, side)})"]
+                                                - means["reference"][f"v({gate(k, side)})"] for side in "pn")
+    middles = means["reference"]["time"]
+    phase_gain = -2 * np.pi * np.interp(middles, crossings, delays) / cycle
+    try:
+        gains, push_residual = isf.pushing_gains(middles, phase_gain, deviations, push_start)
+    except ValueError as exc:
+        raise spice.BenchError(f"pushing: {exc}") from exc
+    # a node not pushed moves the frequency by no gain of its own in the frozen decks' sum
+    gains.update({name: 0.0 for name in ("vreg", "vbase", "tailbase", "slice1", "slice2", "slice3")
+                  if name not in gains})
+
+    last = np.nonzero(crossings < push_start)[0][-1]
+    c0, c1 = crossings[last - 1], crossings[last]
+    points = c0 + (c1 - c0) * np.arange(POINTS) / POINTS
+    inside = (t >= c0) & (t <= c1)
+    state = {}
+    for probe in probes():
+        samples = np.interp(points, t, reference[probe])
+        mean = np.trapezoid(reference[probe][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+        state[probe] = (samples, mean)
+    return dict(frequency_run=1 / cycle, gamma_rms=rms, gamma_dc=dc, q_max=q_max, kick_ratio=ratio,
+                gamma_residual=float(np.sqrt(np.mean(residual ** 2))), amplitude=amplitude,
+                gamma_points=isf.isf_value(coefficients, 2 * np.pi * np.arange(POINTS) / POINTS),
+                gains=gains, push_residual=push_residual, state=state)
+
+
+def plan_carrier_deck(corner, code, vctrl, kicked, points):
+    """carrier_deck at `points` frozen points of the cycle (kicked's state holds as many)."""
+    state = kicked["state"]
+    vreg = state["v(vreg)"][1]
+    lines = [".control"]
+    for m in range(points):
+        lines.append(f"alter vpinp dc = {state['v(tankp)'][0][m] - vreg:.6f}")
+        lines.append(f"alter vpinn dc = {state['v(tankn)'][0][m] - vreg:.6f}")
+        for j, node in enumerate(FEEDS):
+            lines.append(f"alter vfeed{j} dc = {state['v(xvco.' + node + ')'][0][m]:.6f}")
+        lines += [f"noise v(sense) vpinp lin 1 {kicked['frequency_run']:.6e} {kicked['frequency_run']:.6e} 1",
+                  "setplot noise1", f"print all > carrier_{m:03d}.txt", "destroy all"]
+    lines.append(".endc")
+    body = frozen_body(vctrl, code, kicked, True)
+    return corner.deck("vco phase noise (loop model): frozen cycle", body + "\n" + "\n".join(lines))
+
+
+def plan_frozen_noise(corner, code, vctrl, kicked, points):
+    """frozen_noise with the carrier at `points` frozen points of the cycle."""
+    loads = drawn_currents(corner)
+    folders = corner.run_many([("baseband", baseband_deck(corner, code, vctrl, kicked)),
+                               ("carrier", plan_carrier_deck(corner, code, vctrl, kicked, points)),
+                               ("supply_noise", supply_noise_deck(corner, loads))])
+    baseband = {}
+    for k in range(len(OFFSETS)):
+        for source, density in grouped(read_noise(folders[0] / f"baseband_{k}.txt")).items():
+            baseband.setdefault(source, np.zeros(len(OFFSETS)))[k] += density
+        for node, source in TRANSFERS.items():
+            gain = read_magnitude(folders[0] / f"transfer_{node}_{k}.txt")
+            density = sum(grouped(read_noise(folders[2] / f"{node}_{k}.txt")).values())
+            baseband.setdefault(source, np.zeros(len(OFFSETS)))[k] += gain ** 2 * density
+    carrier = {}
+    for m in range(points):
+        for source, density in grouped(read_noise(folders[1] / f"carrier_{m:03d}.txt")).items():
+            carrier.setdefault(source, np.zeros(points))[m] += density
+    return {"carrier": carrier, "baseband": baseband}
+
+
+def thinned(kicked, points):
+    """kicked's frozen state and Gamma at every (POINTS / points)-th of its POINTS points."""
+    if points < 2 or POINTS % points:
+        raise ValueError(f"{points} frozen points do not divide the cycle's {POINTS}")
+    stride = POINTS // points
+    state = {probe: (samples[::stride], mean) for probe, (samples, mean) in kicked["state"].items()}
+    return dict(kicked, state=state, gamma_points=np.asarray(kicked["gamma_points"])[::stride])
+
+
+def loop_phase_noise(corner, code, vctrl, kicked, plan=LOOP_PLAN):
+    """Estimated L(f) of the loaded VCO at band `code` and control voltage `vctrl` by the
+    method of vco_phase_noise on a lighter plan (not a periodic noise analysis), from
+    plan_kicks_and_pushes' figures: the PhaseNoise and the estimate's figures.
+    vco.PINS must hold the supply's start values (vco.start_pins) when the runs are built."""
+    kicked = thinned(kicked, plan.points)
+    frozen = plan_frozen_noise(corner, code, vctrl, kicked, plan.points)
+    offsets = np.array(OFFSETS)
+    linear = combine(kicked["gamma_points"] / kicked["q_max"], frozen["carrier"], frozen["baseband"], offsets)
+    total = sum(linear.values())
+    by_source = {source: isf.dbc(value) for source, value in linear.items() if np.all(value > 0)}
+    return dict(kicked, noise=PhaseNoise(offsets, isf.dbc(total), by_source))
 
 
 def main():
