@@ -22,12 +22,13 @@ frequency synthesizer application", section 3.1.3).
 Figures come from transistor-level schematics with estimated wire loads, from the first CML 2/3 cell's extraction
 where a bench holds that cell (div, lock, tx10, settle), or from the loop model fitted to them at the same corner
 (model rows). Phase noise and jitter are estimates from simulated sensitivities and device noise. Every figure of
-the table comes from the `.ci/run` of commit adc57ae on a clean clone with an empty HOME and ../shared beside it on
-2026-12-22 (60 minutes in all: `make test` 740 passed; `signoff run signoff/div23_cml.toml` SIGNOFF PASS;
-`signoff run signoff/mbato_synth.toml` SIGNOFF PASS, 50 of 50 items, 44.6 minutes for its benches and 14.7 for its
-three faults, each caught). Sections below that name the CI run of commit e82ebb4 describe the design before the
-regulator's damped output capacitors; of the rows, only those of the benches that hold the VCO's supply moved, by
-the amounts in the table (lock_typ 18.42 to 18.43 ps, vco_phase_noise -102.13 to -102.07 dBc/Hz at typ). Status is signoff's; the cases still open stand in `signoff/pending`.
+the table comes from the `.ci/run` of commit df31642 on a clean clone with an empty HOME and ../shared beside it on
+2026-12-23 (62.0 minutes and 313.9 CPU-minutes in all: `make test` 812 passed; `signoff run
+signoff/div23_cml.toml` SIGNOFF PASS; `signoff run signoff/mbato_synth.toml` SIGNOFF PASS, 51 of 51 items in 39.6
+minutes, its three faults each caught). Rows of the benches that this commit changed moved within a tenth of their
+margins against the CI run of commit adc57ae (the model's rows by its shorter runs, settle's by its supply start),
+except div_fmax and div_vco_top at slow, where bisection replaced the step below the first failure (10.48 GHz) by the
+limit itself (10.9675 GHz). Status is signoff's; the cases still open stand in `signoff/pending`.
 
 | row | limit | typ | slow | fast | unit | status |
 |---|---|---|---|---|---|---|
@@ -35,39 +36,40 @@ the amounts in the table (lock_typ 18.42 to 18.43 ps, vco_phase_noise -102.13 to
 | f_high | at least 9.97 | 10.37 | 10.2 | 10.54 | GHz | met on the schematic |
 | band_overlap | at least 30 | 160.7 | 131.1 | 196.1 | % | met on the schematic |
 | kvco_flat | at most 1.5 (stretch) | 1.213 | 1.249 | 1.092 |  | met on the schematic (stretch) |
-| loop_bw_min | at least 1.5 | 2.003 | 1.724 | 2.011 | MHz | met on the schematic |
-| loop_bw_max | at most 3 | 2.657 | 2.25 | 2.548 | MHz | met on the schematic |
-| phase_margin | at least 55 | 68.92 | 69.44 | 66.74 | deg | met on the schematic |
-| jitter | at most 1.5 | 0.3419 | 0.4365 | 0.2603 | ps | met on the schematic |
-| jitter_stretch | at most 1.2 (stretch) | 0.3419 | 0.4365 | 0.2603 | ps | met on the schematic (stretch) |
-| cold_start | at most 25 | 22.06 | 21.71 | 21.95 | us | met on the schematic |
+| loop_bw_min | at least 1.5 | 2.009 | 1.726 | 2.021 | MHz | met on the schematic |
+| loop_bw_max | at most 3 | 2.665 | 2.299 | 2.572 | MHz | met on the schematic |
+| phase_margin | at least 55 | 68.94 | 69.44 | 66.79 | deg | met on the schematic |
+| jitter | at most 1.5 | 0.331 | 0.4482 | 0.2537 | ps | met on the schematic |
+| jitter_stretch | at most 1.2 (stretch) | 0.331 | 0.4482 | 0.2537 | ps | met on the schematic (stretch) |
+| cold_start | at most 25 | 22.08 | 21.73 | 21.88 | us | met on the schematic |
 | vco_phase_noise | at most -102 | -102.1 | -102.8 | -103.7 | dBc/Hz | met on the schematic |
 | ref_spur | at most -42 | -89.34 | -91.04 | -89.38 | dBc | met on the schematic |
 | ref_spur_mismatch | at most -42 | -98.02 to -86.74 (8) |  |  | dBc | met on the schematic |
 | ref_spur_stretch | at most -45 (stretch) | -89.34 | -91.04 | -89.38 | dBc | met on the schematic (stretch) |
 | ripple_dj | at most 1.5 | 0.2259 | 0.2891 | 0.2291 | ps | met on the schematic |
 | ldo_psrr | (stretch) | 27.52 | 24.00 | 33.46 | dB | measured on the schematic (stretch) |
-| div_fmax | at least 9.97 | 12.5 | 10.48 | 12.5 | GHz | met on the schematic |
-| div_fmax_margin | at least 10.97 (stretch) | 12.5 | 10.48 | 12.5 | GHz | missed on the schematic (stretch) |
+| div_fmax | at least 9.97 | 12.5 | 10.97 | 12.5 | GHz | met on the schematic |
+| div_fmax_margin | at least 10.97 (stretch) | 12.5 | 10.9675 | 12.5 | GHz | missed on the schematic (stretch) |
 | lock_typ | at most 25 | 18.43 |  |  | ps | met on the schematic |
-| lock_settle | at most 25 | 19.08 | 24.06 | 20.12 | ps | met on the schematic |
+| lock_settle | at most 25 | 19.08 | 24.01 | 20.18 | ps | met on the schematic |
 | lock_tx10 | at most 0 | 0 | 0 | 0 |  | met on the schematic |
 | power | at most 60 | 56.53 |  |  | mW | met on the schematic |
 | agree_phase_typ | at most 20 | 13.29 |  |  | % | met on the schematic |
 | agree_freq_typ | at most 20 | 14.72 |  |  | % | met on the schematic |
-| agree_phase | at most 20 | 12.45 | 11.86 | 17.81 | % | met on the schematic |
-| agree_freq | at most 20 | 16.41 | 14.38 | 19.47 | % | met on the schematic |
+| agree_phase | at most 20 | 12.62 | 12.47 | 17.93 | % | met on the schematic |
+| agree_freq | at most 20 | 16.41 | 14.32 | 19.47 | % | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  |  | met |
 | logic_reset | at most 0 | 0 |  |  |  | met |
 | logic_setup | at least 0 | 1.909 |  |  | ns | met |
 | logic_hold | at least 0 | 0.1077 |  |  | ns | met |
 | logic_route | at most 0 | 0 |  |  |  | met |
-| div_vco_top | at least 0 | 2.128 | 0.2765 | 1.953 | GHz | met on the schematic |
-| cml2cmos_duty_low | at least 40 | 52 | 48.75 | 52.3 | % | met on the schematic |
-| cml2cmos_duty_high | at most 60 | 54.82 | 54.57 | 54.8 | % | met on the schematic |
+| div_vco_top | at least 0 | 2.128 | 0.764 | 1.953 | GHz | met on the schematic |
+| cml2cmos_duty_low | at least 40 | 52 | 48.63 | 52.3 | % | met on the schematic |
+| cml2cmos_duty_high | at most 60 | 54.82 | 54.55 | 54.83 | % | met on the schematic |
 | divbuf_load | at most 30 | 7.909 | 8.435 | 7.385 | fF | met on the schematic |
 | hbt_avalanche | at most 0 | 0 | 0 | 0 |  | met on the schematic |
-| vco_temp_hold | at least 0 | 141.7 | 80.16 | 146.6 | mV | met on the schematic |
+| band_order | at most 0 | 0 | 0 | 0 |  | met on the schematic |
+| vco_temp_hold | at least 0 | 141.8 | 80.16 | 146.7 | mV | met on the schematic |
 | cp_mismatch | at most 5 | 1.145 | 1.345 | 0.8831 | % | met on the schematic |
 | pfd_pulse_up | at least 150 | 278.7 | 385.2 | 198.3 | ps | met on the schematic |
 | pfd_pulse_dn | at least 150 | 282.6 | 389.6 | 201.9 | ps | met on the schematic |
@@ -93,7 +95,7 @@ the amounts in the table (lock_typ 18.42 to 18.43 ps, vco_phase_noise -102.13 to
 | ldo_zout_peak | (stretch) | 80.26 | 96.21 | 66.46 | ohm | measured on the schematic (stretch) |
 | ldo_noise | (stretch) | 155.3 | 168.3 | 142.1 | uV | measured on the schematic (stretch) |
 
-Stretch rows gate nothing; div_fmax_margin (10% over the range's top) is missed at slow, 10.48 against 10.97 GHz.
+Stretch rows gate nothing; div_fmax_margin (10% over the range's top) is missed at slow, 10.9675 against 10.97 GHz.
 
 The whole transistor loop locks in both modes at typical, with the drawn cell's extraction and the second lock
 detector in the loop (same run). Each mode takes its own band and control point from the bench's own VCO sweep at
@@ -133,25 +135,33 @@ at fast it flags 15 (errors to 180 ps, threshold 140 to 160 ps).
 The lock detector (design review R28) samples dn on up's rising edge delayed 128, 179 and 93 ps at typical, slow
 and fast, and up on dn's, from the same gates, so the pfd's delay and reset pulse (279, 385 and 199 ps) drop out:
 a late error is never flagged up to 200, 260, 140 ps and always from 220, 280, 160 ps, an early one never up to
-180, 220, 120 ps and always from 200, 240, 140 ps; lockdet_quiet and lockdet_detect read 0 at every corner, in
-13.1, 12.2 and 14.3 uA (same run). The supply bench's levels are rows (R29): vbg 1.204, 1.214, 1.199 V and vreg
+180, 220, 120 ps and always from 200, 240, 140 ps (these thresholds from the lockdet bench's ramps in the CI run of
+commit e82ebb4; the bench now runs only its rows' cases, 0, +-100 and +-400 ps). lockdet_quiet and lockdet_detect
+read 0 at every corner, in 13.1, 12.0 and 14.4 uA (CI run of commit df31642). The supply bench's levels are rows (R29): vbg 1.204, 1.214, 1.199 V and vreg
 2.502, 2.523, 2.489 V.
 
-The model's bandwidth uses the detector and pump's gain near lock (the charge slope over +-10 ps), which the cp
-bench measures at each band count and at vcp 0.3, 0.6 and 0.9 V: 1.24 to 1.32, 1.22 to 1.31 and 1.20 to 1.25
-times the pump's dc current of the same state at typical, slow and fast (R27). On it the filter is re-centred (R1
-4.16 kohm, C1 101 pF, C2 1.55 pF, the pump unchanged): 2.00 to 2.66, 1.72 to 2.25 and 2.01 to 2.55 MHz with at
-least 68.9, 69.4 and 66.7 degrees, Icp x KVCO spread 1.31, 1.28, 1.26 (same run). The vco bench also counts codes
-0, 7 and 15 settled, 40 to 60 ns after the kick (R25): the early count is off by -1.05, +0.87 and -3.10 MHz at
-most, and the model takes the settled table. The settling runs (behavioural oscillator and dividers fitted at the corner) agree with the model within 12.4, 11.9 and 17.8% for the phase step and 16.4, 14.4 and 19.5% for the frequency step; at fast the latter has 0.53 points in hand (CI run of commit adc57ae).
+The model's bandwidth uses the detector and pump's gain near lock (the charge slope over +-10 ps), which the model
+bench measures with the gain deck at each band count at vcp 0.3 and 0.9 V and at count 3 at 0.6 V; counts 0 to 2 at
+0.6 V take their own dc current times count 3's ratio of gain to dc current there (within 0.8% of their own reads
+at typical, development run). The gain is 1.20 to 1.32 times the pump's dc current of the same state over the corners
+(R27, CI run of commit e82ebb4, when the cp bench measured every state). On it the filter is re-centred (R1 4.16 kohm,
+C1 101 pF, C2 1.55 pF, the pump unchanged): 2.01 to 2.67, 1.73 to 2.30 and 2.02 to 2.57 MHz with at least 68.9,
+69.4 and 66.8 degrees (CI run of commit df31642). The model bench also counts codes 0, 7 and 15 settled, 12 to 15 ns
+after the kick, and takes the settled table (R25; the early count is off by about -1 MHz at typical). The settling
+runs (behavioural oscillator and dividers fitted at the corner) agree with the model within 12.6, 12.5 and 17.9% for
+the phase step and 16.4, 14.3 and 19.5% for the frequency step at typical, slow and fast; at fast the latter has
+0.53 points in hand (same run). The jitter estimate takes the oscillator's own noise from the impulse-sensitivity
+method on a lighter plan than the vco_pn bench's (8 kick phases, 32 frozen points), at band 7 and 0.6 V and taken
+to 9.92 GHz by the square of the frequency ratio: 97 fs of the 331 fs at typical (development run).
 
 The drawn first CML 2/3 cell (`signoff/div23_cml.toml`, the same CI run: zero DRC errors, an LVS match, cell_fmax
 13, 11 and at least 14 GHz at typical, slow and fast, the layout fault caught) is 132.1 x 119.1 um
 (div23_cml.area_um2 = 15723). Its extraction carries 14 to 21 fF on each latch node and 15 to 16 fF on each clock
 line, five to ten times the schematic's estimates, so the loop's configuration gives the cell its layout and every
 bench that holds it simulates the extraction. The divider chain then divides from 9.0 GHz, the first step, up to
-10.48 GHz at slow (0.28 GHz over the VCO's top there) and to the top step, 12.5 GHz, at typical and fast. The div
-bench starts cml2cmos's AC-coupled gates where a running chain leaves them (failure notes, divider). The ten-cycle
+10.9675 GHz at slow (bisection between the 10.48 and 11.0 GHz steps to 16 MHz, 10.98375 GHz failing; 0.76 GHz over
+the VCO's top there) and to the top step, 12.5 GHz, a lower bound, at typical and fast (CI run of commit df31642).
+The div bench starts cml2cmos's AC-coupled gates where a running chain leaves them (failure notes, divider). The ten-cycle
 runs on transistors (tx10) count no bad cycle at any corner.
 
 Operating points: the spur and settle benches try up to four starts in turn (every node held at the supply's
@@ -170,18 +180,46 @@ The logic routes through the stock flow with 1.909 ns of setup slack at slow and
 (5% derate), 0 violations, on a 268.9 um square die. The macro takes the controller's ldo_en and bias_en on pins
 of their own; the whole-loop benches drive both from the start.
 
-Run time (design review R20): the CI run above took 60 minutes in all on 8 cores against the 75 aimed at: `make test` and the drawn cell's own
-run about 3 minutes, the synthesizer's benches 44.6 minutes and its three faults 14.7; the lock bench, at full
-priority with its three closed runs side by side, took 28.3 minutes of its 55. In the CI run of commit e82ebb4
-(51 minutes) signoff started every run of the phase at once (`signoff run -j 32`) and the lock bench took 24.5
-minutes; the other benches run at nice 10 and share the cores under a load of about 50
-until near the phase's end (model 38 to 39 minutes a corner, vco 34 to 36, settle 34 to 35, tx10 33.5 to 34 at
-typ and slow, div 27 to 31, vco_pn 20 to 28, ldo_vco 24 to 28, the eleven spur runs 15 to 24), and their time-outs
-(70 minutes for the longer ones) stand past it. The CI run of commit 3b44a6d failed where Newton missed two supply operating points, and the two CI runs before that of e82ebb4 failed on time-outs set as a multiple of
-a bench's time alone, which does not bound a bench that shares the cores so (603641e: a spur mismatch sample, and
-a 1800 s limit inside the benches' own runner at ldo_vco fast; 7768a3b: the settle bench at typ and fast; failure
-notes). Alone at typical, in development profiling runs on 2026-12-22 of earlier commits, no bench but the settle
-bench (10.5 minutes of wall time for 6.1 CPU minutes, on a machine not otherwise idle) took over 10 minutes.
+Run time (design review R20, R33, R38): the CI run of commit df31642 on this 8-core machine took 62.0 minutes
+from `make test` to the cost table and 313.9 CPU-minutes (the children's user and system time that `.ci/run`
+prints; the benches' own exit lines add up to 310.5 of them). signoff starts six runs at once (`signoff run -j 6`):
+the lock bench's three ngspice jobs at full priority and five one-job benches at nice 10, never more jobs than cores.
+The synthesizer's benches took 39.6 minutes; the lock bench 27.6 minutes of its 55 (78.0 CPU-minutes), after which
+tx10's three corners, ordered late by their rows, were the tail; the three faults then took 22.0 minutes: the
+filter fault's model runs (10 to 12 CPU-minutes each) did not all start together, fast only after typical ended. Against the aims: under 60 minutes missed by 2;
+at most 250 CPU-minutes not met; within the lock bench's wall time plus 12 minutes (39.6) not met. The model bench
+is the cause: cut from 17.9 to 8.4 CPU-minutes at typical, short of the quarter aimed at, it runs six times, and its
+fault reruns wait for the last spec run. The CI run of commit 9a4ccf2 on a slower machine of this kind failed on
+time-outs after 104 minutes and about 780 CPU-minutes, with every run of the phase started at once (`-j 32`) at a
+load of about 50 (failure notes, CI run of commit 9a4ccf2).
+
+Each bench's cost at one corner, from development profiling on this machine (`make cost BENCH=NAME CORNER=typ`, or
+the same through signoff sim; several benches side by side, never more ngspice jobs than cores, CPU counted per
+process), before the cuts (commit 9a4ccf2) and after (commits 53db075 and df31642), and in the CI run of commit
+df31642 (CPU-minutes at typ / slow / fast, under CI's full load):
+
+| bench | CPU min at typ, before | after | CI run, typ / slow / fast | runs in CI |
+|---|---|---|---|---|
+| lock | 80.8 (not changed) | 80.8 | 78.0 | 1 |
+| model | 17.9 | 8.4 (slow 10.1, fast 9.2) | 9.2 / 10.4 / 10.7 | 3, and 3 under its fault |
+| vco | 8.9 | 3.2 | 3.1 / 3.6 / 3.7 | 3 |
+| order (new) |  | 0.7 | 0.8 / 0.9 / 1.0 | 3, and 3 under its fault |
+| tx10 | 7.4 (not changed) | 7.4 | 8.6 / 9.0 / 12.0 | 3 |
+| cp | 7.3 | 2.8 | 3.8 / 4.0 / 3.7 | 3 |
+| div | 5.7 | 2.9 (slow 7.0) | 4.3 / 8.0 / 5.2 | 3 |
+| settle | 5.1 | 5.6 (slow 5.4, 7.1 before) | 5.8 / 5.3 / 6.1 | 3 |
+| flow | 4.8 (two cores) | 4.8 | 5.3 (one core) | 1 |
+| ldo_vco | 4.4 (not changed) | 4.4 | 5.9 / 5.8 / 7.1 | 3 |
+| vco_pn | 3.6 (not changed) | 3.6 | 3.0 / 4.2 / 4.2 | 3 |
+| logic | 3.1 (not changed) | 3.1 | 3.9 | 1, and 1 under its fault |
+| drift | 2.1 | 1.1 | 1.3 / 1.2 / 1.0 | 3 |
+| spur | 1.8 a run (not changed) | 1.8 | 2.3 / 2.2 / 1.7; 1.5 to 2.2 a sample | 3 and 8 samples |
+| lockdet | 1.5 | 0.5 | 0.6 / 0.6 / 0.7 | 3 |
+| op, outbuf, supply | 0.7, 0.2, 0.15 | same | under 1.1 each | 3 each |
+| ldo (a plain deck: no cost line) | 0.5 | same |  | 3 |
+| the drawn cell's configuration (cell bench) | 4.8 in all |  | 1.5 / 1.6 / 1.5 | 1 |
+
+A later part adds its bench's row here with its measured cost.
 
 Crossing runs outside CI (`make crossings`, doc/crossings.md) ran the supply, op, cp, outbuf, div and lockdet
 benches at slow-cold, fast-hot at low supply, and slow and fast with the opposite passives, on the schematic cell
@@ -213,6 +251,7 @@ Two commands do all the set-up and the work:
 |---|---|
 | `make lock` | installs the Python packages, then runs the whole transistor loop at typical (bench `lock`) and prints its figures |
 | `make test` | installs the Python packages, then runs the tests of the measurement code and the loop model |
+| `make cost BENCH=vco CORNER=typ` | runs one bench at one corner and prints its wall and CPU time (benches/cost.py) |
 
 `make vco CORNER=slow` runs one bench at one corner (`make logic` the logic's bench, `make flow` the logic through
 the kit's stock OpenROAD flow); `make layout` draws the first CML 2/3 cell into build/gds (with the kit's klayout in
@@ -221,7 +260,7 @@ about 40 minutes on three cores); `make signoff` runs every bench at every corne
 crossing corners outside CI and writes doc/crossings.md. CI (`.ci/run`) installs Icarus Verilog if it is missing,
 runs `make test`, draws the cell (`make layout`), runs `signoff run signoff/div23_cml.toml` (the drawn cell alone:
 DRC, LVS, extraction, its speed at every corner, its layout fault) and `signoff run signoff/mbato_synth.toml` (the
-synthesizer) whole, and prints `signoff/pending`. The Python packages (numpy, scipy, pytest, cocotb) come from
+synthesizer) whole, prints `signoff/pending`, then each bench's wall and CPU (benches/cost.py) and its own CPU-minutes. The Python packages (numpy, scipy, pytest, cocotb) come from
 requirements.txt; the datasheet's plots need matplotlib as well (`pip install -r doc/requirements.txt`, then
 `python3 doc/plots.py tuning`, `lock FOLDER --run NAME` or `phase-noise LOG --run NAME`); they are not made in CI.
 
@@ -236,7 +275,7 @@ in `signoff/pending`, which CI prints.
 |---|---|
 | `cells/` | one block a file; `vco`, `divider` and `pll_top` are parents included by the decks |
 | `models/` | the coil's pi model and the settling run's behavioural oscillator |
-| `benches/` | bench scripts run by signoff (`vco`, `vco_pn`, `outbuf`, `div`, `cp`, `supply`, `op`, `lockdet`, `drift`, `spur`, `settle`, `tx10`, `ldo_vco`, `loop_model` as bench `model`, `lock`, `logic`; `cell` for the drawn cell), the regulator's plain deck `ldo.cir`, the crossing configuration and development benches |
+| `benches/` | bench scripts run by signoff (`vco`, `order`, `vco_pn`, `outbuf`, `div`, `cp`, `supply`, `op`, `lockdet`, `drift`, `spur`, `settle`, `tx10`, `ldo_vco`, `loop_model` as bench `model`, `lock`, `logic`; `cell` for the drawn cell), the regulator's plain deck `ldo.cir`, the cost table `cost.py`, the crossing configuration and development benches |
 | `layout/` | the drawing script of the first CML 2/3 cell (klayout.db with the kit's cells and PCells) and its plot |
 | `flow/` | the logic through the kit's stock ORFS flow (`run.sh`, `config.mk`, constraints) and the `flow` bench |
 | `measure/` | edge, frequency, phase-error, power, band, impulse-sensitivity, spur and time-interval-error measurements |

@@ -904,3 +904,39 @@ the same gates (45 devices); the notes below are of its development runs in a cl
   0.229 at 2 ps, and no faster at fast); the settle bench's divider read from 6 ns (phase_err_ps 19.08 to 19.62 ps);
   tx10's first counted edge earlier (at slow the first feedback period is a partial count of 2369 ps); spur's
   settling shorter (at 32 cycles the slow corner's drift check reads 3.90 uV a cycle against its 3 uV).
+- model bench. Symptom: 1072 CPU s at typical (17.9 minutes, three times a run and three times again under
+  fault_filter_zero_cap). Cause: it swept the bands as the vco bench does, ran 60 ns offset and 66 ns settling runs,
+  a separate detector run, the cp bench's whole gain sequence and the vco_pn bench's whole phase-noise estimate.
+  Fix: 503, 609 and 552 CPU s at typical, slow and fast (47% of before at typical, short of the quarter aimed at):
+  the table keeps 16 bands x 5 points from their own operating points at 2 ps, counted over 0.7 to 1.05 ns with each
+  zero crossing placed on a cubic through four samples (a straight line between two samples errs by up to 20 fs,
+  0.8 MHz over that window); the early offsets run to 15 ns and count over 12 to 15 ns (within 0.05 MHz of the 40 to
+  60 ns count at typical); band settling is the change 8 to 7 alone, referred to its own level over its last 5 ns
+  (24.77 ns at typical either way) with a check that those 5 ns no longer move; the gain run drops counts 0 to 2 at
+  0.6 V, which take their own dc current times count 3's gain-to-current ratio there (within 0.8% at typical), and
+  gives the detector's reset pulse and edges from three cycles at zero error after its reads; the vco's own noise
+  comes from vco_pn's lighter plan (8 kick phases, 32 frozen points, vreg not pushed since the model adds the
+  regulator's own term) at band 7 and 0.6 V, taken to 9.92 GHz by the square of the frequency ratio (an estimate:
+  97 fs of the jitter against 116 fs before). Every model row moved within a tenth of its margin (bw_max at slow the
+  most: 2.250 to 2.299 MHz, 0.075 allowed); the planted filter fault still fails phase_margin (17.6 degrees at
+  typical, development run). The gain deck is now the largest part (193 CPU s at typical).
+- model bench, tried and not taken: one transient a band with vctrl stepped through its points read 7 to 19 MHz low
+  on the later points (the varactor gates' bias relaxes over about 3 ns after each step); a 3 ps table moved 13 MHz
+  and scattered KVCO by up to 2% from point to point; offsets counted on a 4 ps grid beat with it by up to 1.1 MHz;
+  the gain run from an operating point failed Newton at count 0 and 0.3 V (kept its cold start); the gain from its
+  extreme states alone gave the bandwidth 5% low at slow (a read moves 2 to 5% with its history, and a 2.5 us start
+  with a 0.8 ns grid cut the pump's tail at slow); band settling on 6 ps stopped on a time step too small in the
+  output buffer at slow; the settling end check failed at slow on 0.3 MHz of straight-line crossing noise until the
+  crossings were placed on a cubic; dc holds of 1 and 1.5 us left the pump unsettled at slow (a test deck had run
+  2 us unseen, so the shorter holds had looked safe); the phase-noise carrier deck at 128 points took 57 s at slow in
+  gmin stepping at every .noise point (32 points: 14 s).
+- vco_pn, reading its noise files. Symptom: about 35 s of Python a run. Cause: read_noise compared every device name
+  with every other. Fix: each name's own separators are checked; the printouts are identical.
+- CI run of commit df31642. Symptom: SIGNOFF PASS on both configurations, every row met, but 313.9 CPU-minutes and
+  62.0 minutes in all against 250 and the lock bench's 27.6 minutes plus 12. Cause: the model bench still costs 9 to
+  12 CPU-minutes a corner under CI's load and runs six times; the faults phase starts only when the last spec run
+  ends (tx10 at fast, 12.0 CPU-minutes, ordered late by its rows) and its three model runs did not start together
+  (fast after typical ended): 22.0 minutes of faults; and every bench reads 5 to 30% more CPU under the full load
+  than alone (ldo_vco at fast 7.1 against 4.4, tx10 at fast 12.0 against 7.4). Fix: not yet; the next cuts are the
+  model's gain run (193 CPU s at typical alone) and the tx10 and ldo_vco runs, and a fault aimed at a row whose bench
+  is cheaper than the model's whole fit cannot be had while the specification ties the filter fault to a model row.
