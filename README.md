@@ -184,7 +184,7 @@ Run time (design review R20, R33, R38): the CI run of commit df31642 on this 8-c
 from `make test` to the cost table and 313.9 CPU-minutes (the children's user and system time that `.ci/run`
 prints; the benches' own exit lines add up to 310.5 of them). signoff starts six runs at once (`signoff run -j 6`):
 the lock bench's three ngspice jobs at full priority and five one-job benches at nice 10, never more jobs than cores.
-The synthesizer's benches took 39.6 minutes; the lock bench 27.6 minutes of its 55 (78.0 CPU-minutes), after which
+The synthesizer's benches took 39.6 minutes; the lock bench 27.6 minutes of its then 55 (78.0 CPU-minutes), after which
 tx10's three corners, ordered late by their rows, were the tail; the three faults then took 22.0 minutes: the
 filter fault's model runs (10 to 12 CPU-minutes each) did not all start together, fast only after typical ended. Against the aims: under 60 minutes missed by 2;
 at most 250 CPU-minutes not met; within the lock bench's wall time plus 12 minutes (39.6) not met. The model bench
@@ -219,7 +219,10 @@ df31642 (CPU-minutes at typ / slow / fast, under CI's full load):
 | ldo (a plain deck: no cost line) | 0.5 | same |  | 3 |
 | the drawn cell's configuration (cell bench) | 4.8 in all |  | 1.5 / 1.6 / 1.5 | 1 |
 
-A later part adds its bench's row here with its measured cost.
+After that run the time-outs were raised so that each keeps a third in hand on a machine 1.7 times slower (at
+least 2.55 times the bench's slowest wall time in that run): lock 75 minutes, model and tx10 35, div 25, cp and logic
+15; the run was not repeated with them, and a time-out changes no figure. A later part adds its bench's row here with
+its measured cost.
 
 Crossing runs outside CI (`make crossings`, doc/crossings.md) ran the supply, op, cp, outbuf, div and lockdet
 benches at slow-cold, fast-hot at low supply, and slow and fast with the opposite passives, on the schematic cell

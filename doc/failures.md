@@ -940,3 +940,9 @@ the same gates (45 devices); the notes below are of its development runs in a cl
   than alone (ldo_vco at fast 7.1 against 4.4, tx10 at fast 12.0 against 7.4). Fix: not yet; the next cuts are the
   model's gain run (193 CPU s at typical alone) and the tx10 and ldo_vco runs, and a fault aimed at a row whose bench
   is cheaper than the model's whole fit cannot be had while the specification ties the filter fault to a model row.
+- time-outs after the CI run of commit df31642. Symptom: read against a machine 1.7 times slower, the lock (27.6 of
+  55 minutes), model (13.0 of 20), tx10 (12.0 of 20), div (9.1 of 20), cp (4.0 of 10) and logic (3.9 of 10) benches
+  would keep under a third of their time-outs in hand, and the model bench would run past its own. Cause: the
+  time-outs were set at twice each bench's time alone, before CI's full load (5 to 30% more) was measured. Fix: each
+  time-out is at least 2.55 times the bench's slowest wall time in that run (lock 75, model and tx10 35, div 25, cp and
+  logic 15 minutes); not yet run in CI.
