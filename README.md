@@ -53,7 +53,7 @@ limit itself (10.9675 GHz). Status is signoff's; the cases still open stand in `
 | lock_typ | at most 25 | 18.43 |  |  | ps | met on the schematic |
 | lock_settle | at most 25 | 19.08 | 24.01 | 20.18 | ps | met on the schematic |
 | lock_tx10 | at most 0 | 0 | 0 | 0 |  | met on the schematic |
-| power | at most 60 | 56.53 |  |  | mW | met on the schematic |
+| power (analog macro, controller not included) | at most 60 | 56.53 |  |  | mW | met on the schematic |
 | agree_phase_typ | at most 20 | 13.29 |  |  | % | met on the schematic |
 | agree_freq_typ | at most 20 | 14.72 |  |  | % | met on the schematic |
 | agree_phase | at most 20 | 12.62 | 12.47 | 17.93 | % | met on the schematic |
@@ -126,7 +126,7 @@ Lock at slow and fast (design review R26; development runs outside CI, both mode
 
 At slow the N = 30 error still falls through the window without overshoot: the slow tail of its start step, whose
 charge on the filter's C1 comes back through the zero's 0.42 us (failure notes, whole loop; `case_lock_slow_n30`
-in `signoff/pending`). The power row is set at typical; at fast the IP draws 67.1 mW. The first `make lock-corners`
+in `signoff/pending`). The power row is set at typical; at fast the analog macro draws 67.1 mW. The first `make lock-corners`
 run stopped at fast in the preset search, on a 4 ps grid beat at 9.60 GHz; the preset points are since counted
 over 2 to 8 ns (failure notes, whole loop), and the fast run above is the run after that repair. At slow the
 detector, whose threshold there is 260 to 280 ps, flags none of the frequency run's periods (errors to 226 ps);

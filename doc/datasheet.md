@@ -196,7 +196,7 @@ Margin is the distance from the limit, positive when the row is met. Stretch row
 | lock_typ: largest phase error over the last 50 reference cycles, whole loop | at most 25 ps | 18.43 | (typ only) | (typ only) | 6.567 ps at typ | schematic, lock |
 | lock_settle: the same with behavioural oscillator and dividers | at most 25 ps | 19.08 | 24.06 | 20.12 | 0.9448 ps at slow | schematic and fitted behavioural blocks, settle |
 | lock_tx10: bad cycles of ten on transistors, started in lock | at most 0 | 0 | 0 | 0 | met | schematic, tx10 |
-| power: both supplies in lock, regulator included | at most 60 mW | 56.53 | (typ only) | (typ only) | 3.471 mW at typ | schematic, lock |
+| power: analog macro, both supplies in lock, regulator included, controller not included | at most 60 mW | 56.53 | (typ only) | (typ only) | 3.471 mW at typ | schematic, lock |
 | agree_phase_typ: model against the whole loop, phase step | at most 20% | 13.29 | (typ only) | (typ only) | 6.714 points at typ | model against schematic, lock |
 | agree_freq_typ: the same, 0.2% reference step | at most 20% | 14.72 | (typ only) | (typ only) | 5.285 points at typ | model against schematic, lock |
 | agree_phase: model against the settling run, phase step | at most 20% | 12.45 | 11.86 | 17.81 | 2.191 points at fast | model against schematic, settle |
@@ -414,15 +414,16 @@ phase-noise estimate, where it is the largest share at typical.
 
 | block | current | power | run |
 |---|---|---|---|
-| whole IP in lock, both supplies, regulator included | | 56.24 mW (N = 31) and 56.53 mW (N = 30) at typ; 47.5 mW at slow, 67.1 mW at fast (worse mode) | CI e82ebb4, lock (limit 60 mW at typ); slow and fast: development runs on c8dcecc and 87d1a36 |
+| analog macro (pll_top) in lock, both supplies, regulator included; the controller is not included | | 56.24 mW (N = 31) and 56.53 mW (N = 30) at typ; 47.5 mW at slow, 67.1 mW at fast (worse mode) | CI e82ebb4, lock (limit 60 mW at typ); slow and fast: development runs on c8dcecc and 87d1a36 |
 | divider chain (two CML cells, converters, two TSPC cells) at 9.92 GHz | 5.80 mA from vdd33, 0.75 mA from vdd | 19.1 mW and 0.9 mW at 3.3 V and 1.2 V | CI 7575ea9, div, typ |
 | refbuf at 320 MHz | 48.5 uA (slow 43.7, fast 53.6) | 0.058 mW at typ | signoff run on commit 8ecc142, cp |
 | pfd at zero phase error | 140.8 uA (slow 130.6, fast 152.2) | 0.169 mW at typ | signoff run on commit 8ecc142, cp |
 | cp at zero phase error, count 0, vcp 0.6 V | 292.0 uA (slow 254.0, fast 334.2) | 0.350 mW at typ | signoff run on commit 8ecc142, cp |
-| bandgap, bias, ldo, VCO core, bank and varactor ladder, outbuf, divbuf, lockdet, div4, controller | not measured by block | in the total | |
+| bandgap, bias, ldo, VCO core, bank and varactor ladder, outbuf, divbuf, lockdet, div4 | not measured by block | in the total | |
 
 Power is current times the corner's supply. refbuf, pfd, cp and bias have not changed since 8ecc142. The power of
-the whole IP is a row at typical only, as the specification sets it; at fast it is 67.1 mW.
+the analog macro is a row at typical only, as the specification sets it; at fast it is 67.1 mW. The controller's
+power has not been simulated.
 
 ## Area
 
@@ -482,6 +483,7 @@ In the CI run of commit adc57ae:
   rejection at slow, once such a case, is now met (ldo_rejection);
 - the VCO's own settling after its start is not yet in the edge model that the cold-start figure uses.
 
-Not measured in any recorded run, and not rows: the power of each block other than the divider, refbuf, pfd and cp; the jitter with a stated reference
+Not measured in any recorded run, and not rows: the power of each block other than the divider, refbuf, pfd and cp; the
+controller's power; the jitter with a stated reference
 noise profile; the IP's response to a reference swing below 0 to 1.2 V; and a netlist that joins the controller
 to the analog macro.
