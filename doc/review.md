@@ -36,7 +36,7 @@ Each finding of the design review, with the test or run that shows it and where 
 | R29 supply bench passes a latched bandgap | `supply` bench, rows `supply_vbg` (1.16 to 1.24 V) and `supply_vreg` (2.45 to 2.55 V) at every corner; tests/test_supply.py reads a latched waveform | met: vbg 1.204, 1.214, 1.199 V and vreg 2.502, 2.523, 2.489 V at typical, slow, fast (CI run of commit e82ebb4); a waveform settling at 2.10 V reads 2.10 V, with a start time of 0.23 us |
 | R33 the sign-off does not land on a slower machine | `.ci/run` prints its children's CPU minutes and, through benches/cost.py, each bench's wall and CPU by corner and fault; signoff run -j 6 with one ngspice job a bench but the lock bench's three; time-outs at least twice each bench's time alone | CI run of commit df31642 on this machine (8 cores, clean clone, empty HOME): SIGNOFF PASS on both configurations, 62.0 minutes and 313.9 CPU-minutes in all (the benches 39.6 minutes, the faults 22.0; from 780 CPU-minutes and a failed run on a slower machine, about 390 by development profiling of commit 9a4ccf2 on this one). Not met: the bounds of 250 CPU-minutes, of 60 minutes, and of the lock bench's own wall time plus 12 minutes (27.6 + 12); the model bench, 9 to 11 CPU-minutes a corner, runs six times (three under its fault, after every spec run has ended) |
 | R38 the wall-time bound and per-bench cost | the README's per-bench table (development profiling at typical, one ngspice job a core on this machine) and the cost table that `.ci/run` prints | lock 80.8 CPU-minutes alone at typical (28.4 minutes of wall time, three closed runs side by side), 78.0 in the CI run of commit df31642 (27.6 minutes, half of its then 55-minute time-out in hand; 75 minutes since, a third in hand on a machine 1.7 times slower); every other bench under 11 CPU-minutes a corner |
-| datasheet power counted the controller | datasheet Power section, README results table | corrected: the lock runs drive the controller's pins from sources, so 56.24 and 56.53 mW at typical are the analog macro's; the controller's power is listed as not measured |
+| datasheet power counted the controller | datasheet Power section, README results table | corrected: the lock bench drives the controller's pins from sources, so its 56.24 and 56.53 mW (CI run of commit e82ebb4) are the analog macro's; controller power not measured |
 | S1 lock detector blind to an early fb | `lockdet` bench at both signs, its early ramp | met: up is sampled on dn's delayed rising edge (R28); the early ramp is never flagged up to 180, 220, 120 ps and always from 200, 240, 140 ps at typical, slow, fast, and -400 ps is flagged at each (CI run of commit e82ebb4) |
 | S2 divider slower than the VCO's top | `div` bench, row `div_vco_top` | met at every corner (R17) |
 | S3 temperature drift after calibration | `drift` bench, row `vco_temp_hold` | met: band chosen at one end of -40 to 105 C, the control voltage at the other stays 142, 80, 147 mV inside 0.3 to 0.9 V at typical, slow, fast |
